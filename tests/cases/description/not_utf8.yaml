@@ -1,0 +1,2 @@
+qgen:
+  sense: ÿlead

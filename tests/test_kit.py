@@ -1,0 +1,78 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from sonnet_quad import kit
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "kit")
+
+
+def ngspice_values(tmp_path, w_um, l_um, side_um):
+    deck = open(os.path.join(CASES, "unit_values.sp")).read()
+    deck = deck.replace(".param rw=3u rl=2.625u cs=12.6u", f".param rw={w_um}u rl={l_um}u cs={side_um}u")
+    (tmp_path / "unit_values.sp").write_text(deck)
+    shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "unit_values.sp"], cwd=tmp_path, env=env,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr[-2000:]
+    values = {}
+    for name in ("r_ohm", "c_ff"):
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)", run.stdout, re.M)
+        assert match, f"{name} missing from the ngspice output"
+        values[name] = float(match.group(1))
+    return values
+
+
+@pytest.mark.parametrize("w_um, r_ohm, c_ff", [(3.0, 250, 240), (2.0, 400, 100)])
+def test_unit_values_agree_with_ngspice(tmp_path, w_um, r_ohm, c_ff):
+    length = kit.rppd_length(r_ohm, w_um)
+    side = kit.cmim_side(c_ff)
+    simulated = ngspice_values(tmp_path, w_um, length, side)
+    assert kit.rppd_resistance(w_um, length) == pytest.approx(simulated["r_ohm"], rel=2e-3)
+    assert kit.cmim_capacitance(side, side) == pytest.approx(simulated["c_ff"], rel=2e-3)
+    assert simulated["r_ohm"] == pytest.approx(r_ohm, rel=5e-3)
+    assert simulated["c_ff"] == pytest.approx(c_ff, rel=5e-3)
+
+
+def test_hand_values_of_the_shipped_units():
+    # 260 ohm/sq over 3.012 um wide and 2 x 35e-6 ohm m / 3 um of ends
+    assert kit.rppd_resistance(3.0, 2.625) == pytest.approx(260 * 2.625 / 3.012 + 2 * 35 / 3, rel=1e-9)
+    # 1.5 fF/um2 and 0.04 fF/um of edge
+    assert kit.cmim_capacitance(12.6, 12.6) == pytest.approx(1.5 * 12.6 ** 2 + 0.04 * 4 * 12.6, rel=1e-9)
+
+
+def test_unit_sizes_sit_on_the_grid():
+    for value in (kit.rppd_length(250, 3.0), kit.cmim_side(240), kit.cmim_side(100)):
+        assert round(value * 1000) % kit.GRID_NM == 0
+    assert round(kit.cmim_side(240) * 1000) % (2 * kit.GRID_NM) == 0
+
+
+def test_a_resistor_below_its_end_resistance_fails():
+    with pytest.raises(kit.KitError, match="end resistance"):
+        kit.rppd_length(20, 3.0)
+
+
+def test_a_kit_that_is_not_installed_fails(monkeypatch):
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.pdk_root("nokit")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.pdk_root()
+
+
+def test_a_garbled_model_file_fails(tmp_path, monkeypatch):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for name in ("cornerRES.lib", "cornerCAP.lib", "resistors_mod.lib", "capacitors_mod.lib"):
+        (models / name).write_text("* nothing here\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.passives.cache_clear()
+    try:
+        with pytest.raises(kit.KitError):
+            kit.passives()
+    finally:
+        kit.passives.cache_clear()

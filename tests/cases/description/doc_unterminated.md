@@ -1,0 +1,5 @@
+# Example
+
+```yaml
+qgen:
+  stages: 1
