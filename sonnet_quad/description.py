@@ -153,17 +153,21 @@ def _field(value, field: Field, where: str, section: dict):
     raise AssertionError(f"unknown field kind {field.kind!r}")
 
 
+def _same_keys(raw: dict, expected: dict, path: pathlib.Path, prefix: str, noun: str):
+    for key in raw:
+        if key not in expected:
+            allowed = ", ".join(expected)
+            raise DescriptionError(f"{path}: {prefix}{key}: unknown {noun} (expected {allowed})")
+    for key in expected:
+        if key not in raw:
+            raise DescriptionError(f"{path}: {prefix}{key}: missing {noun}")
+
+
 def _section(raw, name: str, fields: dict, path: pathlib.Path) -> dict:
     if not isinstance(raw, dict):
         raise DescriptionError(f"{path}: {name}: must be a mapping of keys, got {raw!r}")
 
-    for key in raw:
-        if key not in fields:
-            expected = ", ".join(fields)
-            raise DescriptionError(f"{path}: {name}.{key}: unknown key (expected {expected})")
-    for key in fields:
-        if key not in raw:
-            raise DescriptionError(f"{path}: {name}.{key}: missing key")
+    _same_keys(raw, fields, path, f"{name}.", "key")
 
     # Count keys go first because list lengths are checked against them.
     order = sorted(fields, key=lambda key: fields[key].kind != "count")
@@ -236,13 +240,7 @@ def load(path) -> Description:
     if not isinstance(raw, dict):
         raise DescriptionError(f"{path}: top level must be a mapping of sections, got {type(raw).__name__}")
 
-    for name in raw:
-        if name not in SECTIONS:
-            expected = ", ".join(SECTIONS)
-            raise DescriptionError(f"{path}: {name}: unknown section (expected {expected})")
-    for name in SECTIONS:
-        if name not in raw:
-            raise DescriptionError(f"{path}: {name}: missing section")
+    _same_keys(raw, SECTIONS, path, "", "section")
 
     built = {}
     for name, fields in SECTIONS.items():

@@ -6,33 +6,20 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .. import kit
+from ..layout import METALS as METAL_NAMES, VIAS as VIA_NAMES
+
 # LAYERS
-POLYRES = (128, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
-
-METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),
-}
-
+POLYRES = kit.LAYERS["PolyRes"]
+GATPOLY = kit.LAYERS["GatPoly"]
+CONT = kit.LAYERS["Cont"]
+MIM = kit.LAYERS["MIM"]
+VMIM = kit.LAYERS["Vmim"]
+METALS = {name: kit.LAYERS[name] for name in METAL_NAMES}
 VIAS = [  # via, lower metal, upper metal
-    ("Via1", (19, 0), "Metal1", "Metal2"),
-    ("Via2", (29, 0), "Metal2", "Metal3"),
-    ("Via3", (49, 0), "Metal3", "Metal4"),
-    ("Via4", (66, 0), "Metal4", "Metal5"),
-    ("TopVia1", (125, 0), "Metal5", "TopMetal1"),
-    ("TopVia2", (133, 0), "TopMetal1", "TopMetal2"),
+    (via, kit.LAYERS[via], METAL_NAMES[level], METAL_NAMES[level + 1]) for level, via in enumerate(VIA_NAMES)
 ]
-
-LABEL_DATATYPES = (25, 2)  # text, pin
+LABEL_DATATYPES = (kit.TEXT_DATATYPE, kit.PIN_DATATYPE)
 SUPPLY = "vss"
 ARRAY_KINDS = {"rarray_": "rppd", "carray_": "cmim"}
 GDS_HEADER = b"\x00\x06\x00\x02"
