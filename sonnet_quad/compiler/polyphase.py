@@ -167,16 +167,13 @@ def draw(section, cell_circuit, layout=None):
     res = _uniform(cell_circuit.devices, "rppd")
     cap = _uniform(cell_circuit.devices, "cap_cmim")
     halves = [r // 2 for r in section.r_units]
-    side, size, assignment, spares, taps, lanes = floorplan(section)
+    side, size, assignment, _, taps, lanes = floorplan(section)
     top = layout.create_cell(section.name)
     name = section.name
 
     # capacitor array, built in the lead frame
-    groups = {}
+    groups = {(i, j): capacitor_array.DUMMY for i in range(size) for j in range(size)}
     for quadrant in range(PHASES):
-        for i in range(size):
-            for j in range(size):
-                groups.setdefault((i, j), capacitor_array.DUMMY)
         for site, stage in assignment.items():
             groups[rotate(site, size, quadrant)] = (quadrant, stage)
     caps = capacitor_array.draw(layout, f"carray_{name}", cap["w"], groups)
