@@ -29,6 +29,7 @@ def build_all(description_path, out_dir):
         layout.write(str(gds))
         gds_paths[name] = gds
         section = getattr(design, name)
+        unit = polyphase.units(section)
         record = {
             "cell": name,
             "sense": section.sense,
@@ -36,8 +37,8 @@ def build_all(description_path, out_dir):
             "realized_poles_mhz": [round(p, 3) for p in cell_circuit.notes["realized_poles_mhz"]],
             "r_units": list(section.r_units),
             "c_units": list(section.c_units),
-            "unit_r_ohm": round(polyphase.units(section).r_ohm, 3),
-            "unit_c_ff": round(polyphase.units(section).c_ff, 3),
+            "unit_r_ohm": round(unit.r_ohm, 3),
+            "unit_c_ff": round(unit.c_ff, 3),
             "layout": facts,
         }
         (out_dir / "cells" / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
