@@ -6,9 +6,9 @@ export PDK_ROOT
 
 SOURCES := $(shell find sonnet_quad -name '*.py') $(DESIGN)
 
-.PHONY: all cells test signoff mc corners clean
+.PHONY: all cells extract test note signoff mc corners clean
 
-all: cells
+all: cells $(BUILD)/doc/budget.rst
 
 cells: $(BUILD)/cells/.stamp
 
@@ -16,8 +16,23 @@ $(BUILD)/cells/.stamp: $(SOURCES)
 	$(PYTHON) -m sonnet_quad.build $(DESIGN) $(BUILD)
 	touch $@
 
-test:
+# signoff's own extraction, read by the phase-symmetry check and the ac bench
+extract: $(BUILD)/extracted/.stamp
+
+$(BUILD)/extracted/.stamp: $(BUILD)/cells/.stamp
+	signoff extract signoff/dqdc.toml irpf qgen
+	touch $@
+
+test: extract
 	$(PYTHON) -m pytest -q
+
+# the budget note is generated; signoff holds the committed copy in doc/ equal to the built one
+$(BUILD)/doc/budget.rst: $(SOURCES) signoff/dqdc.limits.toml
+	mkdir -p $(dir $@)
+	$(PYTHON) -m sonnet_quad.analysis.note $(DESIGN) $@
+
+note: $(BUILD)/doc/budget.rst
+	cp $< doc/budget.rst
 
 signoff: cells
 	signoff run signoff/dqdc.toml

@@ -18,8 +18,8 @@ Tests in ``tests/test_polyphase.py`` hold the quarter-turn symmetry of the drawi
 Rules for the parts not built yet
 ---------------------------------
 
-These rules come from the second review of the plan (``doc/design_review.rst``, S1 to S3) and bind the later cells.
+These rules come from the second and third reviews of the plan (``doc/design_review.rst``, S1 to S3 and F1 to F5) and bind the later cells.
 
-- ``rfbuf``: the collector loads are fed through an sg13_hv device that limits their rise to about 1 µs whatever the slew of ``vddbuf``, and the vce bench ramps ``vddbuf`` in 10 ns as well as in 1 µs. The device's drop must fit the slow_hot headroom windows.
-- ``dqdc``: the top cell is extracted with ``parasitics = "rc"`` for every image-rejection run. The wires between ``dqmix`` and ``irpf``, and between ``rfbuf`` and ``dqmix``, are drawn with equal length and via count by phase, and a check reads them from the extracted top cell.
-- Verilog-A model: its parameters are the gain, pole shifts and I/Q imbalance fitted to the extracted block at one operating point, and its 1 dB agreement with the transistor-level block is tested at other frequencies and with the planted irpf resistor error.
+- ``rfbuf``: the collector loads are fed through an sg13_hv_pmos header that is held off until a detector sees the bases up, and the vce bench ramps ``vddbuf`` in 10 ns as well as in 1 µs. A detector on the replica base node does not serve, because that node is stiff and rises with the rail. In the studies of ``benches/studies/`` it let Vce reach 1.98 V at fast_cold in a 100 ns ramp, while a detector on a copy of the base feed (the same RC, loading neither) held it to 1.31 V. The header dropped 43 mV at slow_hot in those studies, with the tail node at 0.22 V and the base-collector junction 0.17 V reverse-biased.
+- ``dqdc``: the first conv run on the extracted top cell is timed with ``parasitics = "rc"``, which is kept if it fits the CI budget. Otherwise the top is simulated with "c", and the phase-symmetry check on an "rc" extraction of the top bounds every four-phase net between cells (0.3 Ω and 1 fF on the IF nets). The four IF routes from ``dqmix`` to the ``irpf`` corners have equal length, width, via count and neighbours. A nodal solve of the irpf behind 550 Ω gives 68.5 dB for 1 Ω more on both Q inputs, 58.6 dB for 3 Ω and 38.5 dB for 30 Ω (``tests/test_analysis.py``).
+- Verilog-A model: the polyphase parts are built from the extracted R and C of ``qgen`` and ``irpf``, and only the mixer's gain and I/Q imbalance are fitted, once, at tt and 200 MHz. The 1 dB agreement is tested without refitting at IF 40 and 48 MHz, on one mismatch sample and on the planted-fault copy rebuilt from its own extracted values. A nodal solve shows why a model set from the description alone fails: 2% more capacitance in the middle irpf stage moves the ideal rejection at 44 MHz from 89.0 to 78.2 dB.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Three reviewers who had no part in the plan each hunted one kind of failure, and a fourth report confirmed some of their findings and added R11. They worked by reading and hand calculation, and nothing was simulated. S1 to S3 are three cases from a second review, also found by reading. All three hold against the plan. Where a test or run does not exist yet, the table names the later issue that builds it.
+This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Three reviewers who had no part in the plan each hunted one kind of failure, and a fourth report confirmed some of their findings and added R11. They worked by reading and hand calculation, and nothing was simulated. S1 to S3 are three cases from a second review, also found by reading, and each was then shown by the shortest simulation or nodal solve that holds it. F1 to F5 come from a third review of the plan after the first cells were extracted, by one reviewer who worked cases by hand and with small ngspice runs. H1 to H4 were found by the hand analysis of the whole chain (``doc/budget.rst``) and the buffer studies in ``benches/studies/``. Where a test or run does not exist yet, the table names the later issue that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -17,26 +17,26 @@ This table lists every finding on the down-converter plan with its severity, its
      - With 50% LO phases the tied mixer outputs close a ring of eight switches through the four RF nodes. The buffer load drops to 44 to 181 Ω and the block gain to about −23 dB.
      - blocking
      - 25% non-overlapping LO pulses from a NOR of adjacent divider phases. Ideal conversion gain rises from 2/π to 0.90.
-     - Not built yet: the ideal-chain hand analysis (hand-analysis issue), an lochain bench showing no two LO phases above threshold at once at every CI corner (mixer and LO chain issue), the conv bench gain row (assembled-block issue).
-     - Fixed in the plan, not built yet.
+     - ``tests/test_analysis.py``: the ideal 25% commutator converts with 0.90 and a stiff time-domain run reproduces it, and tied outputs under a 50% LO lose more than 15 dB in the time-domain chain (20.7 dB at tt, ``doc/budget.rst``). Not built yet: the lochain overlap bench (mixer and LO chain issue) and the conv gain row (assembled-block issue).
+     - Fixed in the plan. Hand analysis in CI; benches not built yet.
    * - R2
      - The dissertation's five-stage qgen (66 − j84 Ω per pin at 200 MHz) behind 50 Ω per pin and 10 pF Cin loses 12 dB, not 7 dB, which leaves the block at −9.4 to −9.9 dB at tt.
      - blocking
      - Three-stage qgen at 1, 2 and 4 kΩ (poles 530, 265 and 133 MHz) with 5 pF Cin, −6.3 dB front end. Every hand-analysis gain figure includes the source, Cin, the buffer input and the IF load.
-     - Not built yet: the gain-budget test and its ``.ac`` comparison at one frequency (hand-analysis issue), the conv bench gain row (assembled-block issue).
-     - Fixed in the plan. The description holds the three-stage qgen. Tests not built yet.
+     - ``tests/test_budget.py``: the gain budget starts from the source with Cin (removing the source moves the front end by 0.35 dB, Cin by 1.56 dB), and the front end agrees with an ngspice ``.ac`` run of the qgen schematic. ``tests/test_ppf_ac.py`` compares each cell's sequence gains with ngspice. Not built yet: the conv gain row (assembled-block issue).
+     - Fixed. The budget gives −3.5 dB at tt and −4.6 dB at slow_hot (``doc/budget.rst``) against the −8 dB row.
    * - R3
      - At slow_hot the buffer stack leaves the base-collector junction 0.05 V forward at DC and 0.39 V forward at −10 dBm. A base divider at 0.58 · vddbuf puts the tail in triode at tt and slow_hot.
      - blocking
      - I·RL near 0.45 V, base bias from an npn13G2 replica that holds the tail node near 0.25 V, and the headroom windows of the plan (Budgets).
-     - Not built yet: the headroom test at every CI corner (hand-analysis issue), the vce bench operating point and an rfbuf bench printing tail Vds and Vbc at slow_hot (buffer issue).
-     - Fixed in the plan, not built yet.
+     - ``tests/test_budget.py``: the slow_hot windows (tail Vds +0.234 V, base-collector −0.125 V at DC and +0.086 V at the −10 dBm peak), each with a description change just inside and just past it. Not built yet: the rfbuf bench and the vce bench operating point (buffer issue).
+     - Fixed in the plan and the description. Hand analysis in CI; benches not built yet.
    * - R4
      - With a constant-gm bias, I·RL spans 0.43 to 0.89 V over the CI corners. Vce at fast_cold reaches 1.51 to 1.61 V at −10 dBm, while slow_hot headroom needs I·RL of at most 0.31 to 0.44 V.
      - blocking
      - Bias current from an rppd resistor on vddbuf into an hv nMOS diode, mirrored to the tails. I·RL then follows the rail, and there is no zero-current state.
-     - Not built yet: the vce bench with both supply ramps, the operating point and the −10 dBm transient at every corner (buffer issue), the Vce window test (hand-analysis issue).
-     - Fixed in the plan, not built yet.
+     - ``tests/test_budget.py``: Vce at fast_cold at the −10 dBm peak (1.14 V) and with no collector current (1.32 V), each with a description change just past it. Not built yet: the vce bench with both ramps at every corner (buffer issue).
+     - Fixed in the plan and the description. Hand analysis in CI; bench not built yet.
    * - R5
      - The plan's example description failed its own loader. 125 Ω and 250 fF units miss the 987 MHz pole by +3.2% or −14%, two irpf poles need prime unit counts, and split arms need an even resistor count.
      - major
@@ -47,26 +47,26 @@ This table lists every finding on the down-converter plan with its severity, its
      - With no sense key, one compiler gives qgen and irpf the same sequence, so the irpf either passes the image or the product lands at 444 MHz.
      - major
      - A ``sense`` key per section (qgen lead, irpf lag, mirror images) and one convention for the slave divider output as Q_LO.
-     - Not built yet: the ideal-chain sense test and the ``.ac`` comparison of each cell's passed sequence (hand-analysis issue), the conv bench IRR row (assembled-block issue).
-     - Fixed in the plan. The description holds the sense keys. Tests not built yet.
+     - ``tests/test_analysis.py``: the time-domain chain passes the wanted tone and rejects the image by 86.5 dB, an irpf of the wrong sense passes the image (−71.8 dB) and a qgen of the wrong sense loses 38 dB of gain. ``tests/test_ppf_ac.py`` checks each cell's passed sequence in ngspice and that a deck run with the wrong sense is caught. Not built yet: the conv IRR row (assembled-block issue).
+     - Fixed. Hand analysis and ac bench in CI; conv row not built yet.
    * - R7
      - 100 mV peak from 100 Ω is −19.0 dBm, not −20 dBm. The buffer IIP3 referred to the source is +3.5 to +8.8 dBm, not +13 dBm, and the cascade came to +2.2 to +4.2 dBm against the +5 dBm row.
      - major
      - One dBm helper, P = Voc²/(8 · 100 Ω). The plan states the gain plus IIP3 figure of merit and the degeneration that trades one for the other.
-     - Not built yet: the dBm helper test pinning −20 dBm to 89.4 mV and the IIP3 extraction test against a known cubic (hand-analysis issue), the iip3 bench row (assembled-block issue).
-     - Fixed in the plan, not built yet.
+     - ``tests/test_analysis.py``: the dBm helper gives 89.4 mV at −20 dBm, and 100 mV is −19.0 dBm. ``tests/test_budget.py`` compares the switch intercept with an ngspice two-tone run. Not built yet: the IIP3 extraction against a known cubic and the iip3 row (assembled-block issue).
+     - Fixed. The budget closes the IIP3 row at +5.35 dBm at slow_hot only with 110 Ω of degeneration (H1).
    * - R8
      - ε has independent gain and phase parts, so its tail is Rayleigh. With σ = 0.006 per part, 500 samples all pass 40 dB with only 14% odds.
      - major
      - σ of at most 0.0045 per part (97% odds). A nodal Monte Carlo with 30 µm² rppd arms gives about 58 dB on the worst of 500.
-     - Not built yet: the hand-analysis Monte Carlo against the kit's mismatch cards (hand-analysis issue), the irr_mc row with 40 samples in CI and 500 in ``make mc`` (assembled-block issue).
-     - Fixed in the plan, not built yet.
+     - ``tests/test_mismatch.py``: the Rayleigh odds (σ 0.006 gives 14.4% for 500 samples at 40 dB, σ 0.0045 gives 97.5%), the kit's mismatch cards against an ngspice draw, and a seeded nodal Monte Carlo of the irpf (worst of 500 at 60.65 dB, seed 1). Not built yet: the irr_mc row (assembled-block issue).
+     - Fixed. Budget closes with the kit's cards (H3).
    * - R9
      - A resistor at twice its size in the last irpf stage leaves IRR at 48.5 dB or more at the CI corners, and 10% in the first stage still gives 41.5 to 43.5 dB. The planted fault is never caught.
      - major
-     - One arm of the first irpf stage is mis-sized in both views by at least 20%, the amount the hand analysis shows takes IRR below 35 dB at all three CI corners.
-     - Not built yet: the ``[[fault]]`` entry with ``fails = "spec:irr"`` (assembled-block issue), the sensitivity test that sets its size (hand-analysis issue).
-     - Fixed in the plan, not built yet.
+     - One whole arm of the first irpf stage is mis-sized in both views, by an amount the hand analysis shows takes IRR below 35 dB at all three CI corners (F3).
+     - ``tests/test_mismatch.py``: one first-stage arm needs −28.6% or +38.3% to fall below 35 dB at all three CI corners, ±20% leaves 36.9 to 39.8 dB, and the chosen −50% leaves 28.1 to 29.0 dB. Not built yet: the ``[[fault]]`` patch with ``fails = "spec:irr"`` (assembled-block issue).
+     - Fixed in the analysis. The fault size is −50% (the arm at two units). Patch not built yet.
    * - R10
      - The Metal5 enclosure of each MIM (Mim.c) and spacing add 21 to 23% per unit, and dummy rings add 275 and 209 sites. The block comes to about 207,000 µm² against the 200,000 µm² row.
      - major
@@ -80,20 +80,74 @@ This table lists every finding on the down-converter plan with its severity, its
      - Not built yet: a recorded timing of the conv bench and CI wall time on a 2-core machine (assembled-block issue).
      - Fixed in the plan, not built yet.
    * - S1
-     - At fast_cold a 100 ns vddbuf ramp to 1.98 V turns the reference and tails on near 0.8 V (40 ns), but the bases, with a time constant up to 85 ns, reach at most 0.66 V by 100 ns. The HBTs stay off, the tails hold the emitters near 0 V and the collectors follow the rail, so Vce is about 1.98 V against 1.5 V. The vce bench ramps only in 1 µs. Found by reading, and nothing was simulated.
+     - At fast_cold a 100 ns vddbuf ramp to 1.98 V turns the reference and tails on early, but the bases, with a time constant up to 85 ns, lag. The HBTs stay off, the tails hold the emitters near 0 V and the collectors follow the rail. A schematic study of one buffer half (``benches/studies/``) shows it: Vce reaches 1.98 V in the 100 ns and the 10 ns ramp, with the bases at 0.52 V at the end of the 100 ns ramp, and 1.12 V in a 1 µs ramp.
      - major
-     - The collector loads are fed through an sg13_hv device that limits their rise to about 1 µs at any vddbuf slew, and the vce bench gains a 10 ns vddbuf ramp. The device's drop must still fit the slow_hot headroom windows.
-     - Not built yet: the 10 ns ramp in the vce bench (buffer issue).
-     - Not built yet. The rule goes into the buffer's description and the case onto the pending list.
+     - The collector loads are fed through an hv pMOS header held off until the bases are up, and the vce bench ramps vddbuf in 10 ns as well as 1 µs (F1). A detector on the replica base node does not serve (H2).
+     - ``benches/studies/`` (run by hand, not in CI). Not built yet: the 10 ns ramp in the vce bench (buffer issue).
+     - Still open. The rule is in the design notes and the vce row stays on the pending list.
    * - S2
-     - The plan keeps "c" parasitics on the top cell as a speed lever, which reports no wire resistance. If both Q wires from dqmix to irpf are 100 µm longer than the I wires (0.3 µm wide, about 0.09 Ω/sq), 30 Ω in a path of about 550 Ω source and 1 kΩ filter moves the Q amplitude by about 2%, which by 4/ε² alone limits IRR to 40 dB. The phase-symmetry check reads only the polyphase cells. Found by reading, and nothing was simulated.
+     - With "c" parasitics on the top cell, unequal wiring resistance on the IF nets is not seen. A nodal solve of the irpf fed from 550 Ω into 0.25 pF gives 38.5 dB of image rejection with 30 Ω more on both Q inputs (100 µm of 0.3 µm Metal2), 58.6 dB with 3 Ω and 68.5 dB with 1 Ω, against 89.0 dB clean.
      - major
-     - dqdc is extracted with "rc" for every image-rejection run, and the wires between cells are checked for equal length by phase. qgen and irpf are already extracted with "rc".
-     - Not built yet: the dqdc extraction setting and the wire-length check (assembled-block issue).
-     - Not built yet. The rule goes into the description and the case onto the pending list.
+     - The top cell is extracted with "rc" if the timed conv run fits the budget, and the phase-symmetry check on an "rc" extraction of the top bounds every four-phase net between cells (F5). The four IF routes are drawn equal and shielded (F2).
+     - ``tests/test_analysis.py`` (the nodal cases). ``sonnet_quad/checks/phase_symmetry.py`` runs on the polyphase cells. Not built yet: the check on the top cell and the timed conv run (assembled-block issue).
+     - Still open. The irr row stays on the pending list.
    * - S3
-     - A Verilog-A model set only from the description cannot match the extracted block's IRR within 1 dB. A one-off calculation of the ideal irpf (three RC stages, poles 55.3, 44.2 and 33.2 MHz, ideal sources, no load) gives a rejected-to-passed ratio at 44 MHz of 3.61e-5 (−88.9 dB), the product of 0.114, 0.00227 and 0.140. With 2% more C in the middle stage it gives 1.22e-4 (−78.3 dB), 10.5 dB less. A nodal solve of the whole cascade gives the same figures. A 0.1% I/Q imbalance alone limits rejection to 66.0 dB by 4/ε². The figures came from ``python3 irpf_ratio.py``, a one-off numpy script that is not in the tree.
+     - A Verilog-A model set from the description alone cannot match the extracted block's IRR within 1 dB. The ideal irpf rejects the image sequence at 44 MHz by 89.0 dB, and 2% more capacitance in every middle-stage arm gives 78.2 dB, 10.8 dB less. A 0.1% I/Q imbalance alone limits rejection to 66.0 dB by 4/ε².
      - major
-     - The model carries gain, pole-shift and I/Q-imbalance parameters fitted to the extracted block at one operating point, and the 1 dB agreement is tested at other frequencies and with the planted resistor error.
-     - Not built yet: the model against the transistor-level block (model issue).
-     - Not built yet. The rule goes into the model's description.
+     - The polyphase parts of the model come from the extracted R and C, and only the mixer's gain and I/Q imbalance are fitted (F4).
+     - ``tests/test_analysis.py`` (the nodal case). Not built yet: the model comparison bench (model issue).
+     - Still open. The rule is in the design notes.
+   * - F1
+     - No fixed series device meets both the supply-slew rule and the slow_hot headroom. A follower that drops 0.48 V at no current drops 0.8 to 0.94 V at 0.7 mA at slow_hot and forward-biases the base-collector junction by 0.7 V.
+     - critical
+     - An hv pMOS header on the collector loads, held off until the bases are up. The buffer studies measured a 43 mV drop at slow_hot with the tail node at 0.22 V. The budget sizes the header at 1000/0.45 µm for 33 to 42 mV.
+     - ``tests/test_budget.py`` (header drop inside the slow_hot windows). Not built yet: the vce bench with the 10 ns ramp and the rfbuf bench (buffer issue).
+     - Fixed in the plan. Bench not built yet.
+   * - F2
+     - With the 16 switches split into four groups at the irpf corners, a path that differs at one corner (9 Ω on the RF branches, or the LO 2 ps late) costs 54.7 or 62.3 dB while the phase totals stay equal.
+     - major
+     - The switches stay together in ``dqmix``, the four IF routes are matched and shielded, and the check compares switch against switch inside ``dqmix``.
+     - Not built yet: the phase-symmetry check on ``dqmix`` and on the top cell (mixer and assembled-block issues).
+     - Fixed in the plan, not built yet.
+   * - F3
+     - The planted irpf fault was sized too small. A whole first-stage arm at ±20% leaves 36.9 to 39.8 dB over the CI corners and arms (hand analysis, 550 Ω drive), and one unit at +20% leaves 48.3 to 53.1 dB.
+     - major
+     - One whole first-stage arm at −50% (two 250 Ω units), which the hand analysis puts at 28.1 to 29.0 dB at all three CI corners, more than 6 dB under 35 dB.
+     - ``tests/test_mismatch.py`` (the boundaries −28.6% and +38.3% and the chosen size). Not built yet: the fault patch (assembled-block issue).
+     - Fixed in the analysis. Patch not built yet.
+   * - F4
+     - A model fitted at one point misses the planted fault by about 49 dB, and refitted on the faulted copy the test is circular.
+     - major
+     - Polyphase parts from the extracted R and C, mixer gain and I/Q imbalance fitted once, agreement tested at other IF frequencies, on a mismatch sample and on the faulted copy.
+     - Not built yet: the model comparison bench (model issue).
+     - Fixed in the plan, not built yet.
+   * - F5
+     - "rc" extraction keeps every device terminal as a node, about 700 in the polyphase cells alone, and may break the CI time budget on the top cell.
+     - major
+     - The first conv run on the extracted top is timed with "rc". If it does not fit, "c" is used with the phase-symmetry check on an "rc" extraction of the top.
+     - Not built yet: the timed conv run and the top-cell check (assembled-block issue).
+     - Fixed in the plan, not built yet.
+   * - H1
+     - With the plan's 80 Ω of emitter degeneration the budget gives +3.08 dBm of IIP3 at slow_hot against the +5 dBm row, because I·RL falls to 0.37 V at 1.62 V. The buffer term sets it.
+     - major
+     - 110 Ω of degeneration in the description. The budget then closes every row: IIP3 +5.35 dBm and gain −4.58 dB at slow_hot. The margins are thin, 0.35 dB on IIP3 and 7 mV on the base-collector junction at DC at fast_cold, so the buffer issue must confirm them in simulation.
+     - ``tests/test_budget.py`` (the shipped description closes; 80 Ω misses IIP3 at slow_hot). Not built yet: the iip3 bench (assembled-block issue).
+     - Fixed in the description. Margins thin.
+   * - H2
+     - The header's detector on the replica base node fires while the buffer bases are still at 0.7 to 0.8 V, because that node is stiff and rises with the rail. In the buffer study Vce still reaches 1.98 V in a 100 ns ramp and 1.94 V in a 10 ns ramp at fast_cold.
+     - major
+     - The detector watches a copy of the base feed (the same RC, loading neither), which held Vce to 1.31 V in both ramps. That figure moved to 1.39 V at a 5 ps step, so the margin must be shown on the drawn cell.
+     - ``benches/studies/`` (run by hand, not in CI). Not built yet: the vce bench on the rfbuf cell (buffer issue).
+     - Still open. The rule is in the design notes.
+   * - H3
+     - The irpf's gain and phase errors under mismatch are correlated by 0.93, because every first-stage resistor error acts through one combination of the four arms. The irpf alone therefore has a near Gaussian tail, not the Rayleigh tail the plan assumed.
+     - minor
+     - None needed. The seeded Monte Carlo gives a worst of 60.65 dB on 500 samples (seed 1) and the budget closes. The Rayleigh form is kept for the whole block, where the mixer adds independent errors.
+     - ``tests/test_mismatch.py``.
+     - No change.
+   * - H4
+     - The plan's gain budget puts Cac at −0.5 dB and base-current shifts at a few mV. The irpf input is capacitive (551 − 570j Ω at 44 MHz), so 4 pF in series costs 1.2 to 1.6 dB, and base current moves the bias by 43 mV at tt and 104 mV at slow_hot.
+     - minor
+     - The budget counts both. A replica base resistor copies the base-current drop onto the replica. The gain still closes with 3.4 dB to spare at slow_hot.
+     - ``tests/test_budget.py``.
+     - Fixed in the analysis.

@@ -30,13 +30,53 @@ class Polyphase:
 
 
 @dataclass(frozen=True)
+class Mixer:
+    switch_w_um: float
+    switch_l_um: float
+    fingers: int
+    rf_bias_v: float
+
+
+@dataclass(frozen=True)
+class Buffer:
+    current_ma: float
+    load_ohm: float
+    degeneration_ohm: float
+    reference_ohm: float
+    mirror_ratio: int
+    mirror_w_um: float
+    mirror_l_um: float
+    replica_tail_ohm: float
+    header_w_um: float
+    header_l_um: float
+
+
+@dataclass(frozen=True)
+class Coupling:
+    input_pf: float
+    buffer_pf: float
+    input_bias_ohm: float
+    mixer_bias_ohm: float
+
+
+@dataclass(frozen=True)
 class Description:
     path: pathlib.Path
     qgen: Polyphase
     irpf: Polyphase
+    mixer: Mixer | None = None
+    buffer: Buffer | None = None
+    coupling: Coupling | None = None
 
     def polyphase(self) -> tuple[Polyphase, ...]:
         return (self.qgen, self.irpf)
+
+    def chain(self) -> tuple[Mixer, Buffer, Coupling]:
+        """The mixer, buffer and coupling sections, which a chain analysis needs."""
+        for name in CHAIN_SECTIONS:
+            if getattr(self, name) is None:
+                raise DescriptionError(f"{self.path}: {name}: missing section, needed by the chain analysis")
+        return (self.mixer, self.buffer, self.coupling)
 
 
 # SCHEMA
@@ -58,10 +98,43 @@ POLYPHASE_FIELDS = {
     "sense": Field("choice", choices=SENSES),
 }
 
+MIXER_FIELDS = {
+    "switch_w_um": Field("number"),
+    "switch_l_um": Field("number"),
+    "fingers": Field("count"),
+    "rf_bias_v": Field("number"),
+}
+
+BUFFER_FIELDS = {
+    "current_ma": Field("number"),
+    "load_ohm": Field("number"),
+    "degeneration_ohm": Field("number"),
+    "reference_ohm": Field("number"),
+    "mirror_ratio": Field("count"),
+    "mirror_w_um": Field("number"),
+    "mirror_l_um": Field("number"),
+    "replica_tail_ohm": Field("number"),
+    "header_w_um": Field("number"),
+    "header_l_um": Field("number"),
+}
+
+COUPLING_FIELDS = {
+    "input_pf": Field("number"),
+    "buffer_pf": Field("number"),
+    "input_bias_ohm": Field("number"),
+    "mixer_bias_ohm": Field("number"),
+}
+
 SECTIONS = {
     "qgen": POLYPHASE_FIELDS,
     "irpf": POLYPHASE_FIELDS,
+    "mixer": MIXER_FIELDS,
+    "buffer": BUFFER_FIELDS,
+    "coupling": COUPLING_FIELDS,
 }
+
+# A description of the polyphase cells alone leaves out all three; one of them calls for the others.
+CHAIN_SECTIONS = ("mixer", "buffer", "coupling")
 
 
 # YAML READER
@@ -153,13 +226,13 @@ def _field(value, field: Field, where: str, section: dict):
     raise AssertionError(f"unknown field kind {field.kind!r}")
 
 
-def _same_keys(raw: dict, expected: dict, path: pathlib.Path, prefix: str, noun: str):
+def _same_keys(raw: dict, expected: dict, path: pathlib.Path, prefix: str, noun: str, optional=()):
     for key in raw:
         if key not in expected:
             allowed = ", ".join(expected)
             raise DescriptionError(f"{path}: {prefix}{key}: unknown {noun} (expected {allowed})")
     for key in expected:
-        if key not in raw:
+        if key not in raw and key not in optional:
             raise DescriptionError(f"{path}: {prefix}{key}: missing {noun}")
 
 
@@ -225,9 +298,18 @@ def _polyphase(name: str, values: dict, path: pathlib.Path) -> Polyphase:
     )
 
 
+def _plain(kind):
+    def build(name, values, path):
+        return kind(**values)
+    return build
+
+
 BUILDERS = {
     "qgen": _polyphase,
     "irpf": _polyphase,
+    "mixer": _plain(Mixer),
+    "buffer": _plain(Buffer),
+    "coupling": _plain(Coupling),
 }
 
 
@@ -240,10 +322,18 @@ def load(path) -> Description:
     if not isinstance(raw, dict):
         raise DescriptionError(f"{path}: top level must be a mapping of sections, got {type(raw).__name__}")
 
-    _same_keys(raw, SECTIONS, path, "", "section")
+    _same_keys(raw, SECTIONS, path, "", "section", optional=CHAIN_SECTIONS)
+    given = [name for name in CHAIN_SECTIONS if name in raw]
+    for name in CHAIN_SECTIONS:
+        if given and name not in raw:
+            raise DescriptionError(
+                f"{path}: {name}: missing section ({given[0]} is given, and "
+                f"{', '.join(CHAIN_SECTIONS[:-1])} and {CHAIN_SECTIONS[-1]} go together)")
 
     built = {}
     for name, fields in SECTIONS.items():
+        if name not in raw:
+            continue
         values = _section(raw[name], name, fields, path)
         built[name] = BUILDERS[name](name, values, path)
 

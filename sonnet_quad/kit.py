@@ -1,5 +1,7 @@
+import ast
 import functools
 import math
+import operator
 import os
 import re
 import sys
@@ -94,19 +96,55 @@ def _param(text, name, where):
 
 @dataclass(frozen=True)
 class Passives:
-    rsh_rppd: float          # ohm/sq, typical
+    rsh_rppd: float          # ohm/sq
     rppd_dw_subckt: float    # m, added to w in the rppd subcircuit
     rppd_dw_model: float     # m, added again by the r3_cmc card (xw)
     rppd_rzspec: float       # ohm*m, end resistance per width
-    cmim_area: float         # F/m^2, typical
+    rppd_lhead: float        # m, head length in the substrate capacitance
+    rppd_cax: float          # F/um2 of that area, per end
+    rppd_cpx: float          # F/um of that perimeter, per end
+    rppd_tc1: float          # 1/K, sheet resistance
+    rppd_tc2: float          # 1/K2
+    rppd_tc1_ends: float     # 1/K, end resistance
+    cmim_area: float         # F/m^2
     cmim_perimeter: float    # F/m
 
 
+# corner files give some values as products, such as 0.9*1.5E-15
+_NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+_PRODUCT = re.compile(rf"^({_NUMBER})(?:\s*\*\s*({_NUMBER}))*$")
+
+
+def _value(text, where):
+    text = text.strip()
+    if not _PRODUCT.match(text):
+        raise KitError(f"cannot read the value {text!r} in {where}")
+    value = 1.0
+    for factor in text.split("*"):
+        value *= float(factor)
+    return value
+
+
+def _expression_param(text, name, where):
+    match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE*\s]+?)(?:\s*$|\s+\w+\s*=)", text, re.M)
+    if not match:
+        raise KitError(f"{name} not found in {where}")
+    return _value(match.group(1), f"{where} ({name})")
+
+
+RES_CORNERS = ("res_typ", "res_bcs", "res_wcs")
+CAP_CORNERS = ("cap_typ", "cap_bcs", "cap_wcs")
+
+
 @functools.lru_cache(maxsize=None)
-def passives():
+def passives(res="res_typ", cap="cap_typ"):
+    if res not in RES_CORNERS:
+        raise KitError(f"unknown rppd corner {res!r} (expected {', '.join(RES_CORNERS)})")
+    if cap not in CAP_CORNERS:
+        raise KitError(f"unknown cmim corner {cap!r} (expected {', '.join(CAP_CORNERS)})")
     models = model_dir()
-    corner_res = _section(_read(models / "cornerRES.lib"), "res_typ")
-    corner_cap = _section(_read(models / "cornerCAP.lib"), "cap_typ")
+    corner_res = _section(_read(models / "cornerRES.lib"), res)
+    corner_cap = _section(_read(models / "cornerCAP.lib"), cap)
     resistors = _read(models / "resistors_mod.lib")
     rppd = re.search(r"\.subckt rppd .*?\.model res_rppd r3_cmc(.*?)(?:\n\s*\n|\.model|\.ends)", resistors, re.S | re.I)
     if not rppd:
@@ -120,11 +158,17 @@ def passives():
     if not weff:
         raise KitError("rppd weff not found")
     return Passives(
-        rsh_rppd=_param(corner_res, "rsh_rppd", "cornerRES.lib res_typ"),
+        rsh_rppd=_expression_param(corner_res, "rsh_rppd", f"cornerRES.lib {res}"),
         rppd_dw_subckt=float(weff.group(1)),
         rppd_dw_model=_param(rppd.group(1), "xw", "res_rppd") * 1e-6,
         rppd_rzspec=_param(subckt, "rzspec", "rppd"),
-        cmim_area=_param(corner_cap, "cap_carea", "cornerCAP.lib cap_typ"),
+        rppd_lhead=_param(subckt, "lhead", "rppd"),
+        rppd_cax=_param(subckt, "cax", "rppd"),
+        rppd_cpx=_param(subckt, "cpx", "rppd"),
+        rppd_tc1=_param(rppd.group(1), "tc1", "res_rppd"),
+        rppd_tc2=_param(rppd.group(1), "tc2", "res_rppd"),
+        rppd_tc1_ends=_param(rppd.group(1), "tc1rc", "res_rppd"),
+        cmim_area=_expression_param(corner_cap, "cap_carea", f"cornerCAP.lib {cap}"),
         cmim_perimeter=_param(core.group(1), "CJSW", "cmim_core"),
     )
 
@@ -134,14 +178,29 @@ def snap(value_um, step_nm=GRID_NM):
     return round(value_um * 1000 / step_nm) * step_nm / 1000
 
 
-def rppd_resistance(w_um, l_um, bends=0):
-    """Typical resistance of an unbent rppd, body plus both ends."""
+TNOM = 27.0                 # deg C, ngspice default, which the kit keeps
+
+
+def rppd_resistance(w_um, l_um, bends=0, res="res_typ", temp=TNOM):
+    """Resistance of an unbent rppd, body plus both ends."""
     if bends:
         raise KitError("bent rppd units are not used")
-    kit = passives()
+    kit = passives(res)
     w = w_um * 1e-6
     width = w + kit.rppd_dw_subckt + kit.rppd_dw_model
-    return kit.rsh_rppd * l_um * 1e-6 / width + 2 * kit.rppd_rzspec / w
+    rise = temp - TNOM
+    body = kit.rsh_rppd * l_um * 1e-6 / width * (1 + kit.rppd_tc1 * rise + kit.rppd_tc2 * rise ** 2)
+    ends = 2 * kit.rppd_rzspec / w * (1 + kit.rppd_tc1_ends * rise)
+    return body + ends
+
+
+def rppd_end_capacitance(w_um, l_um):
+    """Substrate capacitance at each end of an unbent rppd in F (postsim=0)."""
+    kit = passives()
+    head = kit.rppd_lhead * 1e6
+    area = 0.5 * (l_um + head) * w_um
+    perimeter = l_um + head + w_um
+    return kit.rppd_cax * area + kit.rppd_cpx * perimeter
 
 
 def rppd_length(r_ohm, w_um):
@@ -154,9 +213,9 @@ def rppd_length(r_ohm, w_um):
     return snap(body * width / kit.rsh_rppd * 1e6)
 
 
-def cmim_capacitance(w_um, l_um):
-    """Typical capacitance in fF. The kit scales w and l to plain numbers of um."""
-    kit = passives()
+def cmim_capacitance(w_um, l_um, cap="cap_typ"):
+    """Capacitance in fF. The kit scales w and l to plain numbers of um."""
+    kit = passives(cap=cap)
     return (kit.cmim_area * w_um * l_um + kit.cmim_perimeter * 2 * (w_um + l_um)) * 1e15
 
 
@@ -167,3 +226,135 @@ def cmim_side(c_ff):
     side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * c_ff * 1e-15)) / (2 * area)
     # an even number of grid steps keeps the unit centre on the grid
     return snap(side, 2 * GRID_NM)
+
+
+# HBT MODEL CARD
+HBT_CORNERS = ("hbt_typ", "hbt_bcs", "hbt_wcs")
+HBT_CARD = "sg13g2_hbt_mod.lib"
+
+_ARITHMETIC = {
+    ast.Add: operator.add,
+    ast.Sub: operator.sub,
+    ast.Mult: operator.mul,
+    ast.Div: operator.truediv,
+    ast.Pow: operator.pow,
+}
+
+
+def _evaluate(text, names, where):
+    """A model-card value: numbers, names, + - * / ** and parentheses. SPICE names ignore case."""
+    try:
+        tree = ast.parse(text.strip().strip("'").lower(), mode="eval")
+    except SyntaxError:
+        raise KitError(f"cannot read the value {text!r} in {where}") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise KitError(f"{where}: {text!r} uses {node.id}, which is not defined")
+            return names[node.id]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            operand = value(node.operand)
+            return -operand if isinstance(node.op, ast.USub) else operand
+        if isinstance(node, ast.BinOp) and type(node.op) in _ARITHMETIC:
+            try:
+                return _ARITHMETIC[type(node.op)](value(node.left), value(node.right))
+            except (ZeroDivisionError, OverflowError) as error:
+                raise KitError(f"{where}: {text!r}: {error}") from None
+        raise KitError(f"cannot read the value {text!r} in {where}")
+
+    result = value(tree.body)
+    if not isinstance(result, float) or not math.isfinite(result):
+        raise KitError(f"{where}: {text!r} is not a finite number")
+    return result
+
+
+def _read_latin1(path):
+    # the HBT card carries Latin-1 comments (micro and degree signs)
+    try:
+        return path.read_text(encoding="latin-1")
+    except OSError as error:
+        raise KitError(f"cannot read {path.name}: {error}") from error
+
+
+_ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|[^\s']+)")
+
+
+def _assignments(text):
+    return [(name.lower(), value) for name, value in _ASSIGNMENT.findall(text)]
+
+
+@dataclass(frozen=True)
+class Vbic:
+    """npn13G2 VBIC values of one device at the corner, Nx applied, before temperature mapping."""
+    corner: str
+    nx: int
+    tnom: float             # deg C
+    values: dict            # lower-case card name: value
+
+    def __getattr__(self, name):
+        values = self.__dict__.get("values", {})
+        if name in values:
+            return values[name]
+        raise AttributeError(name)
+
+
+HBT_VALUES = ("is", "nf", "nr", "ibei", "nei", "iben", "nen", "ikf", "vef", "ver", "pe", "me", "aje",
+              "pc", "mc", "ajc", "fc", "cje", "cbeo", "cjc", "cbco", "cjep", "cjcp", "re", "rbx", "rbi",
+              "rcx", "rci", "tf", "ea", "eaie", "eaic", "eane", "xis", "xii", "xin", "tnf", "xre", "xrb",
+              "xrc", "rth", "tnom")
+
+
+@functools.lru_cache(maxsize=None)
+def hbt_model(corner="hbt_typ", nx=1, temp=TNOM):
+    """The npn13G2 card of the kit evaluated at a corner, for Nx emitters, with temper at temp."""
+    if corner not in HBT_CORNERS:
+        raise KitError(f"unknown HBT corner {corner!r} (expected {', '.join(HBT_CORNERS)})")
+    models = model_dir()
+    names = {"temper": float(temp)}
+    for name, text in _assignments(re.sub(r"^\.param", "", _section(_read(models / "cornerHBT.lib"), corner),
+                                          flags=re.M | re.I)):
+        names[name] = _evaluate(text, names, f"cornerHBT.lib {corner} ({name})")
+
+    card = _read_latin1(models / HBT_CARD)
+    subckt = re.search(r"^\.subckt\s+npn13G2\s+c\s+b\s+e\s+bn\s*$(.*?)^\.ends\s+npn13G2\b", card, re.M | re.S | re.I)
+    if not subckt:
+        raise KitError(f"npn13G2 subcircuit not found in {HBT_CARD}")
+    body = subckt.group(1)
+    params = re.match(r"\s*\.param\b(.*?)^(?!\+)", body, re.M | re.S | re.I)
+    model = re.search(r"^\.model\s+npn13G2_NX_vbic\s+npn\s*$(.*?)^(?!\+)", body, re.M | re.S | re.I)
+    if not params or not model:
+        raise KitError(f"npn13G2 parameters or model not found in {HBT_CARD}")
+    for name, text in _assignments(params.group(1)):
+        names[name] = _evaluate(text, names, f"{HBT_CARD} npn13G2 ({name})")
+    names["nx"] = float(nx)
+
+    values = {}
+    for name, text in _assignments(model.group(1)):
+        values[name] = _evaluate(text, names, f"{HBT_CARD} npn13G2_NX_vbic ({name})")
+    missing = [name for name in HBT_VALUES if name not in values]
+    if missing:
+        raise KitError(f"{HBT_CARD} npn13G2_NX_vbic lacks {', '.join(missing)}")
+    return Vbic(corner, nx, values["tnom"], values)
+
+
+# MOS CORNERS
+MOS_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MOS_KINDS = ("lv", "hv")
+
+
+@functools.lru_cache(maxsize=None)
+def mos_corner(process, kind):
+    """(library file, section) of a MOS process corner, checked against the kit's corner file."""
+    if process not in MOS_PROCESSES:
+        raise KitError(f"unknown MOS corner {process!r} (expected {', '.join(MOS_PROCESSES)})")
+    if kind not in MOS_KINDS:
+        raise KitError(f"unknown MOS kind {kind!r} (expected {', '.join(MOS_KINDS)})")
+    library = f"cornerMOS{kind}.lib"
+    section = f"mos_{process}"
+    text = _section(_read(model_dir() / library), section)
+    if not re.search(rf"^\s*\.include\s+sg13g2_mos{kind}_mod\.lib\s*$", text, re.M | re.I):
+        raise KitError(f"{library} {section} does not include the {kind} model card")
+    return library, section

@@ -7,7 +7,7 @@ import textwrap
 
 import pytest
 
-from sonnet_quad.description import Description, DescriptionError, Polyphase, load
+from sonnet_quad.description import Buffer, Coupling, Description, DescriptionError, Mixer, Polyphase, load
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "description"
@@ -41,6 +41,27 @@ def test_shipped_description_loads():
     assert (irpf.name, irpf.stages, irpf.sense) == ("irpf", 3, "lag")
     assert irpf.r_units == (4, 6, 8)
     assert irpf.c_units == (12, 10, 10)
+
+
+def test_shipped_chain_sections_load():
+    mixer, buffer, coupling = load(SHIPPED).chain()
+
+    assert isinstance(mixer, Mixer) and isinstance(buffer, Buffer) and isinstance(coupling, Coupling)
+    assert (mixer.switch_w_um, mixer.switch_l_um, mixer.fingers) == (20.0, 0.13, 10)
+    assert isinstance(mixer.fingers, int)
+    assert (buffer.current_ma, buffer.load_ohm, buffer.degeneration_ohm) == (1.0, 450.0, 110.0)
+    assert isinstance(buffer.mirror_ratio, int)
+    assert (coupling.input_pf, coupling.buffer_pf) == (5.0, 4.0)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        buffer.load_ohm = 500
+
+
+def test_polyphase_only_description_has_no_chain():
+    description = load(CASES / "one_stage.yaml")
+    assert (description.mixer, description.buffer, description.coupling) == (None, None, None)
+    with pytest.raises(DescriptionError) as caught:
+        description.chain()
+    assert str(caught.value).startswith(f"{CASES / 'one_stage.yaml'}: mixer: missing section")
 
 
 def test_shipped_poles_realized_within_two_percent():
@@ -132,6 +153,18 @@ REJECTED = [
     ("pole_past_above.yaml", "qgen.poles_mhz[0]", "-2.01%"),
     ("pole_below_one_unit.yaml", "qgen.poles_mhz[2]", "1 x 100 fF"),
     ("sense_unknown.yaml", "irpf.sense", "must be lead or lag"),
+    ("chain_missing_buffer_key.yaml", "buffer.load_ohm", "missing key"),
+    ("chain_zero_current.yaml", "buffer.current_ma", "greater than zero"),
+    ("chain_negative_coupling.yaml", "coupling.buffer_pf", "greater than zero"),
+    ("chain_negative_bias.yaml", "mixer.rf_bias_v", "greater than zero"),
+    ("chain_string_fingers.yaml", "mixer.fingers", "must be an integer"),
+    ("chain_float_fingers.yaml", "mixer.fingers", "must be an integer"),
+    ("chain_zero_ratio.yaml", "buffer.mirror_ratio", "at least 1"),
+    ("chain_bool_load.yaml", "buffer.load_ohm", "must be a number"),
+    ("chain_unknown_mixer_key.yaml", "mixer.finger_w_um", "unknown key"),
+    ("chain_missing_section.yaml", "coupling", "missing section"),
+    ("chain_section_not_mapping.yaml", "buffer", "must be a mapping"),
+    ("chain_garbled.yaml", "", "parse error"),
 ]
 
 
@@ -162,6 +195,10 @@ def test_parse_error_gives_line():
     assert "line 4, column 16" in rejected(CASES / "garbled_syntax.yaml")
 
 
+def test_garbled_chain_section_gives_line():
+    assert "line 35, column 9" in rejected(CASES / "chain_garbled.yaml")
+
+
 def test_string_path_is_accepted():
     assert load(str(SHIPPED)).qgen.r_units == (4, 8, 16)
 
@@ -169,11 +206,14 @@ def test_string_path_is_accepted():
 def test_load_writes_nothing(tmp_path):
     shutil.copy(SHIPPED, tmp_path / "dqdc.yaml")
     shutil.copy(CASES / "impedance_odd.yaml", tmp_path / "impedance_odd.yaml")
+    shutil.copy(CASES / "chain_zero_current.yaml", tmp_path / "chain_zero_current.yaml")
     before = sorted((path.name, path.stat().st_mtime_ns) for path in tmp_path.iterdir())
 
     load(tmp_path / "dqdc.yaml")
     with pytest.raises(DescriptionError):
         load(tmp_path / "impedance_odd.yaml")
+    with pytest.raises(DescriptionError):
+        load(tmp_path / "chain_zero_current.yaml")
     with pytest.raises(DescriptionError):
         load(tmp_path / "absent.yaml")
 

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -14,7 +13,8 @@ def ngspice_values(tmp_path, w_um, l_um, side_um):
     deck = open(os.path.join(CASES, "unit_values.sp")).read()
     deck = deck.replace(".param rw=3u rl=2.625u cs=12.6u", f".param rw={w_um}u rl={l_um}u cs={side_um}u")
     (tmp_path / "unit_values.sp").write_text(deck)
-    shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    spiceinit = (kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "unit_values.sp"], cwd=tmp_path, env=env,
                          capture_output=True, text=True, timeout=120)

@@ -150,6 +150,7 @@ def circuit(section):
     for i in range(size * size - PHASES * len(assignment)):
         cell.add(Device(f"CD{i + 1}", "cap_cmim", ("vss", "vss"), dict(cap), dummy=True))
     cell.notes["realized_poles_mhz"] = realized_poles(section)
+    cell.notes["sense"] = section.sense
     return cell
 
 

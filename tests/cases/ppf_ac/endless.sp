@@ -1,0 +1,12 @@
+* Control loop that outlasts any time-out
+V1 a 0 dc 1
+R1 a 0 1k
+.control
+op
+let count = 0
+while count < 1e12
+  let count = count + 1
+end
+print count
+.endc
+.end

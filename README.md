@@ -19,7 +19,9 @@ make          # every netlist and layout from designs/dqdc.yaml, into build/
 make test     # the tests
 ```
 
-`make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `.ci/run` does all three with its own Python environment and prints `signoff/pending`.
+`make` also writes the hand-analysis note into `build/doc/budget.rst`, and `make note` copies it to `doc/budget.rst`, which signoff holds equal to the built one. `make test` first runs `signoff extract` on the polyphase cells, because the phase-symmetry check and the ac bench read the extracted netlists. `make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `.ci/run` does all of this with its own Python environment and prints `signoff/pending`.
+
+Tests that fail today stay in the suite and are listed with their reasons in `tests/misses.txt`. pytest reports them at the end of its run, and they do not fail CI.
 
 ## Tools
 
@@ -52,9 +54,51 @@ irpf:
   unit_r_ohm: 250
   unit_c_ff: 240
   sense: lag
+
+mixer:
+  switch_w_um: 20
+  switch_l_um: 0.13
+  fingers: 10
+  rf_bias_v: 0.2
+
+buffer:
+  current_ma: 1.0
+  load_ohm: 450
+  degeneration_ohm: 110
+  reference_ohm: 9050
+  mirror_ratio: 20
+  mirror_w_um: 50
+  mirror_l_um: 1.0
+  replica_tail_ohm: 600
+  header_w_um: 1000
+  header_l_um: 0.45
+
+coupling:
+  input_pf: 5
+  buffer_pf: 4
+  input_bias_ohm: 12000
+  mixer_bias_ohm: 20000
 ```
 
 Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized by whole unit capacitors within 2%. A load that fails names the file and the key, and nothing is written. `make` writes the realized poles of each cell into `build/cells/CELL.json`.
+
+The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A description of the polyphase cells alone may leave all three out, but one of them calls for the other two, and the hand analysis of the chain needs them. Every value is a positive number, and `fingers` and `mirror_ratio` are whole numbers.
+
+| key | meaning |
+|---|---|
+| mixer.switch_w_um, switch_l_um, fingers | one lv nMOS switch, total width |
+| mixer.rf_bias_v | DC level of the mixer RF nodes, so a switch sees vdd less this as gate drive |
+| buffer.current_ma | per transistor at 1.8 V and the typical corner |
+| buffer.load_ohm, degeneration_ohm | collector load and emitter resistor, rppd |
+| buffer.reference_ohm | rppd from `vddbuf` into the hv nMOS diode that sets the bias |
+| buffer.mirror_ratio, mirror_w_um, mirror_l_um | tail over reference current, and the reference diode |
+| buffer.replica_tail_ohm | resistor below the replica's emitter, which sets the tail node |
+| buffer.header_w_um, header_l_um | hv pMOS header that feeds the collector loads |
+| coupling.input_pf, buffer_pf | Cin per RF pin and Cac per phase |
+| coupling.input_bias_ohm | replica node to each RF pin (with Cin it must settle within 85 ns) |
+| coupling.mixer_bias_ohm | each mixer RF node to its bias |
+
+`python3 -m sonnet_quad.analysis.budget [designs/dqdc.yaml]` prints the gain, IIP3, current and headroom budgets of the chain at the CI corners and says which of them close.
 
 ## Layout
 
@@ -62,4 +106,7 @@ Every arm must be an even number of unit resistors, because the layout splits it
 - `sonnet_quad/compiler/polyphase.py` builds the circuit and the layout of a polyphase cell.
 - `sonnet_quad/primitives/` holds the rppd array and the cmim array.
 - `sonnet_quad/checks/edge_dummies.py` checks that every R and C array has tied dummies on its edges (`python3 -m sonnet_quad.checks.edge_dummies build/gds/irpf.gds`).
-- `doc/` holds the design notes, the design review table and the area report.
+- `sonnet_quad/analysis/` holds the hand analysis: the nodal solve of the polyphase cells from their circuit, the time-domain chain with the commutator, the image-rejection equations, the buffer and budget analysis, and the mismatch Monte Carlo.
+- `sonnet_quad/checks/phase_symmetry.py` compares the four phases of an extracted polyphase cell under the ring's rotation (`python3 -m sonnet_quad.checks.phase_symmetry build/extracted/irpf.spice --order 0 3 2 1`).
+- `benches/ppf_ac.sp` is the ac bench of the polyphase cells, and `benches/studies/` holds the buffer ramp studies of the design review.
+- `doc/` holds the design notes, the design review table, the area report and the generated hand-analysis note.
