@@ -1,7 +1,7 @@
 * Polyphase cell: passed and rejected sequence gain at one frequency
 
 * The cell comes from ppf_cell.inc beside this deck, which tests/test_ppf_ac.py writes into each
-* run folder. To run by hand, write it with these lines and run "ngspice -b ppf_ac.sp" there:
+* run folder. To run it outside the tests, write it with these lines and run "ngspice -b ppf_ac.sp" there:
 *   .include /path/to/build/spice/irpf.spice     (or build/extracted/irpf.spice)
 *   .subckt ppf in0 in1 in2 in3 out0 out1 out2 out3 vss
 *   Xcell in0 in1 in2 in3 out0 out1 out2 out3 vss irpf

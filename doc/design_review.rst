@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Three reviewers who had no part in the plan each hunted one kind of failure, and a fourth report confirmed some of their findings and added R11. They worked by reading and hand calculation, and nothing was simulated. S1 to S3 are three cases from a second review, also found by reading, and each was then shown by the shortest simulation or nodal solve that holds it. F1 to F5 come from a third review of the plan after the first cells were extracted, by one reviewer who worked cases by hand and with small ngspice runs. H1 to H4 were found by the hand analysis of the whole chain (``doc/budget.rst``) and the buffer studies in ``benches/studies/``. Where a test or run does not exist yet, the table names the later issue that builds it.
+This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Three reviewers who had no part in the plan each hunted one kind of failure, and a fourth report confirmed some of their findings and added R11. They worked by reading and hand calculation, and nothing was simulated. S1 to S3 are three cases from a second review, also found by reading, and each was then shown by the shortest simulation or nodal solve that holds it. F1 to F5 come from a third review of the plan after the first cells were extracted, by one reviewer who worked cases with hand calculations and small ngspice runs. H1 to H4 were found by the hand analysis of the whole chain (``doc/budget.rst``) and the buffer studies in ``benches/studies/``. Where a test or run does not exist yet, the table names the later issue that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - At fast_cold a 100 ns vddbuf ramp to 1.98 V turns the reference and tails on early, but the bases, with a time constant up to 85 ns, lag. The HBTs stay off, the tails hold the emitters near 0 V and the collectors follow the rail. A schematic study of one buffer half (``benches/studies/``) shows it: Vce reaches 1.98 V in the 100 ns and the 10 ns ramp, with the bases at 0.52 V at the end of the 100 ns ramp, and 1.12 V in a 1 µs ramp.
      - major
      - The collector loads are fed through an hv pMOS header held off until the bases are up, and the vce bench ramps vddbuf in 10 ns as well as 1 µs (F1). A detector on the replica base node does not serve (H2).
-     - ``benches/studies/`` (run by hand, not in CI). Not built yet: the 10 ns ramp in the vce bench (buffer issue).
+     - ``benches/studies/`` (run outside CI). Not built yet: the 10 ns ramp in the vce bench (buffer issue).
      - Still open. The rule is in the design notes and the vce row stays on the pending list.
    * - S2
      - With "c" parasitics on the top cell, unequal wiring resistance on the IF nets is not seen. A nodal solve of the irpf fed from 550 Ω into 0.25 pF gives 38.5 dB of image rejection with 30 Ω more on both Q inputs (100 µm of 0.3 µm Metal2), 58.6 dB with 3 Ω and 68.5 dB with 1 Ω, against 89.0 dB clean.
@@ -137,7 +137,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - The header's detector on the replica base node fires while the buffer bases are still at 0.7 to 0.8 V, because that node is stiff and rises with the rail. In the buffer study Vce still reaches 1.98 V in a 100 ns ramp and 1.94 V in a 10 ns ramp at fast_cold.
      - major
      - The detector watches a copy of the base feed (the same RC, loading neither), which held Vce to 1.31 V in both ramps. That figure moved to 1.39 V at a 5 ps step, so the margin must be shown on the drawn cell.
-     - ``benches/studies/`` (run by hand, not in CI). Not built yet: the vce bench on the rfbuf cell (buffer issue).
+     - ``benches/studies/`` (run outside CI). Not built yet: the vce bench on the rfbuf cell (buffer issue).
      - Still open. The rule is in the design notes.
    * - H3
      - The irpf's gain and phase errors under mismatch are correlated by 0.93, because every first-stage resistor error acts through one combination of the four arms. The irpf alone therefore has a near Gaussian tail, not the Rayleigh tail the plan assumed.

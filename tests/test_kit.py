@@ -1,10 +1,8 @@
 import os
-import re
-import subprocess
 
 import pytest
 
-from sonnet_quad import kit
+from sonnet_quad import kit, spice
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "kit")
 
@@ -13,18 +11,7 @@ def ngspice_values(tmp_path, w_um, l_um, side_um):
     deck = open(os.path.join(CASES, "unit_values.sp")).read()
     deck = deck.replace(".param rw=3u rl=2.625u cs=12.6u", f".param rw={w_um}u rl={l_um}u cs={side_um}u")
     (tmp_path / "unit_values.sp").write_text(deck)
-    spiceinit = (kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "unit_values.sp"], cwd=tmp_path, env=env,
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stderr[-2000:]
-    values = {}
-    for name in ("r_ohm", "c_ff"):
-        match = re.search(rf"^{name} = ([-+0-9.eE]+)", run.stdout, re.M)
-        assert match, f"{name} missing from the ngspice output"
-        values[name] = float(match.group(1))
-    return values
+    return spice.run(tmp_path / "unit_values.sp", ("r_ohm", "c_ff"), tmp_path / "runs").figures
 
 
 @pytest.mark.parametrize("w_um, r_ohm, c_ff", [(3.0, 250, 240), (2.0, 400, 100)])

@@ -1,6 +1,6 @@
 import cmath
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from . import commutator
 from . import polyphase
@@ -84,7 +84,3 @@ def irr_db(chain):
     image = abs(if_output(chain, IMAGE_HZ))
     return 20 * math.log10(wanted / image)
 
-
-def with_sense(circuit_of, section, sense):
-    """A circuit of the section built with the given sense."""
-    return circuit_of(replace(section, sense=sense))

@@ -1,4 +1,4 @@
-* ring, a one-stage lead section written by hand
+* ring, a one-stage lead section written for the phase-symmetry tests
 .subckt ring in0 in1 in2 in3 out0 out1 out2 out3 vss
 XR0a in0__t1 net_a0_0 vss__t0 rppd l=2.625u w=3u b=0
 XR0b net_a0_0__t1 out0__t1 vss__t0 rppd l=2.625u w=3u b=0
