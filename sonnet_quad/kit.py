@@ -73,10 +73,10 @@ def pcell_library():
 
 
 # MODEL CONSTANTS
-def _read(path):
+def _read(path, encoding="utf-8"):
     try:
-        return path.read_text()
-    except OSError as error:
+        return path.read_text(encoding=encoding)
+    except (OSError, UnicodeDecodeError) as error:
         raise KitError(f"cannot read {path.name}: {error}") from error
 
 
@@ -271,14 +271,6 @@ def _evaluate(text, names, where):
     return result
 
 
-def _read_latin1(path):
-    # the HBT card carries Latin-1 comments (micro and degree signs)
-    try:
-        return path.read_text(encoding="latin-1")
-    except OSError as error:
-        raise KitError(f"cannot read {path.name}: {error}") from error
-
-
 _ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|[^\s']+)")
 
 
@@ -318,7 +310,8 @@ def hbt_model(corner="hbt_typ", nx=1, temp=TNOM):
                                           flags=re.M | re.I)):
         names[name] = _evaluate(text, names, f"cornerHBT.lib {corner} ({name})")
 
-    card = _read_latin1(models / HBT_CARD)
+    # the HBT card carries Latin-1 comments (micro and degree signs)
+    card = _read(models / HBT_CARD, encoding="latin-1")
     subckt = re.search(r"^\.subckt\s+npn13G2\s+c\s+b\s+e\s+bn\s*$(.*?)^\.ends\s+npn13G2\b", card, re.M | re.S | re.I)
     if not subckt:
         raise KitError(f"npn13G2 subcircuit not found in {HBT_CARD}")

@@ -10,16 +10,16 @@ import numpy as np
 
 from .. import description, kit
 from ..compiler import polyphase as compiler
-from . import buffer, commutator, polyphase, power
+from . import buffer, chain, commutator, polyphase, power
 from .network import GROUND, series_rc
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "designs" / "dqdc.yaml"
 
-RF_HZ = 200e6
-IF_HZ = 44e6
+RF_HZ = chain.WANTED_HZ
+IF_HZ = chain.IF_HZ
 PIN_OHM = power.SOURCE_OHM / 2          # in series with each RF pin
-IF_LOAD_FARAD = 0.25e-12
+IF_LOAD_FARAD = chain.LOAD_FARAD
 LO_CHAIN_MA = 1.5                       # the plan's estimate for divider, 25% gates and drivers
 SUM_MIN_DB = -3.0                       # gain plus IIP3, with both rows met
 SWITCH_VDS = 0.01                       # V across the switch when its resistance is read

@@ -8,16 +8,16 @@ import numpy as np
 
 from .. import description, kit
 from ..compiler import polyphase as compiler
-from . import polyphase
+from . import chain, polyphase
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "designs" / "dqdc.yaml"
 LIMITS = ROOT / "signoff" / "dqdc.limits.toml"
 
 # IF DRIVE OF THE IRPF
-IF_HZ = 44e6
+IF_HZ = chain.IF_HZ
 MIXER_SOURCE_OHM = 550.0    # the buffer's 450 ohm collector load plus the mixer switch on-resistance
-IF_LOAD_FARAD = 0.25e-12    # the baseband input on every IF pin
+IF_LOAD_FARAD = chain.LOAD_FARAD    # the baseband input on every IF pin
 DRIVE = polyphase.Drive(MIXER_SOURCE_OHM, IF_LOAD_FARAD)
 
 SEED = 1
@@ -189,9 +189,7 @@ def i_output(volts):
 
 def image_rejection(circuit, corner=polyphase.TYPICAL, errors=None, drive=DRIVE, freq=IF_HZ):
     """Wanted over image at V(out0) - V(out2) in dB, the wanted tone on the passed sequence."""
-    wanted = polyphase.passed(circuit)
-    passed_out = polyphase.solve(circuit, freq, polyphase.sequence(wanted), drive, corner, errors)
-    image_out = polyphase.solve(circuit, freq, polyphase.sequence(polyphase.other(wanted)), drive, corner, errors)
+    passed_out, image_out = polyphase.image_outputs(circuit, freq, drive, corner, errors)
     return polyphase.db(i_output(passed_out) / i_output(image_out)), passed_out, image_out
 
 

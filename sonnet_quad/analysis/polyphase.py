@@ -137,9 +137,15 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
-def irr_db(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
-    """Image rejection at the I output V(out0) - V(out2): the passed sequence over the rejected one."""
+def image_outputs(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
+    """Output phase voltages for the wanted tone on the passed sequence and the image on the other."""
     sense = passed(circuit)
     wanted = solve(circuit, freq, sequence(sense), drive, corner, errors)
     image = solve(circuit, freq, sequence(other(sense)), drive, corner, errors)
+    return wanted, image
+
+
+def irr_db(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
+    """Image rejection at the I output V(out0) - V(out2): the passed sequence over the rejected one."""
+    wanted, image = image_outputs(circuit, freq, drive, corner, errors)
     return 20 * math.log10(abs(wanted[0] - wanted[2]) / abs(image[0] - image[2]))
