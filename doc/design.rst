@@ -4,16 +4,19 @@ Down-converter design notes
 Polyphase cells
 ---------------
 
-``qgen`` and ``irpf`` are drawn by one compiler from their sections of the description. Every arm of a stage is a series chain of rppd units (3 µm wide, 2.625 µm long, 249.9 Ω each at the typical corner) and a group of cmim units in parallel (8.11 µm or 12.6 µm square, 99.96 fF or 240.2 fF). The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
+``qgen`` and ``irpf`` are drawn by one compiler from their sections of the description. Every arm of a stage is two rppd devices in series, one for each half, 3 µm wide and as long as the half-arm needs (5.52 µm for 500 Ω up to 22.9 µm for 2 kΩ), and a group of cmim units in parallel (8.11 µm or 12.6 µm square, 99.96 fF or 240.2 fF). The description's ``unit_r_ohm`` sets the arm value in whole units and the length of the dummies. The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
 
 The floorplan has four-fold rotational symmetry about the cell centre, so a quarter turn maps phase k onto phase k + 1 together with all its wiring.
 
 - The capacitors of every phase and stage form one square cmim array in the middle. Phase k owns one quadrant, filled column by column with its stages in order. A ring of dummy units surrounds the array, and spare sites at the end of a quadrant are dummies too. Units of one group are joined by Metal5 and TopMetal1 bridges. Dummies tie both plates to ``vss`` through TopVia1 in the bridge gaps.
-- Each side carries the resistors of one phase in a band. Half of every arm sits in an array of units with current along the side, the other half in an array of units with current across it, so every arm has the same mix of orientations. Each array has a dummy at both ends of every row and a dummy row below and above, all tied to ``vss``, with a substrate tap under the frame on each side.
-- Bottom plates reach their band on Metal4. Top plates reach the next band on TopMetal2 lanes that run along the dummy ring. Four Metal3 tracks per band carry the stage nodes, and the input and output tracks end in pins at the cell edge.
+- A live unit must not face a live unit of another quadrant and another stage, because that pair couples neighbouring phases across stages and moves the nulls. When the plain fill would do so (``qgen``), each quadrant grows by one column and one row of dummies along its outer edges.
+- Each side carries the resistors of one phase in a band. The first halves sit in array a, turned so that their current runs across the side, and the second halves in array b, with current along it, so every arm has the same mix of orientations. Each array row holds a dummy, the live device and a dummy end to end, with a dummy row below and above. Dummies keep the live drawing but carry their body on GatPoly, without PolyRes, HeatRes or EXTBlock, so neither KLayout nor Magic extracts them and the simulation carries none. They are tied to ``vss`` with a substrate tap under the frame on each side.
+- Array b sits beside array a. The link between the halves of an arm leaves a downwards, runs under it, rises in the gap and enters b, the first stage outermost, so no two links cross. Links and the band routes are Metal2 doubled on Metal3.
+- Four Metal3 tracks per band carry the stage nodes, each between ``vss`` shields. A route that passes another node's track does so on Metal1 over a Metal2 ``vss`` patch (resistor fans from below), on Metal5 under a Metal4 patch (bottom plate taps from above) or on TopMetal2 over a Metal4 patch (top plate lanes), and it rises or drops only to the track of its own node. Even 1 fF from an input track to an output track fills the nulls, because it bypasses every stage.
+- Bottom plates reach their band on Metal4 under the dummy ring and then Metal5. Top plates reach the next band on TopMetal2 lanes that run below the taps and over the dummy ring. The band is placed under the taps and landings it serves, clear of every foreign tap and landing, which keeps the tracks short. The input and output tracks end in pins at the cell edge.
 - The lag cell is the lead cell mirrored about its vertical axis, with phase k renamed −k. Pins of phase k sit on the same side in both cells.
 
-Tests in ``tests/test_polyphase.py`` hold the quarter-turn symmetry of the drawing and the mirror relation between the two senses, and ``tests/test_edge_dummies.py`` runs the edge-dummy check on both cells.
+Tests in ``tests/test_polyphase.py`` hold the quarter-turn symmetry of the drawing and the mirror relation between the two senses, ``tests/test_edge_dummies.py`` runs the edge-dummy check on both cells, and ``tests/test_ppf_sweep.py`` puts the extracted nulls against the realized poles. The extracted figures are in ``doc/polyphase.rst``.
 
 Rules for the parts not built yet
 ---------------------------------
@@ -21,5 +24,5 @@ Rules for the parts not built yet
 These rules come from the second and third reviews of the plan (``doc/design_review.rst``, S1 to S3 and F1 to F5) and bind the later cells.
 
 - ``rfbuf``: the collector loads are fed through an sg13_hv_pmos header that is held off until a detector sees the bases up, and the vce bench ramps ``vddbuf`` in 10 ns as well as in 1 µs. A detector on the replica base node does not serve, because that node is stiff and rises with the rail. In the studies of ``benches/studies/`` it let Vce reach 1.98 V at fast_cold in a 100 ns ramp, while a detector on a copy of the base feed (the same RC, loading neither) held it to 1.31 V. The header dropped 43 mV at slow_hot in those studies, with the tail node at 0.22 V and the base-collector junction 0.17 V reverse-biased.
-- ``dqdc``: the first conv run on the extracted top cell is timed with ``parasitics = "rc"``, which is kept if it fits the CI budget. Otherwise the top is simulated with "c", and the phase-symmetry check on an "rc" extraction of the top bounds every four-phase net between cells (0.3 Ω and 1 fF on the IF nets). The four IF routes from ``dqmix`` to the ``irpf`` corners have equal length, width, via count and neighbours. A nodal solve of the irpf behind 550 Ω gives 68.5 dB for 1 Ω more on both Q inputs, 58.6 dB for 3 Ω and 38.5 dB for 30 Ω (``tests/test_analysis.py``).
-- Verilog-A model: the polyphase parts are built from the extracted R and C of ``qgen`` and ``irpf``, and only the mixer's gain and I/Q imbalance are fitted, once, at tt and 200 MHz. The 1 dB agreement is tested without refitting at IF 40 and 48 MHz, on one mismatch sample and on the planted-fault copy rebuilt from its own extracted values. A nodal solve shows why a model set from the description alone fails: 2% more capacitance in the middle irpf stage moves the ideal rejection at 44 MHz from 89.0 to 78.2 dB.
+- ``dqdc``: the first conv run on the extracted top cell is timed with ``parasitics = "rc"``, which is kept if it fits the CI budget. Otherwise the top is simulated with "c", and the phase-symmetry check on an "rc" extraction of the top bounds every four-phase net between cells (0.3 Ω and 1 fF on the IF nets). The four IF routes from ``dqmix`` to the ``irpf`` corners have equal length, width, via count and neighbours. A nodal solve of the irpf behind 550 Ω gives 68.5 dB for 1 Ω more on both Q inputs, 58.5 dB for 3 Ω and 38.5 dB for 30 Ω (``tests/test_analysis.py``).
+- Verilog-A model: the polyphase parts are built from the extracted R and C of ``qgen`` and ``irpf``, and only the mixer's gain and I/Q imbalance are fitted, once, at tt and 200 MHz. The 1 dB agreement is tested without refitting at IF 40 and 48 MHz, on one mismatch sample and on the planted-fault copy rebuilt from its own extracted values. A nodal solve shows why a model set from the description alone fails: 2% more capacitance in the middle irpf stage moves the ideal rejection at 44 MHz from 90.1 to 77.9 dB.

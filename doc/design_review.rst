@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Three reviewers who had no part in the plan each hunted one kind of failure, and a fourth report confirmed some of their findings and added R11. They worked by reading and hand calculation, and nothing was simulated. S1 to S3 are three cases from a second review, also found by reading, and each was then shown by the shortest simulation or nodal solve that holds it. F1 to F5 come from a third review of the plan after the first cells were extracted, by one reviewer who worked cases with hand calculations and small ngspice runs. H1 to H4 were found by the hand analysis of the whole chain (``doc/budget.rst``) and the buffer studies in ``benches/studies/``. Where a test or run does not exist yet, the table names the later issue that builds it.
+This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Findings R1 to R11 come from the first review, in which the plan was read for one kind of failure at a time and the cases were worked with hand calculations. A second pass over the same cases confirmed some of them and added R11. Nothing was simulated in that review. S1 to S3 are three cases from a second review, also found by reading, and each was then shown by the shortest simulation or nodal solve that holds it. F1 to F5 come from a third review of the plan after the first cells were extracted, in which the cases were worked with hand calculations and small ngspice runs. H1 to H4 were found by the hand analysis of the whole chain (``doc/budget.rst``) and the buffer studies in ``benches/studies/``. P1 to P7 are the faults of the first polyphase layouts that only extraction showed and what their repair found, with the figures of ``doc/polyphase.rst``. G1 onwards come from a separate review of that repair, made by reading the change and running short cases on it. Where a test or run does not exist yet, the table names the later issue that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -54,12 +54,12 @@ This table lists every finding on the down-converter plan with its severity, its
      - major
      - One dBm helper, P = Voc²/(8 · 100 Ω). The plan states the gain plus IIP3 figure of merit and the degeneration that trades one for the other.
      - ``tests/test_analysis.py``: the dBm helper gives 89.4 mV at −20 dBm, and 100 mV is −19.0 dBm. ``tests/test_budget.py`` compares the switch intercept with an ngspice two-tone run. Not built yet: the IIP3 extraction against a known cubic and the iip3 row (assembled-block issue).
-     - Fixed. The budget closes the IIP3 row at +5.35 dBm at slow_hot only with 110 Ω of degeneration (H1).
+     - Fixed. The budget closes the IIP3 row at +5.29 dBm at slow_hot only with 110 Ω of degeneration (H1).
    * - R8
      - ε has independent gain and phase parts, so its tail is Rayleigh. With σ = 0.006 per part, 500 samples all pass 40 dB with only 14% odds.
      - major
      - σ of at most 0.0045 per part (97% odds). A nodal Monte Carlo with 30 µm² rppd arms gives about 58 dB on the worst of 500.
-     - ``tests/test_mismatch.py``: the Rayleigh odds (σ 0.006 gives 14.4% for 500 samples at 40 dB, σ 0.0045 gives 97.5%), the kit's mismatch cards against an ngspice draw, and a seeded nodal Monte Carlo of the irpf (worst of 500 at 60.65 dB, seed 1). Not built yet: the irr_mc row (assembled-block issue).
+     - ``tests/test_mismatch.py``: the Rayleigh odds (σ 0.006 gives 14.4% for 500 samples at 40 dB, σ 0.0045 gives 97.5%), the kit's mismatch cards against an ngspice draw, and a seeded nodal Monte Carlo of the irpf (worst of 500 at 60.75 dB, seed 1). Not built yet: the irr_mc row (assembled-block issue).
      - Fixed. Budget closes with the kit's cards (H3).
    * - R9
      - A resistor at twice its size in the last irpf stage leaves IRR at 48.5 dB or more at the CI corners, and 10% in the first stage still gives 41.5 to 43.5 dB. The planted fault is never caught.
@@ -86,13 +86,13 @@ This table lists every finding on the down-converter plan with its severity, its
      - ``benches/studies/`` (run outside CI). Not built yet: the 10 ns ramp in the vce bench (buffer issue).
      - Still open. The rule is in the design notes and the vce row stays on the pending list.
    * - S2
-     - With "c" parasitics on the top cell, unequal wiring resistance on the IF nets is not seen. A nodal solve of the irpf fed from 550 Ω into 0.25 pF gives 38.5 dB of image rejection with 30 Ω more on both Q inputs (100 µm of 0.3 µm Metal2), 58.6 dB with 3 Ω and 68.5 dB with 1 Ω, against 89.0 dB clean.
+     - With "c" parasitics on the top cell, unequal wiring resistance on the IF nets is not seen. A nodal solve of the irpf fed from 550 Ω into 0.25 pF gives 38.5 dB of image rejection with 30 Ω more on both Q inputs (100 µm of 0.3 µm Metal2), 58.5 dB with 3 Ω and 68.5 dB with 1 Ω, against 90.1 dB clean.
      - major
      - The top cell is extracted with "rc" if the timed conv run fits the budget, and the phase-symmetry check on an "rc" extraction of the top bounds every four-phase net between cells (F5). The four IF routes are drawn equal and shielded (F2).
      - ``tests/test_analysis.py`` (the nodal cases). ``sonnet_quad/checks/phase_symmetry.py`` runs on the polyphase cells. Not built yet: the check on the top cell and the timed conv run (assembled-block issue).
      - Still open. The irr row stays on the pending list.
    * - S3
-     - A Verilog-A model set from the description alone cannot match the extracted block's IRR within 1 dB. The ideal irpf rejects the image sequence at 44 MHz by 89.0 dB, and 2% more capacitance in every middle-stage arm gives 78.2 dB, 10.8 dB less. A 0.1% I/Q imbalance alone limits rejection to 66.0 dB by 4/ε².
+     - A Verilog-A model set from the description alone cannot match the extracted block's IRR within 1 dB. The ideal irpf rejects the image sequence at 44 MHz by 90.1 dB, and 2% more capacitance in every middle-stage arm gives 77.9 dB, 12.2 dB less. A 0.1% I/Q imbalance alone limits rejection to 66.0 dB by 4/ε².
      - major
      - The polyphase parts of the model come from the extracted R and C, and only the mixer's gain and I/Q imbalance are fitted (F4).
      - ``tests/test_analysis.py`` (the nodal case). Not built yet: the model comparison bench (model issue).
@@ -130,7 +130,7 @@ This table lists every finding on the down-converter plan with its severity, its
    * - H1
      - With the plan's 80 Ω of emitter degeneration the budget gives +3.08 dBm of IIP3 at slow_hot against the +5 dBm row, because I·RL falls to 0.37 V at 1.62 V. The buffer term sets it.
      - major
-     - 110 Ω of degeneration in the description. The budget then closes every row: IIP3 +5.35 dBm and gain −4.58 dB at slow_hot. The margins are thin, 0.35 dB on IIP3 and 7 mV on the base-collector junction at DC at fast_cold, so the buffer issue must confirm them in simulation.
+     - 110 Ω of degeneration in the description. The budget then closes every row: IIP3 +5.29 dBm and gain −4.49 dB at slow_hot. The margins are thin, 0.29 dB on IIP3 and 7 mV on the base-collector junction at DC at fast_cold, so the buffer issue must confirm them in simulation.
      - ``tests/test_budget.py`` (the shipped description closes; 80 Ω misses IIP3 at slow_hot). Not built yet: the iip3 bench (assembled-block issue).
      - Fixed in the description. Margins thin.
    * - H2
@@ -142,7 +142,7 @@ This table lists every finding on the down-converter plan with its severity, its
    * - H3
      - The irpf's gain and phase errors under mismatch are correlated by 0.93, because every first-stage resistor error acts through one combination of the four arms. The irpf alone therefore has a near Gaussian tail, not the Rayleigh tail the plan assumed.
      - minor
-     - None needed. The seeded Monte Carlo gives a worst of 60.65 dB on 500 samples (seed 1) and the budget closes. The Rayleigh form is kept for the whole block, where the mixer adds independent errors.
+     - None needed. The seeded Monte Carlo gives a worst of 60.75 dB on 500 samples (seed 1) and the budget closes. The Rayleigh form is kept for the whole block, where the mixer adds independent errors.
      - ``tests/test_mismatch.py``.
      - No change.
    * - H4
@@ -151,3 +151,87 @@ This table lists every finding on the down-converter plan with its severity, its
      - The budget counts both. A replica base resistor copies the base-current drop onto the replica. The gain still closes with 3.4 dB to spare at slow_hot.
      - ``tests/test_budget.py``.
      - Fixed in the analysis.
+   * - P1
+     - Wiring added 25 to 64 Ω to every node of the first polyphase layouts on 0.31 µm Metal2, 3 to 11% of each arm. The extracted irpf nulls sat 4 to 8% low and its image rejection at 44 MHz fell from 89 dB to 68.3 dB with ideal sources.
+     - blocking
+     - One rppd per half-arm, Metal2 routes doubled on Metal3, filled vias, and a band placed under the taps and landings it serves. Each arm end now sees 6 to 8 Ω to its capacitor group.
+     - ``tests/test_ppf_sweep.py`` (each extracted null within 1% of its realized pole, and irpf rejection at 44 MHz of at least 80 dB from 550 Ω into 0.25 pF), ``python3 -m sonnet_quad.sweep``.
+     - Rejection met, 91.1 dB. Three of the six nulls are 1.29 to 1.84% low, listed misses.
+   * - P2
+     - The two extracted cells held 640 rppd devices, 456 of them dummies, and took 684 CPU-s per 300 ns transient with KLU on this machine against about 40 CPU-s that the CI budget leaves them.
+     - blocking
+     - Dummies drawn on GatPoly without the rppd markers, which no extraction sees, one device per half-arm, and KLU for every bench through signoff's ``[spice] options``.
+     - ``python3 -m sonnet_quad.timing`` (tables in ``doc/polyphase.rst``), ``tests/test_timing.py`` (log parser, and KLU against the default solver on the extracted qgen).
+     - Reduced to about 147 CPU-s. The target is missed, and the ``vss`` network of the extraction is the next cut.
+   * - P3
+     - Coupling that bypasses stages fills and moves the nulls. 0.54 fF from the input to the output of one phase, where an input fan ran under an output lane, moved the irpf nulls by up to 3%. Unshielded tracks and crossings held up to 32 fF between consecutive nodes of one phase.
+     - blocking
+     - Shields between the tracks, a ``vss`` patch under or over every crossing of another node's track, routes that rise or drop only at their own track, and a band kept clear of foreign taps and landings.
+     - ``tests/test_ppf_sweep.py`` on the extracted cells.
+     - Reduced. 0.29 fF (irpf) and 0.19 fF (qgen) from each input to the output of its own phase remain, and alone they move the irpf nulls by up to 1.5% (G3). 1.0 fF (qgen) and 1.45 fF (irpf) between the first-stage node and the neighbouring phase's output remain as well.
+   * - P4
+     - A unit facing a unit of the neighbouring quadrant in another stage couples neighbouring phases across stages. The plain ``qgen`` fill put its third stage against the next quadrant's first.
+     - major
+     - A dummy column and row along the outer edges of each quadrant when the plain fill would face other stages.
+     - ``tests/test_polyphase.py`` (no such pair in either cell, the plain qgen fill has one, and a hand-made case each way).
+     - Fixed.
+   * - P5
+     - The shields and patches load every node. The extracted qgen passes the wanted sequence with −6.15 dB at 200 MHz against −4.41 dB drawn, and the irpf loses 0.39 dB. The hand budget of ``doc/budget.rst`` has drawn values only and closes the gain row at slow_hot with 3.51 dB to spare. With the extracted capacitance of both cells added, the margin falls to 1.27 dB (G4).
+     - major
+     - None yet. The budget must take the extracted sequence gains, and the qgen shields and patches can shrink where the nulls allow.
+     - ``tests/test_ppf_ac.py`` (the extracted passed-gain comparisons stand as listed misses with these figures).
+     - Open.
+   * - P6
+     - On the extracted irpf, phase 0 has 0.014 to 0.019 Ω less than the other three phases on eleven paths between its first and third capacitor groups and their tracks, over the 0.01 Ω tolerance of the phase-symmetry check. The four quadrants are drawn by one function through a quarter turn.
+     - minor
+     - None. The difference is 1.9e-5 of a 1 kΩ arm, far below any rejection figure, and was not traced into the extraction.
+     - ``tests/test_phase_symmetry.py`` (listed misses on irpf, qgen passes).
+     - Open.
+   * - P7
+     - The repaired cells take 116,100 µm² (irpf) and 67,081 µm² (qgen), 183,181 µm² together against 96,237 µm² before, which leaves 17,000 µm² of the 200,000 µm² area row for the rest of the block.
+     - blocking for the area row
+     - Not yet. The levers are the empty corners of each cell, folding the longest qgen half-arms, and narrower shields and patches.
+     - signoff's area figures (``doc/polyphase.rst``). The area row stays on the pending list until the top cell exists.
+     - Open.
+   * - G1
+     - When the top plate lanes are packed at the closest spacing, a ``vss`` patch under one lane touches the landing stack of the next. An irpf with a fourth stage then built without error and shorted every internal node to ``vss``, and a qgen of 50 fF units the same way. The shipped cells had 1.3 µm to spare.
+     - major
+     - Lanes keep at least 3 µm apart, enough for a landing and the patch beside it. A description that no longer fits fails in one line naming the file.
+     - ``tests/test_polyphase.py``: a connectivity probe finds no live resistor head on ``vss`` in either cell or in the four-stage irpf (it finds 24 at the old spacing), sees a head joined to the frame on purpose, and the 50 fF qgen fails in one line.
+     - Fixed.
+   * - G2
+     - A qgen with one or two capacitors per stage, or with five stages, stops with "no free tap column" from the floorplan, with a traceback.
+     - major
+     - The build now fails in one line naming the file for every description the compiler cannot draw. Drawing them is left to the loader and registry issue.
+     - ``tests/test_polyphase.py`` (the one-line failure on the 50 fF qgen). The tap-column cases are in the loader and registry issue.
+     - Open.
+   * - G3
+     - The extraction still holds 0.29 fF between in(k) and out(k) of irpf and 0.19 fF in qgen. A nodal solve of the drawn irpf with only that capacitor added moves its nulls by −0.93%, +1.48% and −0.53% and leaves 76.9 dB at 44 MHz, so this coupling alone spends the 1% budget of the nulls. Lanes held 3 µm inside the dummy ring cut it to 0.18 fF but cost DRC and moved other nulls further.
+     - major
+     - Not found yet. The candidates are the fringe around the crossing patches and the lanes beside the first-stage plates.
+     - ``tests/test_ppf_sweep.py`` (listed misses).
+     - Open.
+   * - G4
+     - ``analysis.budget`` with the extracted node and ``vss`` capacitance of both cells added gives −6.73 dB of gain at slow_hot, 1.27 dB from the −8 dB row, and IIP3 +7.16 dBm, against −4.49 dB and +5.29 dBm on drawn values.
+     - major
+     - The budget should read each cell's network from the extraction when it exists and say which view it used.
+     - Not built yet. The run was a scratch solve outside the project.
+     - Open.
+   * - G5
+     - With KLU the extracted cells take 162 CPU-s per 300 ns together, 83 CPU-s with every ``vss`` node merged, and 46 CPU-s with wiring resistors under 0.5 Ω shorted and capacitors under 0.01 fF dropped as well, which keeps the nulls within 0.04% and the rejection within 0.4 dB. Merging ``vss`` alone does not reach 40 CPU-s.
+     - blocking for the CI budget
+     - The layout must yield fewer pieces, ``vss`` as a few wide plates with few ties and fewer small pieces of signal wire, because signoff's extraction is not post-processed.
+     - ``python3 -m sonnet_quad.timing`` (``doc/polyphase.rst``).
+     - Open.
+   * - G6
+     - Magic's 0.014 to 0.019 Ω difference on irpf phase 0 (P6) is above the 0.01 Ω tolerance, so the phase-symmetry check cannot pass the clean irpf and its mutation cases there stand as misses. The turned copies of the GDS are identical layer by layer. The ``--order`` help implied that the direction round the ring mattered, but both directions compare the same pairs.
+     - major, for the guard
+     - The tolerance stays, because a gate is not eased. The help text now says both directions compare the same pairs. The qgen cases and the hand-written ring cover the check's limits.
+     - ``tests/test_phase_symmetry.py`` (including the resistance limit on the hand-written ring).
+     - Open.
+   * - G7
+     - At the three CI corners the extracted irpf rejects the image at 44 MHz by 91.1 dB (tt), 72.5 dB (slow_hot) and 60.1 dB (fast_cold), against 90.1, 70.0 and 61.9 dB drawn. A nodal model of the extracted netlist matches the sweep. The null misses split roughly into wiring resistance (−0.9%, −1.5%, −1.0%), the ``postsim`` model (+0.6%, +0.4%, +0.3%), capacitance in parallel with each group (about −0.6%) and G3.
+     - minor
+     - All of these are the same in the four phases, so each stage's half-arm length could absorb them, trimmed from the extracted netlist on the 5 nm grid.
+     - ``tests/test_ppf_sweep.py``.
+     - Open.

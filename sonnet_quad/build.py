@@ -38,6 +38,8 @@ def build_all(description_path, out_dir):
             "r_units": list(section.r_units),
             "c_units": list(section.c_units),
             "unit_r_ohm": round(unit.r_ohm, 3),
+            "arm_ohm": [round(ohm, 3) for ohm in polyphase.arm_resistances(cell_circuit)],
+            "half_length_um": polyphase.half_lengths(section),
             "unit_c_ff": round(unit.c_ff, 3),
             "layout": facts,
         }
@@ -54,6 +56,10 @@ def main(argv=None):
         paths = build_all(args.description, args.out_dir)
     except desc.DescriptionError as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        # a description that loads can still ask for a floorplan the compiler cannot draw
+        print(f"error: {args.description}: {error}", file=sys.stderr)
         return 1
     for name, path in paths.items():
         print(f"{name}: {path}")

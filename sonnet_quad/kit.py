@@ -38,6 +38,9 @@ LAYERS = {
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
     "PolyRes": (128, 0),
+    "HeatRes": (52, 0),
+    "EXTBlock": (111, 0),
+    "SalBlock": (28, 0),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

@@ -17,13 +17,14 @@ class ViaRule:
     space: int
     below: int      # enclosure by the lower metal
     above: int      # enclosure by the upper metal
+    array_space: int = 0    # in one direction, for arrays of more than 3 by 3 cuts
 
 
 VIA_RULES = {
-    "Via1": ViaRule(190, 220, 60, 60),
-    "Via2": ViaRule(190, 220, 60, 60),
-    "Via3": ViaRule(190, 220, 60, 60),
-    "Via4": ViaRule(190, 220, 60, 60),
+    "Via1": ViaRule(190, 220, 60, 60, 290),
+    "Via2": ViaRule(190, 220, 60, 60, 290),
+    "Via3": ViaRule(190, 220, 60, 60, 290),
+    "Via4": ViaRule(190, 220, 60, 60, 290),
     "TopVia1": ViaRule(420, 420, 100, 420),
     "TopVia2": ViaRule(900, 1060, 500, 500),
 }
@@ -76,6 +77,9 @@ class Canvas:
         shape = db.Box(int(x1), int(y1), int(x2), int(y2)).transformed(self.trans)
         self.cell.shapes(layer(self.layout, name)).insert(shape)
 
+    def region(self, name, region):
+        self.cell.shapes(layer(self.layout, name)).insert(region.transformed(self.trans))
+
     def centred(self, name, x, y, width, height):
         self.box(name, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
@@ -111,6 +115,61 @@ def via_array(canvas, via, x, y, columns, rows):
         for j in range(rows):
             canvas.box(via, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + rule.size, y0 + j * pitch + rule.size)
     return (columns - 1) * pitch + rule.size, (rows - 1) * pitch + rule.size
+
+
+def via_fill(canvas, via, box):
+    """As many cuts as the box holds inside the enclosure of both metals."""
+    rule = VIA_RULES[via]
+    x1, y1, x2, y2 = box
+    margin = max(rule.below, rule.above) + 5       # room to snap the centre to the grid
+    pitch = rule.size + rule.space
+    columns = (x2 - x1 - 2 * margin + rule.space) // pitch
+    rows = (y2 - y1 - 2 * margin + rule.space) // pitch
+    if columns < 1 or rows < 1:
+        raise ValueError(f"{via}: box {box} holds no cut")
+    pitch_y = pitch
+    if columns > 3 and rows > 3 and rule.array_space > rule.space:
+        pitch_y = rule.size + rule.array_space
+        rows = max(3, (y2 - y1 - 2 * margin + rule.array_space) // pitch_y)
+        if rows == 3:
+            pitch_y = pitch
+    step = kit.GRID_NM
+    x0 = (x1 + x2) // 2 // step * step - ((columns - 1) * pitch + rule.size) // 2
+    y0 = (y1 + y2) // 2 // step * step - ((rows - 1) * pitch_y + rule.size) // 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * pitch, y0 + j * pitch_y
+            canvas.box(via, x, y, x + rule.size, y + rule.size)
+    return columns * rows
+
+
+STRAP_INSET = 600
+
+
+def strap(canvas, box, joined=None):
+    """A Metal2 route doubled on Metal3, joined by Via2 over the joined part (all of it by default)."""
+    canvas.box("Metal2", *box)
+    canvas.box("Metal3", *box)
+    # cuts keep clear of the ends, where the route meets other straps and their cuts
+    x1, y1, x2, y2 = joined or box
+    x1, y1, x2, y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+    long_x = x2 - x1 >= y2 - y1
+    inset = (STRAP_INSET, 0) if long_x else (0, STRAP_INSET)
+    x1, y1, x2, y2 = x1 + inset[0], y1 + inset[1], x2 - inset[0], y2 - inset[1]
+    pad = VIA_RULES["Via2"].size + 2 * VIA_RULES["Via2"].below + 10
+    if x2 - x1 >= pad and y2 - y1 >= pad:
+        via_fill(canvas, "Via2", (x1, y1, x2, y2))
+
+
+def stack_box(canvas, box, lower, upper):
+    """Via stack filling a box, with the box drawn on every metal it passes."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    if first >= last:
+        raise ValueError(f"stack from {lower} to {upper}")
+    for metal in METALS[first:last + 1]:
+        canvas.box(metal, *box)
+    for via in VIAS[first:last]:
+        via_fill(canvas, via, box)
 
 
 def via_pad(via, count):

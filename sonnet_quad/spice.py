@@ -23,6 +23,33 @@ class SpiceError(RuntimeError):
     pass
 
 
+PPF_PORTS = "in0 in1 in2 in3 out0 out1 out2 out3 vss"
+
+
+def ppf_include(cell, netlist, params=(), csparams=(), klu=False):
+    """Text of ppf_cell.inc, which wraps a polyphase cell as subcircuit ppf for the benches.
+
+    The netlist's port order is checked first. params and csparams are (name, text) pairs."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SpiceError(f"{netlist}: no such netlist")
+    header = f".subckt {cell} {PPF_PORTS}".split()
+    if not any(line.split() == header for line in netlist.read_text().splitlines()):
+        raise SpiceError(f"{netlist}: no '{' '.join(header)}' line")
+    lines = [
+        f'.include "{netlist.resolve()}"',
+        f".subckt ppf {PPF_PORTS}",
+        f"Xcell {PPF_PORTS} {cell}",
+        ".ends ppf",
+    ]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in params))
+    lines += [f".csparam {name}={value}" for name, value in csparams]
+    if klu:
+        lines.append(".options klu")
+    return "\n".join(lines) + "\n"
+
+
 @dataclass
 class Result:
     figures: dict

@@ -6,13 +6,27 @@ import klayout.db as db
 
 RPPD = {"w": "3u", "l": "2.62u", "b": "0", "ps": "0.18u"}
 CMIM = {"w": "8.11u", "l": "8.11u"}
-R_PITCH = (4000, 4500)  # dbu
 C_PITCH = 10000
+
+# rppd rows, dbu
+R_WIDTH = 3000
+R_SPARE = 2625  # dummy at each row end
+R_LENGTHS = (2620, 5520, 8420)  # one live row each, bottom first
+R_ROW_PITCH = 5000
+R_END = 610  # body end to unit outline along the current
+R_SIDE = 180  # body side to unit outline across the current
+HEAD_GAP = 600
+FRAME = 400
+FRAME_GAP = 370
 
 # LAYERS
 GATPOLY = (5, 0)
 CONT = (6, 0)
+SALBLOCK = (28, 0)
+HEATRES = (52, 0)
+EXTBLOCK = (111, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL4 = (50, 0)
@@ -31,9 +45,11 @@ ARRAY_PREFIXES = ("rarray_", "carray_")
 class ArrayCell:
     cell: db.Cell
     kind: str
-    rows: int  # grid rows, dummies included
+    rows: int  # dummies included
     columns: int
     labels: list = field(default_factory=list)  # (text, (layer, datatype), point in the array frame)
+    height: int = 0
+    frame: db.Box = None  # a vss bar in the array frame
 
 
 def new_layout():
@@ -66,61 +82,151 @@ def _is_edge(site, rows, columns):
 
 # RESISTOR ARRAY
 
-def resistor_array(layout, name, rows, columns, omit=(), cut=(), dummies=(), bare=(), shift=None, swap=None):
-    """Active grid of rows x columns rppd units inside one dummy on each row end and a dummy row on each side."""
-    unit = layout.create_cell("rppd", "SG13_dev", RPPD)
+def rppd_cell(layout, length, width=R_WIDTH):
+    params = dict(RPPD, w=f"{width / 1000:g}u", l=f"{length / 1000:g}u")
+    return layout.create_cell("rppd", "SG13_dev", params)
+
+
+def dummy_cell(layout, live, length, width=R_WIDTH, extra=(), open_head=False):
+    """The live PCell's shapes less PolyRes, HeatRes, EXTBlock and pins, body on GatPoly.
+
+    With open_head the head beyond the body's far end, which lands on the left when the
+    unit is turned by 90 degrees, has no contact.
+    """
+    name = f"rppd_dummy_w{width}_l{length}" + "".join(f"_{layer}_{datatype}" for layer, datatype in extra)
+    name += "_open" if open_head else ""
+    cell = layout.cell(name)
+    if cell is not None:
+        return cell
     cell = layout.create_cell(name)
-    rows, columns = rows + 2, columns + 2
-    pitch_x, pitch_y = R_PITCH
-    bars = ((-430, -130), (2750, 3050))
+    skip = {POLYRES, HEATRES, EXTBLOCK, METAL1_PIN}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in skip:
+            continue
+        region = db.Region(live.begin_shapes_rec(index))
+        if open_head and (info.layer, info.datatype) == CONT:
+            region -= db.Region(db.Box(-1000, length, width + 1000, length + 1000))
+        if not region.is_empty():
+            cell.shapes(index).insert(region)
+    body = db.Box(0, 0, width, length)
+    for spec in (GATPOLY,) + tuple(extra):
+        cell.shapes(layout.layer(*spec)).insert(body)
+    return cell
+
+
+def _bare_unit(cell, layout, x, y, length, width, live, heads=2):
+    # body and heads with no contact, so no head reaches metal
+    body = (x, y, x + length, y + width)
+    _box(cell, layout, POLYRES if live else GATPOLY, *body)
+    _box(cell, layout, SALBLOCK, x, y - 200, x + length, y + width + 200)
+    _box(cell, layout, GATPOLY, x - 430, y, x, y + width)
+    if heads == 2:
+        _box(cell, layout, GATPOLY, x + length, y, x + length + 430, y + width)
+
+
+def resistor_array(layout, name, lengths=R_LENGTHS, bottom=None, top=None, omit=(), cut=(), dummies=(),
+                   live=(), polyres=(), marked=None, bare=(), headless=(), open_heads=(), shift=None, widths=None,
+                   turn=None):
+    """Rows of rppd along x: a dummy row, one row per live length (dummy, live, dummy) and a dummy row.
+
+    Sites are (row, position) with row 0 at the bottom. Options change single sites: dummies and
+    live swap the drawn kind, polyres and marked add layers to a dummy, widths redraws a unit at
+    another width about the row's centre line, cut leaves a dummy without ties, open_heads drops
+    the contact of a dummy's left head, and bare and headless draw a unit with no contacts,
+    headless with one head only.
+    """
+    marked = marked or {}
     shift = shift or {}
-    swap = swap or {}
+    widths = widths or {}
+    longest = max(lengths, default=R_SPARE)
+    middles = [bottom or longest] + list(lengths) + [top or longest]
+    rows = len(middles)
+    cell = layout.create_cell(name)
+    pcells = {}
 
-    # vss spine and row straps on Metal2
-    _box(cell, layout, METAL2, -2000, -1000, -1500, rows * pitch_y)
-    for row in range(rows):
-        for bottom, top in bars:
-            _box(cell, layout, METAL2, -2000, row * pitch_y + bottom, columns * pitch_x, row * pitch_y + top)
+    def pcell(length, width):
+        if (length, width) not in pcells:
+            pcells[(length, width)] = rppd_cell(layout, length, width)
+        return pcells[(length, width)]
 
-    labels = [("vss", (10, 25), db.Point(-1750, 0))]
-    for row in range(rows):
-        for column in range(columns):
-            site = (row, column)
+    right_edge = max(2 * R_SPARE + middle + 3 * 2 * R_END + 2 * HEAD_GAP for middle in middles)
+    height = (rows - 1) * R_ROW_PITCH + R_WIDTH + 2 * R_SIDE
+    left_frame = db.Box(-FRAME_GAP - FRAME, -1400, -FRAME_GAP, height)
+    right_frame = db.Box(right_edge + FRAME_GAP, -1400, right_edge + FRAME_GAP + FRAME, height)
+    for bar in (left_frame, right_frame, db.Box(left_frame.left, -1400, right_frame.right, -1000)):
+        cell.shapes(layout.layer(*METAL1)).insert(bar)
+    labels = [("vss", (8, 25), db.Point(left_frame.center().x, 0))]
+
+    for row, middle in enumerate(middles):
+        placed = []  # (position, Metal1 pads left to right) of each unit that takes ties
+        x = 0
+        for position, length in enumerate([R_SPARE, middle, R_SPARE]):
+            site = (row, position)
+            start = x
+            x += length + 2 * R_END + HEAD_GAP
             if site in omit:
                 continue
+
+            live_site = position == 1 and 0 < row < rows - 1
+            is_live = (live_site and site not in dummies) or site in live
+            width = widths.get(site, R_WIDTH)
             dx, dy = shift.get(site, (0, 0))
-            x, y = column * pitch_x + dx, row * pitch_y + dy
-
-            if site in bare:
-                # body and heads with no contact, so neither head reaches metal
-                _box(cell, layout, POLYRES, x, y, x + 3000, y + 2620)
-                _box(cell, layout, GATPOLY, x, y - 430, x + 3000, y)
-                _box(cell, layout, GATPOLY, x, y + 2620, x + 3000, y + 3050)
+            left = start + R_END + dx
+            bottom_side = row * R_ROW_PITCH + R_SIDE + (R_WIDTH - width) // 2 + dy
+            if site in bare or site in headless:
+                _bare_unit(cell, layout, left, bottom_side, length, width, is_live, 1 if site in headless else 2)
                 continue
 
-            pcell = layout.create_cell("rppd", "SG13_dev", swap[site]) if site in swap else unit
-            cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, y)))
-            if not (_is_edge(site, rows, columns) or site in dummies):
-                continue
-            for number, (bottom, top) in enumerate(bars):
-                centre = db.Point(x + 1500, y + (bottom + top) // 2)
-                if site in cut and number == 0:
-                    labels.append(("cut", (8, 25), centre))
-                    continue
-                _square(cell, layout, VIA1, centre, 190)
+            if is_live:
+                unit = pcell(length, width)
+            else:
+                extra = ([POLYRES] if site in polyres else []) + ([marked[site]] if site in marked else [])
+                unit = dummy_cell(layout, pcell(length, width), length, width, extra, site in open_heads)
+            place = db.Trans(db.Trans.R90, left + length, bottom_side)
+            cell.insert(db.CellInstArray(unit.cell_index(), place))
 
-    return ArrayCell(cell, "rppd", rows, columns, labels)
+            pads = sorted((place * box for box in _boxes(unit, layout, METAL1)), key=lambda box: box.left)
+            if site in cut:
+                labels.append(("cut", (8, 25), pads[0].center()))
+                continue
+            if not (live_site and is_live):
+                placed.append((position, pads))
+
+        # ties: row ends to the frame, facing heads of neighbouring dummies joined
+        metal1 = cell.shapes(layout.layer(*METAL1))
+        for position, pads in placed:
+            if position == 0:
+                metal1.insert(db.Box(left_frame.right - 10, pads[0].bottom, pads[0].left + 10, pads[0].top))
+            if position == 2:
+                metal1.insert(db.Box(pads[-1].right - 10, pads[-1].bottom, right_frame.left + 10, pads[-1].top))
+        for (first, pads_a), (second, pads_b) in zip(placed, placed[1:]):
+            if second == first + 1:
+                a, b = pads_a[-1], pads_b[0]
+                metal1.insert(db.Box(a.left, max(a.bottom, b.bottom), b.right, min(a.top, b.top)))
+
+    if turn is not None:
+        cell.transform(turn)
+        labels = [(text, spec, turn * point) for text, spec, point in labels]
+        left_frame = turn * left_frame
+    return ArrayCell(cell, "rppd", rows, 3, labels, height, left_frame)
+
+
+def _boxes(cell, layout, spec):
+    index = layout.find_layer(*spec)
+    return [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each()]
 
 
 # CAPACITOR ARRAY
 
-def capacitor_array(layout, name, rows, columns, omit=(), cut=(), dummies=(), bare=(), shift=None):
+def capacitor_array(layout, name, rows, columns, omit=(), cut=(), dummies=(), bare=(), shift=None, swap=None):
     """Active grid of rows x columns cmim units inside a ring of dummies."""
     unit = layout.create_cell("cmim", "SG13_dev", CMIM)
     cell = layout.create_cell(name)
     rows, columns = rows + 2, columns + 2
     pitch = C_PITCH
     shift = shift or {}
+    swap = swap or {}
 
     # vss spines on Metal4 and TopMetal2, joined by a via stack
     height = rows * pitch
@@ -152,7 +258,8 @@ def capacitor_array(layout, name, rows, columns, omit=(), cut=(), dummies=(), ba
                 _box(cell, layout, METAL5, x - 600, y - 600, x + 8710, y + 8710)
                 continue
 
-            cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(x, y)))
+            pcell = layout.create_cell("cmim", "SG13_dev", swap[site]) if site in swap else unit
+            cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, y)))
             if not (_is_edge(site, rows, columns) or site in dummies):
                 continue
             if site in cut:
@@ -201,14 +308,16 @@ def _is_array(cell):
     return cell.name.startswith(ARRAY_PREFIXES)
 
 
-def _unit_layers(layout):
-    return [index for index in (layout.find_layer(*POLYRES), layout.find_layer(*MIM)) if index is not None]
+def _has(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    return index is not None and not cell.shapes(index).is_empty()
 
 
 def _is_unit_leaf(layout, cell):
     if cell.child_cells():
         return False
-    return any(not cell.shapes(index).is_empty() for index in _unit_layers(layout))
+    dummy = _has(layout, cell, GATPOLY) and _has(layout, cell, SALBLOCK)
+    return dummy or _has(layout, cell, POLYRES) or _has(layout, cell, MIM)
 
 
 def _flatten_except(layout, cell, keep):
@@ -279,13 +388,19 @@ def _clip(cell, layout, spec, region):
 
 
 def cut_tie(layout, top, array, unit, moat=400):
-    """Isolates one terminal of a unit: a moat in its metal around the unit's own plate or bar and no via on it."""
+    """Isolates a unit from its ties: a moat in its metal around its own pads and no via on them.
+
+    An rppd dummy loses both heads, because its poly body joins them. A cmim unit loses its bottom plate.
+    """
     cell = layout.cell(array.cell)
     instance = _unit_instance(cell, unit)
     metal, vias = (METAL1, [VIA1]) if array.kind == "rppd" else (METAL5, [VIA4, TOPVIA1])
     pieces = db.Region(instance.cell.begin_shapes_rec(layout.find_layer(*metal))).transformed(instance.cplx_trans)
-    pad = min(pieces.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
-    keep = db.Region(pad.bbox())
+    if array.kind == "rppd":
+        keep = db.Region([polygon.bbox() for polygon in pieces.each()])
+    else:
+        pad = min(pieces.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+        keep = db.Region(pad.bbox())
 
     for target, trans in ((cell, db.ICplxTrans()), (top, array.trans)):
         local = keep.transformed(trans)

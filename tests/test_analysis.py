@@ -208,7 +208,7 @@ def test_qgen_of_the_wrong_sense_loses_the_wanted_tone(ideal, design):
 
 
 # SECOND REVIEW, CASES 2 AND 3
-@pytest.mark.parametrize("ohm, expected", [(1.0, 68.6), (3.0, 58.6)])
+@pytest.mark.parametrize("ohm, expected", [(1.0, 68.5), (3.0, 58.5)])
 def test_extra_resistance_on_both_q_inputs(cells, ohm, expected):
     _, irpf = cells
     errors = polyphase.Errors(series_ohm={"in1": ohm, "in3": ohm})
@@ -229,5 +229,5 @@ def test_two_percent_more_capacitance_in_the_middle_stage_moves_rejection_by_10_
     clean = polyphase.rejection(irpf, 44e6)
     errors = polyphase.Errors(capacitance={(k, 2): 0.02 for k in range(4)})
     shifted = polyphase.rejection(irpf, 44e6, errors=errors)
-    assert clean == pytest.approx(-89.05, abs=0.1)
-    assert shifted - clean == pytest.approx(10.8, abs=0.3)
+    assert clean == pytest.approx(-90.12, abs=0.1)       # one rppd per half-arm, 999.7 ohm in stage 1
+    assert shifted - clean == pytest.approx(12.2, abs=0.3)

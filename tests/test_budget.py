@@ -103,7 +103,7 @@ def test_gain_budget_starts_from_the_source_with_cin(design, corners, found):
     bare = budget.db(budget.front_end(design, corners["tt"], tt.point, source=False).gain)
     open_cin = budget.db(budget.front_end(design, corners["tt"], tt.point, coupling=False).gain)
     neither = budget.db(budget.front_end(design, corners["tt"], tt.point, source=False, coupling=False).gain)
-    assert full == pytest.approx(-5.99, abs=0.1)
+    assert full == pytest.approx(-5.86, abs=0.1)
     assert bare - full == pytest.approx(0.35, abs=0.1)
     assert open_cin - full == pytest.approx(1.56, abs=0.1)
     assert neither - full == pytest.approx(2.07, abs=0.1)
@@ -122,7 +122,10 @@ def test_front_end_agrees_with_the_plan(design, corners, found):
     volts = net.solve(budget.RF_HZ, {"rf_p": 0.5, "rf_n": -0.5})
     passed = polyphase.components([volts[node] for node in polyphase.outputs()])["lead"]
     assert budget.db(2 * passed) == pytest.approx(-6.3, abs=0.1)
-    assert found["tt"].rows()[0][1] == pytest.approx(-6.3, abs=0.4)
+    # 0.44 dB better than the plan, because each half-arm is one rppd with the substrate
+    # capacitance of two ends rather than of eight
+    assert found["tt"].rows()[0][1] == pytest.approx(-5.86, abs=0.1)
+    assert found["tt"].rows()[0][1] > -6.3
 
 
 FRONT_DECK = """front end of dqdc at 200 MHz, source, Cin, bias and base loads around the qgen schematic

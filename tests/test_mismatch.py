@@ -54,16 +54,15 @@ def test_unit_sigmas_by_hand():
     assert mismatch.cmim_sigma(12.6, 12.6) == pytest.approx(0.01 / 12.6, rel=1e-12)
 
 
-def test_arm_sigmas_fall_with_the_square_root_of_the_unit_count(circuit):
-    unit_r = mismatch.rppd_sigma(3.0, 2.625)
+def test_arm_sigmas_fall_with_the_square_root_of_the_device_count(circuit):
     unit_c = mismatch.cmim_sigma(12.6, 12.6)
     sigmas = mismatch.arm_sigmas(circuit)
     assert len(sigmas) == 12
     for (phase, stage), (r, c) in sigmas.items():
-        units_r, units_c = {1: (4, 12), 2: (6, 10), 3: (8, 10)}[stage]
-        assert r == pytest.approx(unit_r / math.sqrt(units_r), rel=1e-9)
+        half_l, units_c = {1: (5.52, 12), 2: (8.42, 10), 3: (11.315, 10)}[stage]
+        assert r == pytest.approx(mismatch.rppd_sigma(3.0, half_l) / math.sqrt(2), rel=1e-9)
         assert c == pytest.approx(unit_c / math.sqrt(units_c), rel=1e-9)
-    assert sigmas[(0, 1)][0] == pytest.approx(0.00278, abs=2e-5)
+    assert sigmas[(0, 1)][0] == pytest.approx(0.00275, abs=2e-5)
 
 
 def run_unit_draws(tmp_path, count=400):
@@ -209,8 +208,8 @@ def test_epsilon_reads_an_input_q_error_back(circuit):
     assert mismatch.equivalent_epsilon(circuit, passed_out, image_out) == pytest.approx(error, rel=1e-6)
 
 
-def test_ideal_irpf_rejects_the_image_by_89_db(circuit):
-    assert mismatch.image_rejection(circuit)[0] == pytest.approx(89.0, abs=0.2)
+def test_ideal_irpf_rejects_the_image_by_90_db(circuit):
+    assert mismatch.image_rejection(circuit)[0] == pytest.approx(90.1, abs=0.2)
 
 
 @pytest.fixture(scope="module")
@@ -277,10 +276,10 @@ def test_bad_corner_tables_fail(name, message):
 
 
 # PLANTED FAULT
-def test_twenty_percent_leaves_37_4_to_39_7_db(circuit, corners):
+def test_twenty_percent_leaves_37_4_to_39_6_db(circuit, corners):
     values = irr_over(circuit, corners, -0.2) + irr_over(circuit, corners, 0.2)
     assert min(values) == pytest.approx(37.4, abs=0.1)
-    assert max(values) == pytest.approx(39.7, abs=0.1)
+    assert max(values) == pytest.approx(39.56, abs=0.1)
     assert max(values) < 40
 
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "phase_symmetry"
 RINGS = {"irpf": [0, 3, 2, 1], "qgen": [0, 1, 2, 3]}
 ENDS = {"first": 0, "last": -1}
+LINK = "m_1"                # the wire between the two halves of a first-stage arm
 
 
 def extracted(cell):
@@ -65,15 +66,24 @@ def real(cell):
     return Copy(extracted(cell), RINGS[cell])
 
 
+def only_path(copy, net):
+    """Index of the largest segment of net whose loss splits the net in two."""
+    for index in sorted(copy.segments(net), key=lambda i: -float(copy.lines[i].split()[3])):
+        _, first, second, _ = copy.lines[index].split()
+        rest = [segment for segment in net.segments if segment[:2] != (first, second)]
+        if phase_symmetry._pieces(phase_symmetry.Net(net.name, nodes=net.nodes, segments=rest)) > 1:
+            return index
+    raise AssertionError(f"{net.name} has no segment that is its only path")
+
+
 def lengthen(copy, phase, share):
-    (index,) = copy.segments(copy.net("a_1_1", phase))
+    index = only_path(copy, copy.net(LINK, phase))
     return copy.shift(index, lambda ohms: share * phase_symmetry.resistance_tolerance(ohms))
 
 
 def drop_segment(copy, phase, opens):
     if opens:
-        (index,) = copy.segments(copy.net("a_1_1", phase))
-        return copy.lines.pop(index)
+        return copy.lines.pop(only_path(copy, copy.net(LINK, phase)))
 
     # the largest segment of a loop, so that the net stays in one piece
     net = copy.net("n_1", phase)
@@ -115,7 +125,8 @@ def test_extracted_cell_passes_both_ways_round(cell):
     forward, summary = compare(path, RINGS[cell])
     backward, other = compare(path, reverse(RINGS[cell]))
     assert forward == [] and backward == []
-    assert summary["cell"] == cell and summary["phases"] == 4 and summary["nets"] > 40
+    # in, n_1, n_2, out and the three links between arm halves, in each phase
+    assert summary["cell"] == cell and summary["phases"] == 4 and summary["nets"] == 28
     assert summary["worst_resistance_ohm"] == pytest.approx(other["worst_resistance_ohm"], abs=1e-12)
     assert summary["worst_capacitance_f"] == pytest.approx(other["worst_capacitance_f"], abs=1e-24)
 
@@ -136,8 +147,9 @@ def test_segment_just_past_tolerance_fails(tmp_path, cell, end):
         found = check(path, order)
         assert len(found) == 2, [str(mismatch) for mismatch in found]
         for mismatch in found:
-            assert mismatch.role == "a_1_1" and phase in mismatch.phases
-            assert min(mismatch.values) == ohms
+            assert mismatch.role == LINK and phase in mismatch.phases
+            # the untouched phase keeps its own value, which agrees with the others within tolerance
+            assert min(mismatch.values) == pytest.approx(ohms, abs=phase_symmetry.resistance_tolerance(ohms))
             assert max(mismatch.values) == pytest.approx(ohms + 1.1 * phase_symmetry.resistance_tolerance(ohms))
 
 
@@ -163,7 +175,7 @@ def test_missing_segment_fails(tmp_path, cell, end, opens):
         found = check(path, order)
         assert found
         assert all(phase in mismatch.phases for mismatch in found)
-        assert {mismatch.role for mismatch in found} == {"a_1_1" if opens else "n_1"}
+        assert {mismatch.role for mismatch in found} == {LINK if opens else "n_1"}
         if opens:
             assert any(mismatch.quantity == "separate pieces of wire" for mismatch in found)
             assert any(math.inf in mismatch.values for mismatch in found)
@@ -198,7 +210,7 @@ def test_command_line_reports_each_mismatch(tmp_path, capsys):
     assert main([str(path), "--order", "0", "1", "2", "3"]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 3
-    assert lines[0].startswith("a_1_1: resistance between rppd to in(k) and rppd to m_1(k): ")
+    assert lines[0].startswith(f"{LINK}: resistance between rppd to in(k) and rppd to n_1(k): ")
     assert "in phase 3 (" in lines[0]
     assert lines[-1].startswith("phase symmetry: FAIL (2 mismatches, qgen,")
 
@@ -223,6 +235,22 @@ def test_capacitance_at_the_tolerance(tmp_path, share, fails, phase):
         found = check(path, order)
         if fails:
             assert [(mismatch.role, mismatch.quantity) for mismatch in found] == [("in", "capacitance to vss")] * 2
+        else:
+            assert found == []
+
+
+@pytest.mark.parametrize("share, fails", [(0.9, False), (1.1, True)])
+@pytest.mark.parametrize("phase", [0, 3])
+def test_resistance_at_the_tolerance(tmp_path, share, fails, phase):
+    copy = Copy(CASES / "ring.spice", [0, 1, 2, 3])
+    (index,) = [i for i, line in enumerate(copy.lines) if line.startswith(f"Rw{phase}7 ")]
+    ohms = copy.shift(index, lambda value: share * phase_symmetry.resistance_tolerance(value))
+    path = copy.write(tmp_path, "ring")
+    for order in both_ways(copy.order):
+        found = check(path, order)
+        if fails:
+            assert [mismatch.role for mismatch in found] == [LINK] * 2
+            assert all(min(mismatch.values) == pytest.approx(ohms) for mismatch in found)
         else:
             assert found == []
 

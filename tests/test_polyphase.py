@@ -4,11 +4,12 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import yaml
 import pytest
 
 from sonnet_quad import description, kit, netlist
 from sonnet_quad import layout as lay
-from sonnet_quad.build import build_all
+from sonnet_quad.build import build_all, main
 from sonnet_quad.compiler import polyphase
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,7 +52,9 @@ def test_every_arm_is_a_series_chain_between_its_nodes(design, name):
     section = getattr(design, name)
     cell = polyphase.circuit(section)
     for (phase, stage), devices in arms(cell).items():
-        assert len(devices) == section.r_units[stage - 1]
+        assert len(devices) == 2
+        ohm = sum(kit.rppd_resistance(d.params["w"], d.params["l"]) for d in devices)
+        assert ohm == pytest.approx(section.r_units[stage - 1] * section.unit_r_ohm, rel=0.002)
         first = polyphase.node(phase, stage - 1, section.stages)
         last = polyphase.node(phase, stage, section.stages)
         assert end_nets(devices) == sorted([first, last])
@@ -110,7 +113,7 @@ def test_written_poles_lie_within_two_percent_of_the_description(design, built, 
 
 def test_realized_pole_is_one_over_two_pi_rc(design):
     # first qgen stage: 4 units of 250 ohm and 3 of 100 fF make 1 kohm and 300 fF, 530.5 MHz
-    realized = polyphase.realized_poles(design.qgen)[0]
+    realized = polyphase.realized_poles(design.qgen, polyphase.circuit(design.qgen))[0]
     assert realized == pytest.approx(530.5, rel=0.003)
 
 
@@ -186,3 +189,104 @@ def test_a_broken_quarter_turn_is_seen(built):
     layout, top, regions = flat_regions(paths["qgen"], "qgen")
     metal = regions[kit.LAYERS["Metal3"]] + db.Region(db.Box(0, 0, 1000, 1000))
     assert not (metal ^ metal.transformed(db.Trans(1, False, 0, 0))).is_empty()
+
+
+# FACING UNITS ACROSS QUADRANTS
+@pytest.mark.parametrize("name", ["qgen", "irpf"])
+def test_no_live_unit_facing_another_quadrant_in_another_stage(design, name):
+    side, size, assignment, _, _, _ = polyphase.floorplan(getattr(design, name))
+    assert not polyphase._facing_groups_differ(assignment, size)
+
+
+def test_plain_qgen_fill_would_face_other_stages(design):
+    # three units a stage fill a 3 by 3 quadrant, whose last column meets the next quadrant's first stage
+    inner = polyphase.quadrant_size(design.qgen)
+    sites = iter(polyphase.fill_order(inner))
+    assignment = {next(sites): stage for stage, count in enumerate(design.qgen.c_units, start=1) for _ in range(count)}
+    assert polyphase._facing_groups_differ(assignment, 2 * inner + 2)
+    side, size, _, spares, _, _ = polyphase.floorplan(design.qgen)
+    assert (side, size, len(spares)) == (inner + 1, 2 * inner + 4, 7)
+
+
+def test_facing_units_of_one_stage_are_allowed():
+    # one stage in every quadrant: all faces across quadrants join units of one stage
+    assignment = {(i, j): 1 for i in (1, 2) for j in (1, 2)}
+    assert not polyphase._facing_groups_differ(assignment, 6)
+    assignment[(2, 1)] = 2          # faces the next quadrant's (1, 2), a first-stage unit
+    assert polyphase._facing_groups_differ(assignment, 6)
+
+
+# LIVE RESISTOR HEADS OFF VSS
+def heads_on_vss(gds, cell):
+    """Contacts of live rppd heads that sit on the vss net, from the drawn metal and vias."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+             "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+    layers = {name: l2n.make_layer(layout.layer(*kit.LAYERS[name]), name) for name in names}
+    label = l2n.make_text_layer(layout.layer(kit.LAYERS["Metal1"][0], kit.TEXT_DATATYPE), "labels")
+    for name in names:
+        l2n.connect(layers[name])
+    for lower, via, upper in zip(names[0::2], names[1::2], names[2::2]):
+        l2n.connect(layers[lower], layers[via])
+        l2n.connect(layers[via], layers[upper])
+    l2n.connect(layers["Metal1"], label)
+
+    # dummy bodies are poly, so their inner heads reach vss through them
+    poly = l2n.make_layer(layout.layer(*kit.LAYERS["GatPoly"]), "GatPoly")
+    contact = l2n.make_layer(layout.layer(*kit.LAYERS["Cont"]), "Cont")
+    l2n.connect(poly)
+    l2n.connect(poly, contact)
+    l2n.connect(contact, layers["Metal1"])
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell)
+    (vss,) = [net for net in circuit.each_net() if net.name == "vss"]
+    metal = l2n.shapes_of_net(vss, layers["Metal1"], True)
+    contacts = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Cont"])))
+    live = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["EXTBlock"])))
+    return (contacts & live).interacting(metal).count()
+
+
+@pytest.mark.parametrize("name", ["qgen", "irpf"])
+def test_no_live_head_sits_on_vss(built, name):
+    out, _ = built
+    assert heads_on_vss(out / "gds" / f"{name}.gds", name) == 0
+
+
+def test_four_stage_irpf_keeps_its_nodes_off_vss(tmp_path):
+    # a fourth stage once packed the lanes so tightly that a vss patch touched a landing
+    data = yaml.safe_load(DESIGN.read_text())
+    data["irpf"].update(stages=4, poles_mhz=[55.3, 44.2, 33.2, 33.2], impedance_ohm=[1000, 1500, 2000, 2000])
+    path = tmp_path / "irpf4.yaml"
+    path.write_text(yaml.safe_dump(data))
+    build_all(path, tmp_path / "build")
+    assert heads_on_vss(tmp_path / "build" / "gds" / "irpf.gds", "irpf") == 0
+
+
+def test_probe_sees_a_head_tied_to_vss(built, tmp_path):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "gds" / "qgen.gds"))
+    top = layout.cell("qgen")
+    live = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["EXTBlock"])))
+    frames = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal1"])))
+    # join one live unit's heads to everything around it on Metal1
+    unit = next(live.each()).bbox()
+    top.shapes(layout.layer(*kit.LAYERS["Metal1"])).insert(unit.enlarged(8000, 8000))
+    path = tmp_path / "qgen.gds"
+    layout.write(str(path))
+    assert frames.count() > 0
+    assert heads_on_vss(path, "qgen") > 0
+
+
+def test_floorplan_the_compiler_cannot_draw_fails_in_one_line(tmp_path, capsys):
+    # 50 fF units put six units in a qgen stage, and the lanes no longer fit below the taps
+    data = yaml.safe_load(DESIGN.read_text())
+    data["qgen"]["unit_c_ff"] = 50
+    path = tmp_path / "qgen50.yaml"
+    path.write_text(yaml.safe_dump(data))
+    assert main([str(path), str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"error: {path}: qgen: no room for the top plate lanes below the taps\n"
+    assert not (tmp_path / "out").exists()

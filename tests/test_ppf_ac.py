@@ -20,26 +20,16 @@ LOAD_FARAD = 0.25e-12
 TOLERANCE_DB = 0.2
 TOLERANCE_DEG = 1.0
 FIGURES = ("passed_db", "passed_deg", "rejected_db", "rejected_deg")
-PORTS = "in0 in1 in2 in3 out0 out1 out2 out3 vss"
 
 
 # BENCH
 def cell_include(cell, netlist, sense, extracted):
-    """Text of ppf_cell.inc for one cell, checking the netlist's port order first."""
-    header = f".subckt {cell} {PORTS}"
-    if not any(line.split() == header.split() for line in netlist.read_text().splitlines()):
-        raise AssertionError(f"{netlist}: no '{header}' line")
-    lines = [
-        f'.include "{netlist}"',
-        f".subckt ppf {PORTS}",
-        f"Xcell {PORTS} {cell}",
-        ".ends ppf",
-        f".param freq={FREQUENCY[cell]:g}",
-        f".csparam sense={1 if sense == 'lead' else -1}",
-    ]
-    if extracted:
-        lines.append(".options klu")
-    return "\n".join(lines) + "\n"
+    """Text of ppf_cell.inc for one cell."""
+    try:
+        return spice.ppf_include(cell, netlist, [("freq", f"{FREQUENCY[cell]:g}")],
+                                 [("sense", 1 if sense == "lead" else -1)], extracted)
+    except spice.SpiceError as error:
+        raise AssertionError(str(error)) from None
 
 
 def extracted_netlist(cell, folder=EXTRACTED):

@@ -2,6 +2,7 @@ import argparse
 import gzip
 import os
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -12,6 +13,8 @@ from ..layout import METALS as METAL_NAMES, VIAS as VIA_NAMES
 # LAYERS
 POLYRES = kit.LAYERS["PolyRes"]
 GATPOLY = kit.LAYERS["GatPoly"]
+SALBLOCK = kit.LAYERS["SalBlock"]
+MARKERS = {name: kit.LAYERS[name] for name in ("EXTBlock", "HeatRes")}
 CONT = kit.LAYERS["Cont"]
 MIM = kit.LAYERS["MIM"]
 VMIM = kit.LAYERS["Vmim"]
@@ -58,7 +61,13 @@ class Unit:
     body: db.Polygon  # in the array cell's own frame
     terminals: list = field(default_factory=list)
     edge: bool = False
-    dummy: bool = False
+    dummy: bool = False  # tied as a dummy
+    live: bool = False  # rppd body on PolyRes
+    markers: tuple = ()  # device markers over a GatPoly body
+    heads: list = field(default_factory=list)
+    contacted: list = field(default_factory=list)  # per head, in the order of heads
+    along: tuple = (0, 0)  # body span along the current, dbu
+    across: tuple = (0, 0)
 
 
 @dataclass
@@ -70,6 +79,8 @@ class Array:
     bodies: list = field(default_factory=list)
     units: dict = field(default_factory=dict)  # (row, column) to Unit
     pitch: tuple = (None, None)  # x and y in dbu, None along an axis with one site
+    axis: int = None  # rppd current along x (0) or y (1)
+    rows: list = field(default_factory=list)  # rppd units, lowest row first, each in current order
 
 
 # INPUT
@@ -258,6 +269,156 @@ def _placements(layout, top):
     return arrays
 
 
+def _probe_all(nets, layer, polygons, trans):
+    found = []
+    for polygon in polygons:
+        point = _inner_point(polygon)
+        found.append(None if point is None else nets.probe(layer, trans * point))
+    return found
+
+
+def _um(dbu):
+    return f"{dbu / 1000:g}"
+
+
+def _common(values):
+    """The most frequent value, the smallest one on a tie."""
+    counts = Counter(values)
+    return min(counts, key=lambda value: (-counts[value], value))
+
+
+# RESISTOR ARRAYS
+
+def _resistor_units(layout, cell):
+    polyres = _region(layout, cell, POLYRES)
+    gatpoly = _region(layout, cell, GATPOLY)
+    salblock = _region(layout, cell, SALBLOCK)
+    contacts = _region(layout, cell, CONT)
+    markers = {name: _region(layout, cell, spec) for name, spec in MARKERS.items()}
+
+    # A live body is PolyRes and a dummy body is GatPoly under SalBlock. The heads are the
+    # unblocked GatPoly that touches either kind of body.
+    bodies = ((gatpoly & salblock) + polyres).merged()
+    heads = (gatpoly - salblock - polyres).merged()
+
+    units = []
+    for body in bodies.each():
+        region = db.Region(body)
+        unit = Unit(-1, -1, body, live=not (region & polyres).is_empty())
+        if not unit.live:
+            unit.markers = tuple(name for name, marker in markers.items() if not (marker & region).is_empty())
+        unit.heads = list(heads.interacting(region).each())
+        unit.contacted = [not contacts.interacting(db.Region(head)).is_empty() for head in unit.heads]
+        units.append(unit)
+    return units
+
+
+def _current_axis(unit):
+    if len(unit.heads) != 2:
+        return None
+    first, second = (head.bbox().center() for head in unit.heads)
+    return 0 if abs(first.x - second.x) > abs(first.y - second.y) else 1
+
+
+def _spans(box, axis):
+    x, y = (box.left, box.right), (box.bottom, box.top)
+    return (x, y) if axis == 0 else (y, x)
+
+
+def _group_rows(spans):
+    """Indices of spans that overlap, chained, lowest group first."""
+    rows = []
+    reach = None
+    for index in sorted(range(len(spans)), key=lambda i: spans[i]):
+        low, high = spans[index]
+        if rows and low < reach:
+            rows[-1].append(index)
+            reach = max(reach, high)
+        else:
+            rows.append([index])
+            reach = high
+    return rows
+
+
+def _covers(spans, span):
+    """True when one run of overlapping or abutting spans holds span whole."""
+    runs = []
+    for low, high in sorted(spans):
+        if runs and low <= runs[-1][1]:
+            runs[-1][1] = max(runs[-1][1], high)
+        else:
+            runs.append([low, high])
+    return any(low <= span[0] and span[1] <= high for low, high in runs)
+
+
+def _rows(array, units, findings):
+    axes = {_current_axis(unit) for unit in units} - {None}
+    if len(axes) != 1:
+        message = "units run both along x and along y" if axes else "no unit has two heads, so the current direction is unknown"
+        findings.append(Finding(array.path, -1, -1, message))
+        return False
+    array.axis = axes.pop()
+
+    for unit in units:
+        unit.along, unit.across = _spans(unit.body.bbox(), array.axis)
+    groups = _group_rows([unit.across for unit in units])
+    for row, members in enumerate(groups):
+        line = sorted((units[index] for index in members), key=lambda unit: unit.along)
+        for column, unit in enumerate(line):
+            unit.row, unit.column = row, column
+            unit.edge = row in (0, len(groups) - 1) or column in (0, len(line) - 1)
+            array.units[(row, column)] = unit
+        array.rows.append(line)
+    return True
+
+
+def _check_rows(array, findings):
+    width = _common([unit.across[1] - unit.across[0] for unit in array.units.values()])
+    for row in array.rows:
+        centre = _common([sum(unit.across) for unit in row])
+        for unit in row:
+            own = unit.across[1] - unit.across[0]
+            if own != width:
+                findings.append(Finding(array.path, unit.row, unit.column,
+                                        f"unit is {_um(own)} um wide, the array's units are {_um(width)} um"))
+            # centres are doubled, so half the offset is the distance
+            offset = abs(sum(unit.across) - centre)
+            if offset:
+                findings.append(Finding(array.path, unit.row, unit.column,
+                                        f"unit sits {_um(offset / 2)} um off its row's centre line"))
+
+    dummy_rows = [index for index, row in enumerate(array.rows)
+                  if all(not unit.live and not unit.markers for unit in row)]
+    for index, row in enumerate(array.rows):
+        for unit in row:
+            if not unit.live:
+                continue
+            for side, candidates in (("below", [r for r in dummy_rows if r < index]),
+                                     ("above", [r for r in dummy_rows if r > index])):
+                if not any(_covers([other.along for other in array.rows[r]], unit.along) for r in candidates):
+                    findings.append(Finding(array.path, unit.row, unit.column,
+                                            f"no dummy row {side} covers the live body along the current"))
+
+
+def _resistor_terminals(unit, nets, array):
+    def start(head):
+        box = head.bbox()
+        return (box.left, box.bottom) if array.axis == 0 else (box.bottom, box.left)
+
+    # A dummy's body joins its heads, so its net reaches metal through either one and
+    # each head's own contact is looked at as well.
+    terminals = []
+    ordered = sorted(zip(unit.heads, unit.contacted), key=lambda pair: start(pair[0]))
+    for number, (head, contacted) in enumerate(ordered, 1):
+        terminal = Terminal(f"head {number}", _probe_all(nets, "poly", [head], array.trans))
+        reached = any(net is not None and nets.reaches(net, "Metal1") for net in terminal.nets)
+        terminal.floating = not (contacted and reached)
+        terminals.append(terminal)
+    return terminals
+
+
+# CAPACITOR ARRAYS
+
 def _grid_axis(coords, extent):
     coords = sorted(set(coords))
     if len(coords) == 1:
@@ -303,28 +464,6 @@ def _grid(array, findings):
     return True
 
 
-def _probe_all(nets, layer, polygons, trans):
-    found = []
-    for polygon in polygons:
-        point = _inner_point(polygon)
-        found.append(None if point is None else nets.probe(layer, trans * point))
-    return found
-
-
-def _resistor_terminals(layout, cell, unit, nets, trans):
-    box = unit.body.bbox().enlarged(1, 1)
-    body = db.Region(unit.body)
-    heads = (_region(layout, cell, GATPOLY, box) - _region(layout, cell, POLYRES, box)).merged()
-    heads = sorted(heads.interacting(body).each(), key=lambda head: (head.bbox().bottom, head.bbox().left))
-
-    terminals = []
-    for number, head in enumerate(heads, 1):
-        terminal = Terminal(f"head {number}", _probe_all(nets, "poly", [head], trans))
-        terminal.floating = not any(net is not None and nets.reaches(net, "Metal1") for net in terminal.nets)
-        terminals.append(terminal)
-    return terminals
-
-
 def _capacitor_terminals(layout, cell, unit, nets, trans):
     body = db.Region(unit.body)
     plates = (_region(layout, cell, METALS["Metal5"], unit.body.bbox()) & body).merged()
@@ -336,6 +475,8 @@ def _capacitor_terminals(layout, cell, unit, nets, trans):
     top.floating = not any(net is not None and nets.reaches(net, "TopMetal1") for net in top.nets)
     return [bottom, top]
 
+
+# UNITS
 
 def _net_name(net, names):
     if net is None:
@@ -354,6 +495,16 @@ def _check_unit(array, unit, supply, names, findings):
     for terminal in unit.terminals:
         if terminal.floating:
             findings.append(Finding(array.path, unit.row, unit.column, f"{terminal.name} touches no metal"))
+
+    if unit.markers:
+        markers = " and ".join(unit.markers)
+        findings.append(Finding(array.path, unit.row, unit.column,
+                                f"GatPoly body under {markers} is neither a live rppd nor a dummy"))
+        return
+    if unit.live:
+        if unit.edge:
+            findings.append(Finding(array.path, unit.row, unit.column, "edge unit is a live rppd (PolyRes body)"))
+        return
 
     if supply is None:
         return
@@ -396,18 +547,28 @@ def survey(gds_path, top=None):
 
     for array in arrays:
         cell = layout.cell(array.cell)
-        layer = POLYRES if array.kind == "rppd" else MIM
-        array.bodies = list(_region(layout, cell, layer).merged().each())
+        if array.kind == "rppd":
+            units = _resistor_units(layout, cell)
+            array.bodies = [unit.body for unit in units]
+        else:
+            array.bodies = list(_region(layout, cell, MIM).merged().each())
         if not array.bodies:
             findings.append(Finding(array.path, -1, -1, f"array holds no {array.kind} unit"))
             continue
-        if not _grid(array, findings):
+
+        if array.kind == "rppd":
+            if not _rows(array, units, findings):
+                continue
+            _check_rows(array, findings)
+        elif not _grid(array, findings):
             continue
 
-        terminals = _resistor_terminals if array.kind == "rppd" else _capacitor_terminals
         for site in sorted(array.units):
             unit = array.units[site]
-            unit.terminals = terminals(layout, cell, unit, nets, array.trans)
+            if array.kind == "rppd":
+                unit.terminals = _resistor_terminals(unit, nets, array)
+            else:
+                unit.terminals = _capacitor_terminals(layout, cell, unit, nets, array.trans)
             _check_unit(array, unit, supply, names, findings)
 
     return arrays, findings

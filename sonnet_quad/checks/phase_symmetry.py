@@ -679,7 +679,7 @@ def main(argv=None):
         description="Compare the phases of an extracted polyphase section under the quarter turn of its ring.")
     parser.add_argument("netlist", help="extracted netlist, build/extracted/CELL.spice")
     parser.add_argument("--order", nargs="+", type=int, required=True,
-                        help="phases in ring order, 0 1 2 3 for qgen and 0 3 2 1 for irpf")
+                        help="phases in ring order, either way round (0 1 2 3 and 0 3 2 1 compare the same pairs)")
     args = parser.parse_args(argv)
 
     try:

@@ -1,97 +1,131 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+
+import klayout.db as db
 
 from .. import layout as lay
 
-BODY_GAP = 1000          # between unit bodies across the current
-HEAD_GAP = 600           # between implant outlines along the current
+BODY_GAP = 1000          # between unit outlines across the current
+HEAD_GAP = 600           # between unit outlines along the current
 FRAME = 400              # width of the vss frame bar and its substrate tap
 FRAME_GAP = 370          # tap implant to the units' EXTBlock (EXTB.c is 310)
-ROUND = 10
+LANE = 3000              # Metal2 lane from a live head to the array side
+LANE_GAP = 500           # unit outline to lane
+PAD = 1130               # head pad depth along the current, three Via1 rows
 
-
-def _up(value, step=ROUND):
-    return -(-int(value) // step) * step
+# The rppd PCell marks its body with PolyRes and HeatRes and the whole unit with EXTBlock.
+# A dummy keeps every other shape and draws its body on GatPoly, so that neither
+# extraction sees a device and the simulation carries no dummies.
+MARKERS = ("PolyRes", "HeatRes", "EXTBlock")
 
 
 @dataclass
 class Row:
-    live: int = 0                       # series units from column 1; 0 for a dummy row
-    start: tuple = None                 # via point of the chain start (array coordinates)
-    end: tuple = None
+    entry: tuple                    # lane end at the array side, array coordinates
+    exit: tuple
 
 
 @dataclass
 class ResistorArray:
     cell: object
-    columns: int
-    rows: list
-    width: int                          # outline, frame included
-    height: int
-    left: int                           # outline origin (negative, the frame)
-    bottom: int
-    tie: tuple = None                   # a point on the vss frame, Metal1
-    sites: dict = field(default_factory=dict)   # (column, row) -> site origin
+    rows: list                      # live rows, bottom first
+    outline: tuple                  # frame included
 
 
-def draw(layout, name, w_um, l_um, live_counts, horizontal):
-    """Rows of identical rppd units, dummies at the row ends and a dummy row below and above.
+@dataclass
+class Unit:
+    live: object
+    first: db.Box                   # Metal1 heads of the PCell as drawn (current along y)
+    second: db.Box
+    length: int
 
-    live_counts lists the series units of each live row, bottom first. Vertical units run
-    the chain as a serpentine through their end bars, horizontal units straight through.
-    """
-    W = round(w_um * 1000)
-    L = round(l_um * 1000)
-    unit = lay.pcell(layout, "rppd", w=f"{w_um}u", l=f"{l_um}u", b="0", ps="0.18u")
-    bars = [p.bbox() for p in lay.shape_boxes(layout, unit, "Metal1")]
+
+def units(layout, w_um, l_um):
+    """The live rppd PCell with its Metal1 heads."""
+    live = lay.pcell(layout, "rppd", w=f"{w_um}u", l=f"{l_um}u", b="0", ps="0.18u")
+    bars = [p.bbox() for p in lay.shape_boxes(layout, live, "Metal1")]
     if len(bars) != 2:
         raise RuntimeError(f"rppd unit has {len(bars)} Metal1 heads")
-    low_bar, high_bar = sorted(bars, key=lambda b: b.bottom)
-    columns = max(live_counts) + 2
-    counts = [0] + list(live_counts) + [0]
+    first, second = sorted(bars, key=lambda b: b.bottom)
+    length = round(l_um * 1000)
+    width = round(w_um * 1000)
+
+    return Unit(live, first, second, length)
+
+
+def dummy_cell(layout, unit, width):
+    """The live unit's drawing with its body on GatPoly and no device markers."""
+    name = f"rppd_dummy_w{width}_l{unit.length}"
+    dummy = layout.cell(name)
+    if dummy is None:
+        dummy = layout.create_cell(name)
+        skip = {lay.layer(layout, marker) for marker in MARKERS}
+        skip.add(lay.layer(layout, "Metal1", lay.kit.PIN_DATATYPE))
+        for index in layout.layer_indexes():
+            if index in skip:
+                continue
+            region = db.Region(unit.live.begin_shapes_rec(index))
+            if not region.is_empty():
+                dummy.shapes(index).insert(region)
+        dummy.shapes(lay.layer(layout, "GatPoly")).insert(db.Box(0, 0, width, unit.length))
+    return dummy
+
+
+def _length(unit):
+    """Implant outline of a unit along the current."""
+    return unit.length + 1220
+
+
+def _place(canvas, unit, width, x, y, live):
+    """A unit turned a quarter, current along x, its implant outline's lower left corner at (x, y).
+
+    Returns its (left, right) Metal1 heads."""
+    cell = unit.live if live else dummy_cell(canvas.layout, unit, width)
+    canvas.place(cell, x + unit.length + 610, y + 180, rotation=90)
+
+    # (px, py) -> (-py + L + 610 + x, px + 180 + y); the PCell's top head lands on the left
+    def move(b):
+        return (-b.top + unit.length + 610 + x, b.left + 180 + y, -b.bottom + unit.length + 610 + x, b.right + 180 + y)
+    return move(unit.second), move(unit.first)
+
+
+def _pad(canvas, head, side):
+    """Metal1 and Metal2 pad on a live head, reaching into the body, filled with Via1."""
+    x1, y1, x2, y2 = head
+    box = (x1, y1, x1 + PAD, y2) if side == "left" else (x2 - PAD, y1, x2, y2)
+    canvas.box("Metal1", *box)
+    canvas.box("Metal2", *box)
+    lay.via_fill(canvas, "Via1", box)
+    return box
+
+
+def draw(layout, name, w_um, lengths_um, dummy_um):
+    """Rows of rppd along x: a dummy row, one row per live length (dummy, live, dummy) and a dummy row.
+
+    Each live unit's heads are brought up into the channel above its row and out to the
+    array's sides on Metal2 lanes, the entry to the left and the exit to the right.
+    """
+    width = round(w_um * 1000)
+    live = [units(layout, w_um, length) for length in lengths_um]
+    spare = units(layout, w_um, dummy_um)
+    longest = max(live, key=lambda unit: unit.length)
     cell = layout.create_cell(name)
     canvas = lay.Canvas(layout, cell)
+    row_h = width + 360
+    channel = 2 * LANE_GAP + LANE
 
-    # SITE GEOMETRY
-    # vertical: PCell as drawn, shifted so its implant outline starts at 0,0
-    # horizontal: PCell turned by 90 degrees, the top head to the left
-    site_w = W + 360
-    site_h = L + 1220
-    pitch_y = _up(max(L + 1220 + HEAD_GAP, W + 360 + BODY_GAP))
-    if horizontal:
-        pitch_x = _up(L + 1220 + HEAD_GAP)
-        outline_w, outline_h = site_h, site_w
-    else:
-        pitch_x = _up(W + 360 + BODY_GAP)
-        outline_w, outline_h = site_w, site_h
+    def row_units(unit):
+        return [spare, unit, spare]
 
-    def origin(column, row):
-        return column * pitch_x, row * pitch_y
-
-    def heads(column, row):
-        """(first, second) Metal1 head boxes in array coordinates; first is the chain entry side."""
-        x, y = origin(column, row)
-        if horizontal:
-            # (px, py) -> (-py + L + 610 + x, px + 180 + y)
-            def turn(b):
-                return (-b.top + L + 610 + x, b.left + 180 + y, -b.bottom + L + 610 + x, b.right + 180 + y)
-            return turn(high_bar), turn(low_bar)          # left head, right head
-        def shift(b):
-            return (b.left + 180 + x, b.bottom + 610 + y, b.right + 180 + x, b.top + 610 + y)
-        return shift(low_bar), shift(high_bar)            # bottom head, top head
-
-    for row, live in enumerate(counts):
-        for column in range(columns):
-            x, y = origin(column, row)
-            if horizontal:
-                canvas.place(unit, x + L + 610, y + 180, rotation=90)
-            else:
-                canvas.place(unit, x + 180, y + 610)
-
-    result = ResistorArray(cell, columns, [], 0, 0, 0, 0)
+    rows = [row_units(longest)] + [row_units(unit) for unit in live] + [row_units(longest)]
+    bottoms = []
+    y = 0
+    for index in range(len(rows)):
+        bottoms.append(y)
+        y += row_h + (channel if 1 <= index <= len(live) else BODY_GAP)
+    top_edge = bottoms[-1] + row_h
+    right_edge = max(sum(_length(unit) for unit in row) + 2 * HEAD_GAP for row in rows)
 
     # FRAME AND SUBSTRATE TAPS
-    right_edge = (columns - 1) * pitch_x + outline_w
-    top_edge = (len(counts) - 1) * pitch_y + outline_h
     left_frame = (-FRAME_GAP - FRAME, -FRAME_GAP)
     right_frame = (right_edge + FRAME_GAP, right_edge + FRAME_GAP + FRAME)
     tap = lay.pcell(layout, "ptap1", w="0.4u", l=f"{top_edge / 1000:g}u")
@@ -99,85 +133,33 @@ def draw(layout, name, w_um, l_um, live_counts, horizontal):
         canvas.box("Metal1", x1, 0, x2, top_edge)
         canvas.place(tap, x1, 0)
 
-    def to_frame(box, side):
-        x1, y1, x2, y2 = box
-        if side == "left":
-            canvas.box("Metal1", left_frame[1] - 10, y1, x1 + 10, y2)
-        else:
-            canvas.box("Metal1", x2 - 10, y1, right_frame[0] + 10, y2)
+    result = []
+    for index, row in enumerate(rows):
+        y = bottoms[index]
+        x = 0
+        heads = []
+        for position, unit in enumerate(row):
+            is_live = position == 1 and 1 <= index <= len(live)
+            heads.append(_place(canvas, unit, width, x, y, is_live))
+            x += _length(unit) + HEAD_GAP
 
-    def strap(a, b):
-        # join two facing heads of neighbouring units
-        canvas.box("Metal1", min(a[0], b[0]), max(a[1], b[1]) if horizontal else min(a[1], b[1]),
-                   max(a[2], b[2]), min(a[3], b[3]) if horizontal else max(a[3], b[3]))
-
-    def short(column, row):
-        # horizontal dummies: tie both heads over the body on Metal2, near the top of the heads
-        first, second = heads(column, row)
-        y = first[3] - 250
-        xa = (first[0] + first[2]) // 2
-        xb = (second[0] + second[2]) // 2
-        for xv in (xa, xb):
-            lay.via_array(canvas, "Via1", xv, y, 1, 1)
-        canvas.box("Metal2", xa - 155, y - 155, xb + 155, y + 155)
-
-    for row, live in enumerate(counts):
-        dummies = [c for c in range(columns) if not (1 <= c <= live)]
-        if horizontal:
-            for column in dummies:
-                short(column, row)
-
-        # neighbouring dummies share their heads
-        for column in range(columns - 1):
-            if column in dummies and column + 1 in dummies:
-                a = heads(column, row)
-                b = heads(column + 1, row)
-                if horizontal:
-                    strap(a[1], b[0])
-                else:
-                    strap(a[0], b[0])
-                    strap(a[1], b[1])
-
-        # outer dummies to the frame
-        first, second = heads(0, row)
-        to_frame(first, "left")
-        if not horizontal:
-            to_frame(second, "left")
-        first, second = heads(columns - 1, row)
-        to_frame(second, "right")
-        if not horizontal:
-            to_frame(first, "right")
-
-        if live == 0:
+        # dummies: outer heads to the frame, facing dummy heads joined
+        left_head, right_head = heads[0][0], heads[-1][1]
+        canvas.box("Metal1", left_frame[1] - 10, left_head[1], left_head[0] + 10, left_head[3])
+        canvas.box("Metal1", right_head[2] - 10, right_head[1], right_frame[0] + 10, right_head[3])
+        if not 1 <= index <= len(live):
+            for (_, a), (b, _) in zip(heads, heads[1:]):
+                canvas.box("Metal1", a[0], a[1], b[2], b[3])
             continue
 
-        # SERIES CHAIN
-        for column in range(1, live):
-            a = heads(column, row)
-            b = heads(column + 1, row)
-            if horizontal:
-                strap(a[1], b[0])
-            else:
-                side = 1 if column % 2 == 1 else 0    # odd units leave through the top head
-                strap(a[side], b[side])
-        entry = heads(1, row)[0]
-        if horizontal:
-            exit_box = heads(live, row)[1]
-        else:
-            exit_box = heads(live, row)[1 if live % 2 == 1 else 0]
-        if horizontal:
-            start = ((entry[0] + entry[2]) // 2, (entry[1] + entry[3]) // 2)
-            end = ((exit_box[0] + exit_box[2]) // 2, (exit_box[1] + exit_box[3]) // 2)
-        else:
-            start = (entry[0] + 300, (entry[1] + entry[3]) // 2)
-            end = (exit_box[2] - 300, (exit_box[1] + exit_box[3]) // 2)
-        result.rows.append(Row(live, start, end))
+        # live unit: both heads up into the channel, then to the sides
+        lane_y = y + row_h + LANE_GAP + LANE // 2
+        entry = _pad(canvas, heads[1][0], "left")
+        exit_ = _pad(canvas, heads[1][1], "right")
+        for pad, end in ((entry, left_frame[0]), (exit_, right_frame[1])):
+            stub = (pad[0], pad[1], pad[2], lane_y + LANE // 2)
+            lay.strap(canvas, stub, (pad[0], pad[1], pad[2], lane_y - LANE // 2 - 300))
+            lay.strap(canvas, (min(end, pad[0]), lane_y - LANE // 2, max(end, pad[2]), lane_y + LANE // 2))
+        result.append(Row((left_frame[0], lane_y), (right_frame[1], lane_y)))
 
-    result.width = right_frame[1] - left_frame[0]
-    result.height = top_edge
-    result.left = left_frame[0]
-    result.bottom = 0
-    result.tie = ((left_frame[0] + left_frame[1]) // 2, top_edge - 600)
-    result.pitch = (pitch_x, pitch_y)
-    result.outline = (left_frame[0], 0, right_frame[1], top_edge)
-    return result
+    return ResistorArray(cell, result, (left_frame[0], 0, right_frame[1], top_edge))

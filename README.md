@@ -80,7 +80,7 @@ coupling:
   mixer_bias_ohm: 20000
 ```
 
-Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized by whole unit capacitors within 2%. A load that fails names the file and the key, and nothing is written. `make` writes the realized poles of each cell into `build/cells/CELL.json`.
+Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized by whole unit capacitors within 2%. Each half-arm is drawn as one rppd of the needed length, and `unit_r_ohm` also sets the length of the resistor dummies. A load that fails names the file and the key, and nothing is written. `make` writes the realized poles of each cell into `build/cells/CELL.json`.
 
 The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A description of the polyphase cells alone may leave all three out, but one of them calls for the other two, and the hand analysis of the chain needs them. Every value is a positive number, and `fingers` and `mirror_ratio` are whole numbers.
 
@@ -108,5 +108,5 @@ The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A 
 - `sonnet_quad/checks/edge_dummies.py` checks that every R and C array has tied dummies on its edges (`python3 -m sonnet_quad.checks.edge_dummies build/gds/irpf.gds`).
 - `sonnet_quad/analysis/` holds the hand analysis: the nodal solve of the polyphase cells from their circuit, the time-domain chain with the commutator, the image-rejection equations, the buffer and budget analysis, and the mismatch Monte Carlo.
 - `sonnet_quad/checks/phase_symmetry.py` compares the four phases of an extracted polyphase cell under the ring's rotation (`python3 -m sonnet_quad.checks.phase_symmetry build/extracted/irpf.spice --order 0 3 2 1`).
-- `benches/ppf_ac.sp` is the ac bench of the polyphase cells, and `benches/studies/` holds the buffer ramp studies of the design review.
-- `doc/` holds the design notes, the design review table, the area report and the generated hand-analysis note.
+- `benches/ppf_ac.sp` is the ac bench of the polyphase cells. `benches/ppf_sweep.sp` sweeps them for their nulls and their image rejection (`python3 -m sonnet_quad.sweep irpf --view extracted`), and `benches/ppf_tran.sp` times their transients (`python3 -m sonnet_quad.timing OUT.rst`). `benches/studies/` holds the buffer ramp studies of the design review.
+- `doc/` holds the design notes, the design review table, the extracted figures of the polyphase cells (`doc/polyphase.rst`) and the generated hand-analysis note.
