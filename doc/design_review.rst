@@ -158,11 +158,11 @@ This table lists every finding on the down-converter plan with its severity, its
      - ``tests/test_ppf_sweep.py`` (each extracted null within 1% of its realized pole, and irpf rejection at 44 MHz of at least 80 dB from 550 Ω into 0.25 pF), ``python3 -m sonnet_quad.sweep``.
      - Rejection met, 91.1 dB. Three of the six nulls are 1.29 to 1.84% low, listed misses.
    * - P2
-     - The two extracted cells held 640 rppd devices, 456 of them dummies, and took 684 CPU-s per 300 ns transient with KLU on this machine against about 40 CPU-s that the CI budget leaves them.
+     - The two extracted cells held 640 rppd devices, 456 of them dummies, and took 460 CPU-s per 300 ns transient with KLU as the repair issue measured them (684 CPU-s here on a loaded machine), against about 40 CPU-s that the CI budget leaves them.
      - blocking
      - Dummies drawn on GatPoly without the rppd markers, which no extraction sees, one device per half-arm, and KLU for every bench through signoff's ``[spice] options``.
      - ``python3 -m sonnet_quad.timing`` (tables in ``doc/polyphase.rst``), ``tests/test_timing.py`` (log parser, and KLU against the default solver on the extracted qgen).
-     - Reduced to about 147 CPU-s. The target is missed, and the ``vss`` network of the extraction is the next cut.
+     - Reduced to 89.3 CPU-s (``doc/timing.rst``). The target is missed, and the ``vss`` network and the small pieces of signal wire in the extraction are the next cut (G5).
    * - P3
      - Coupling that bypasses stages fills and moves the nulls. 0.54 fF from the input to the output of one phase, where an input fan ran under an output lane, moved the irpf nulls by up to 3%. Unshielded tracks and crossings held up to 32 fF between consecutive nodes of one phase.
      - blocking

@@ -1,7 +1,7 @@
 Polyphase cells after extraction
 ================================
 
-The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 684 CPU-s per 300 ns transient. The cells were redrawn as ``doc/design.rst`` describes: one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. This note gives the extracted figures of the redrawn cells. Every figure below was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that added this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table names the commit it was run at.
+The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 460 CPU-s per 300 ns transient with KLU. The cells were redrawn as ``doc/design.rst`` describes: one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. This note gives the extracted figures of the redrawn cells. Every figure below was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that added this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table names the commit it was run at.
 
 Nulls and image rejection
 -------------------------
@@ -73,7 +73,7 @@ The tables are written by ``python3 -m sonnet_quad.timing``, which runs ``benche
 .. include:: timing.rst
    :start-line: 3
 
-Both extracted cells together still take more than three times the 40 CPU-s the repair asked for. The 456 dummies are gone from the simulation and each arm is two rppd devices, so the schematic of irpf costs 14 CPU-s instead of 70. What remains is the extracted RC network, 413 resistors in the signal nets and 716 in ``vss`` for irpf, 158 and 604 for qgen. A run with every ``vss`` node of the extraction merged into one took 52 CPU-s for irpf and 32 CPU-s for qgen on the layout before the shields, so the ``vss`` network is the next thing to cut. ``tests/test_timing.py`` compares KLU with the default solver on 10 ns of the extracted qgen, and their outputs differ by about 1e-11 V where the test allows 1e-5 of the largest output.
+Both extracted cells together take 89.3 CPU-s with KLU, more than twice the 40 CPU-s the repair asked for. The first table was run while another job loaded the machine, so its figures run high; the issue that asked for the repair measured the same extracted cells at 181 and 279 CPU-s. The 456 dummies are gone from the simulation and each arm is two rppd devices, so the schematic of irpf costs 9 CPU-s instead of 55 to 70. What remains is the extracted RC network, 413 resistors in the signal nets and 716 in ``vss`` for irpf, 158 and 604 for qgen. A run with every ``vss`` node of the extraction merged into one took 52 CPU-s for irpf and 32 CPU-s for qgen on the layout before the shields, so the ``vss`` network is the next thing to cut. ``tests/test_timing.py`` compares KLU with the default solver on 10 ns of the extracted qgen, and their outputs differ by about 1e-11 V where the test allows 1e-5 of the largest output.
 
 Cell areas
 ----------
