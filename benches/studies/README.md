@@ -49,13 +49,13 @@ PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $REPO/benches/studies/vddbuf_ramp_ba
 PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b -D maxstep=0.02n $REPO/benches/studies/vddbuf_ramp_header_copy.sp
 ```
 
-REPO is the checkout. The fast ramps run to 600 ns with a step of `maxstep` (0.1 ns unless given with `-D`), and the 1 µs ramp runs to 2 µs at ten times that. We used ngspice 45 with its default solver. CPU times are ngspice's `rusage trantime` per transient and the process user time from `/usr/bin/time`, one thread.
+REPO is the checkout. The fast ramps run to 600 ns with a step of `maxstep` (0.1 ns unless given with `-D`), and the 1 µs ramp runs to 2 µs at ten times that. We used ngspice 45 with its default solver. The tran column is ngspice's `rusage trantime` per transient, which this ngspice 45 build measures as elapsed time and not as CPU time (two copies on one core double it while the user time stays). The user times are the process user time from `/usr/bin/time`, one thread.
 
 ## Results at fast_cold
 
 The corner is ff with bcs passives and HBT at −40 °C and `vddbuf` 1.98 V, and the step is 0.1 ns. "Header on" is the time the header's source-gate voltage reaches 0.99 V. Base voltages are V(b1).
 
-| deck | ramp | vce_max | at | bases at end of ramp | header on | bases 50 ns before | bases at header on | tran CPU-s |
+| deck | ramp | vce_max | at | bases at end of ramp | header on | bases 50 ns before | bases at header on | tran s, elapsed |
 |---|---|---|---|---|---|---|---|---|
 | `vddbuf_ramp_bare.sp` | 100 ns | 1.980 V | 115 ns | 0.522 V | | | | 1.05 |
 | | 10 ns | 1.980 V | 41 ns | 0.068 V | | | | 0.95 |
