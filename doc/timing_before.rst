@@ -5,7 +5,7 @@ Written by ``python3 -m sonnet_quad.timing``. Each netlist ran once through benc
 
 Run at commit 336449d+changes of sonnet-quad on 2026-12-20 21:42 UTC, nproc 8, ngspice-45, Intel(R) Xeon(R) Processor @ 2.00GHz.
 
-Netlists: /work/before/schematic, /work/before/extracted.
+Netlists: copies of build/spice and build/extracted at commit 336449d, read from a scratch folder outside the project.
 
 ==============  =======  ================  ===========  =====================
 netlist         solver   CPU-s per 300 ns  time points  output amplitude (mV)

@@ -106,15 +106,16 @@ class Canvas:
         self.cell.insert(db.CellInstArray(child.cell_index(), self.trans * local))
 
 
-def via_array(canvas, via, x, y, columns, rows):
+def via_array(canvas, via, x, y, columns, rows, pitch_y=None):
     rule = VIA_RULES[via]
     pitch = rule.size + rule.space
+    pitch_y = pitch_y or pitch
     x0 = x - ((columns - 1) * pitch + rule.size) // 2
-    y0 = y - ((rows - 1) * pitch + rule.size) // 2
+    y0 = y - ((rows - 1) * pitch_y + rule.size) // 2
     for i in range(columns):
         for j in range(rows):
-            canvas.box(via, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + rule.size, y0 + j * pitch + rule.size)
-    return (columns - 1) * pitch + rule.size, (rows - 1) * pitch + rule.size
+            canvas.box(via, x0 + i * pitch, y0 + j * pitch_y, x0 + i * pitch + rule.size, y0 + j * pitch_y + rule.size)
+    return (columns - 1) * pitch + rule.size, (rows - 1) * pitch_y + rule.size
 
 
 def via_fill(canvas, via, box):
@@ -134,12 +135,7 @@ def via_fill(canvas, via, box):
         if rows == 3:
             pitch_y = pitch
     step = kit.GRID_NM
-    x0 = (x1 + x2) // 2 // step * step - ((columns - 1) * pitch + rule.size) // 2
-    y0 = (y1 + y2) // 2 // step * step - ((rows - 1) * pitch_y + rule.size) // 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + i * pitch, y0 + j * pitch_y
-            canvas.box(via, x, y, x + rule.size, y + rule.size)
+    via_array(canvas, via, (x1 + x2) // 2 // step * step, (y1 + y2) // 2 // step * step, columns, rows, pitch_y)
     return columns * rows
 
 

@@ -265,15 +265,18 @@ def draw(section, cell_circuit, layout=None):
     a_width = a_out[3] - a_out[1]
     gap = 1000 + stages * LINK_PITCH
     b_width = b_out[2] - b_out[0]
-    # the band sits under the taps and landings it serves, so that the tracks stay short
-    band = a_width + gap + b_width + 1000 + FAN_WIDTH + (stages - 1) * FAN_PITCH
+    # fans from the band's left edge: the entries of a, then the exits of b, the first stage outermost
+    entries = [xs_a[r] - a_out[1] for r in range(stages)]
+    exits = [a_width + gap + b_width + 1000 + FAN_WIDTH // 2 + (stages - r) * FAN_PITCH
+             for r in range(1, stages + 1)]
+    offsets = entries + exits
+    band = exits[0] + FAN_WIDTH // 2
+
+    # the band sits under the taps and landings it serves, so that the tracks stay short,
     # and no fan passes under a tap or a landing of another node
     taps_x = [caps.centre(*site)[0] for site in taps.values()]
     served = taps_x + list(lane_y.values())
     keep_out = [(x, FAN_WIDTH) for x in taps_x] + [(y, lane_width + LANDING_EXTRA) for y in lane_y.values()]
-    offsets = [xs_a[r] - a_out[1] for r in range(stages)]
-    offsets += [a_width + gap + b_width + 1000 + FAN_WIDTH // 2 + (stages - r) * FAN_PITCH
-                for r in range(1, stages + 1)]
     wanted = (min(served) + max(served)) // 2 - band // 2
     lowest, highest = left + EDGE, edge - band
 
@@ -291,9 +294,7 @@ def draw(section, cell_circuit, layout=None):
     rises = [a_right + 1000 + half_lane + (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
     b_x = a_right + gap - b_out[0]
     b_right = b_x + b_out[2]
-    fans = [b_right + 1000 + FAN_WIDTH // 2 + (stages - r) * FAN_PITCH for r in range(1, stages + 1)]
-    if fans[0] + FAN_WIDTH // 2 > edge:
-        raise ValueError(f"{name}: resistor band longer than its side")
+    fans = [start + offset for offset in exits]
     switch_low = cage_bottom - 2000          # fans go down to Metal1 here
     switch_high = cage_top + 2500            # taps go up to Metal5 here
 
@@ -313,8 +314,8 @@ def draw(section, cell_circuit, layout=None):
             half = FAN_WIDTH // 2
             lay.strap(canvas, (x - half, y_from, x + half, switch_low - 1500),
                       (x - half, y_from + 600, x + half, switch_low - 1500))
-            canvas.box("Metal2", x - half, switch_low - 1500, x + half, switch_low + 1500)
             pad = (x - half, switch_low - 1500, x + half, switch_low + 1500)
+            canvas.box("Metal2", *pad)
             canvas.box("Metal1", *pad)
             lay.via_fill(canvas, "Via1", pad)
             canvas.box("Metal1", x - half, switch_low - 1500, x + half, track_y[n] + TRACK_WIDTH // 2)
@@ -382,7 +383,7 @@ def draw(section, cell_circuit, layout=None):
             crossings.extend(("Metal4", lane_y[stage], lane_width, m) for m in range(stage))
             reach[stage].append(lane_y[stage])
 
-        # tracks, shields, planes and pins
+        # tracks, shields, patches and pins
         spans = [(left if n in (0, stages) else min(reach[n]) - 3000, max(reach[n]) + 3000)
                  for n in range(stages + 1)]
         for n, (x1, x2) in enumerate(spans):

@@ -46,10 +46,7 @@ def units(layout, w_um, l_um):
     if len(bars) != 2:
         raise RuntimeError(f"rppd unit has {len(bars)} Metal1 heads")
     first, second = sorted(bars, key=lambda b: b.bottom)
-    length = round(l_um * 1000)
-    width = round(w_um * 1000)
-
-    return Unit(live, first, second, length)
+    return Unit(live, first, second, round(l_um * 1000))
 
 
 def dummy_cell(layout, unit, width):
