@@ -6,7 +6,7 @@ export PDK_ROOT
 
 SOURCES := $(shell find sonnet_quad -name '*.py') $(DESIGN)
 
-.PHONY: all cells extract test note signoff mc corners clean
+.PHONY: all cells extract test check-cells note signoff mc corners clean
 
 all: cells $(BUILD)/doc/budget.rst
 
@@ -25,6 +25,10 @@ $(BUILD)/extracted/.stamp: $(BUILD)/cells/.stamp
 
 test: extract
 	$(PYTHON) -m pytest -q
+
+# the built cells' records and sense against their own netlists, which the planted faults break
+check-cells:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_cells.py
 
 # the budget note is generated; signoff holds the committed copy in doc/ equal to the built one
 $(BUILD)/doc/budget.rst: $(SOURCES) signoff/dqdc.limits.toml

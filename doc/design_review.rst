@@ -1,7 +1,16 @@
 Design review
 =============
 
-This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Findings R1 to R11 come from the first review, in which the plan was read for one kind of failure at a time and the cases were worked with hand calculations. A second pass over the same cases confirmed some of them and added R11. Nothing was simulated in that review. S1 to S3 are three cases from a second review, also found by reading, and each was then shown by the shortest simulation or nodal solve that holds it. F1 to F5 come from a third review of the plan after the first cells were extracted, in which the cases were worked with hand calculations and small ngspice runs. H1 to H4 were found by the hand analysis of the whole chain (``doc/budget.rst``) and the buffer studies in ``benches/studies/``. P1 to P7 are the faults of the first polyphase layouts that only extraction showed and what their repair found, with the figures of ``doc/polyphase.rst``. G1 onwards come from a separate review of that repair, made by reading the change and running short cases on it. Where a test or run does not exist yet, the table names the later issue that builds it.
+This table lists every finding on the down-converter plan with its severity, its fix and the test or run that covers it. Where a test or run does not exist yet, the table names the later issue that builds it. The findings were made in these ways:
+
+- R1 to R11 by reading the plan for one kind of failure at a time (ordinary operation, limits and mode changes, budgets) and working each case by calculation, with nodal solves of the RC networks and the kit's VBIC and mismatch cards. A second reading for ordinary operation found four of them again and added the band-bench part of R11. Nothing was simulated.
+- S1 to S3 by reading the plan and the specification. Each case was then shown by the shortest simulation or nodal solve that holds it, S1 by the *vddbuf ramp studies* and S2 and S3 by nodal solves in ``tests/test_analysis.py``.
+- F1 to F5 by reading the plan as changed after the first cells were extracted, and working cases by calculation and small ngspice runs.
+- H1 to H4 by the hand analysis of the whole chain (*Down-converter hand analysis*) and the *vddbuf ramp studies*.
+- P1 to P7 by extracting the first polyphase layouts and measuring their repair, with the figures of *Polyphase cells after extraction*.
+- G1 to G7 by reading the repair and running short cases on it.
+- C1 to C5 by reading the compiler of the polyphase cells, running the build on descriptions the tests did not cover, and a probe of 14 single-line changes to the product code (seed 20261220).
+- K1 to K18 by a separate review of the registry change, which read the change against the plan, ran the build on 57 descriptions of its own, registered a second kind in a copy, and probed 14 single-line changes (seed 20261221). DRC and LVS were not part of that review.
 
 .. list-table::
    :header-rows: 1
@@ -17,19 +26,19 @@ This table lists every finding on the down-converter plan with its severity, its
      - With 50% LO phases the tied mixer outputs close a ring of eight switches through the four RF nodes. The buffer load drops to 44 to 181 Ω and the block gain to about −23 dB.
      - blocking
      - 25% non-overlapping LO pulses from a NOR of adjacent divider phases. Ideal conversion gain rises from 2/π to 0.90.
-     - ``tests/test_analysis.py``: the ideal 25% commutator converts with 0.90 and a stiff time-domain run reproduces it, and tied outputs under a 50% LO lose more than 15 dB in the time-domain chain (20.7 dB at tt, ``doc/budget.rst``). Not built yet: the lochain overlap bench (mixer and LO chain issue) and the conv gain row (assembled-block issue).
+     - ``tests/test_analysis.py``: the ideal 25% commutator converts with 0.90 and a stiff time-domain run reproduces it, and tied outputs under a 50% LO lose more than 15 dB in the time-domain chain (20.7 dB at tt in *Down-converter hand analysis*, Ideal chain). Not built yet: the lochain overlap bench (mixer and LO chain issue) and the conv gain row (assembled-block issue).
      - Fixed in the plan. Hand analysis in CI; benches not built yet.
    * - R2
      - The dissertation's five-stage qgen (66 − j84 Ω per pin at 200 MHz) behind 50 Ω per pin and 10 pF Cin loses 12 dB, not 7 dB, which leaves the block at −9.4 to −9.9 dB at tt.
      - blocking
      - Three-stage qgen at 1, 2 and 4 kΩ (poles 530, 265 and 133 MHz) with 5 pF Cin, −6.3 dB front end. Every hand-analysis gain figure includes the source, Cin, the buffer input and the IF load.
      - ``tests/test_budget.py``: the gain budget starts from the source with Cin (removing the source moves the front end by 0.35 dB, Cin by 1.56 dB), and the front end agrees with an ngspice ``.ac`` run of the qgen schematic. ``tests/test_ppf_ac.py`` compares each cell's sequence gains with ngspice. Not built yet: the conv gain row (assembled-block issue).
-     - Fixed. The budget gives −3.5 dB at tt and −4.6 dB at slow_hot (``doc/budget.rst``) against the −8 dB row.
+     - Fixed. The budget gives −3.4 dB at tt and −4.5 dB at slow_hot (*Down-converter hand analysis*, Budgets) against the −8 dB row.
    * - R3
      - At slow_hot the buffer stack leaves the base-collector junction 0.05 V forward at DC and 0.39 V forward at −10 dBm. A base divider at 0.58 · vddbuf puts the tail in triode at tt and slow_hot.
      - blocking
      - I·RL near 0.45 V, base bias from an npn13G2 replica that holds the tail node near 0.25 V, and the headroom windows of the plan (Budgets).
-     - ``tests/test_budget.py``: the slow_hot windows (tail Vds +0.234 V, base-collector −0.125 V at DC and +0.086 V at the −10 dBm peak), each with a description change just inside and just past it. Not built yet: the rfbuf bench and the vce bench operating point (buffer issue).
+     - ``tests/test_budget.py``: the slow_hot windows (tail Vds +0.234 V, base-collector −0.125 V at DC and +0.088 V at the −10 dBm peak), each with a description change just inside and just past it. Not built yet: the rfbuf bench and the vce bench operating point (buffer issue).
      - Fixed in the plan and the description. Hand analysis in CI; benches not built yet.
    * - R4
      - With a constant-gm bias, I·RL spans 0.43 to 0.89 V over the CI corners. Vce at fast_cold reaches 1.51 to 1.61 V at −10 dBm, while slow_hot headroom needs I·RL of at most 0.31 to 0.44 V.
@@ -47,7 +56,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - With no sense key, one compiler gives qgen and irpf the same sequence, so the irpf either passes the image or the product lands at 444 MHz.
      - major
      - A ``sense`` key per section (qgen lead, irpf lag, mirror images) and one convention for the slave divider output as Q_LO.
-     - ``tests/test_analysis.py``: the time-domain chain passes the wanted tone and rejects the image by 86.5 dB, an irpf of the wrong sense passes the image (−71.8 dB) and a qgen of the wrong sense loses 38 dB of gain. ``tests/test_ppf_ac.py`` checks each cell's passed sequence in ngspice and that a deck run with the wrong sense is caught. Not built yet: the conv IRR row (assembled-block issue).
+     - ``tests/test_analysis.py``: the time-domain chain passes the wanted tone and rejects the image, an irpf of the wrong sense passes the image and a qgen of the wrong sense loses more than 30 dB of gain (85.9 dB, −71.7 dB and 37.8 dB in *Down-converter hand analysis*, Ideal chain). ``tests/test_ppf_ac.py`` checks each cell's passed sequence in ngspice and that a deck run with the wrong sense is caught. Not built yet: the conv IRR row (assembled-block issue).
      - Fixed. Hand analysis and ac bench in CI; conv row not built yet.
    * - R7
      - 100 mV peak from 100 Ω is −19.0 dBm, not −20 dBm. The buffer IIP3 referred to the source is +3.5 to +8.8 dBm, not +13 dBm, and the cascade came to +2.2 to +4.2 dBm against the +5 dBm row.
@@ -59,19 +68,19 @@ This table lists every finding on the down-converter plan with its severity, its
      - ε has independent gain and phase parts, so its tail is Rayleigh. With σ = 0.006 per part, 500 samples all pass 40 dB with only 14% odds.
      - major
      - σ of at most 0.0045 per part (97% odds). A nodal Monte Carlo with 30 µm² rppd arms gives about 58 dB on the worst of 500.
-     - ``tests/test_mismatch.py``: the Rayleigh odds (σ 0.006 gives 14.4% for 500 samples at 40 dB, σ 0.0045 gives 97.5%), the kit's mismatch cards against an ngspice draw, and a seeded nodal Monte Carlo of the irpf (worst of 500 at 60.75 dB, seed 1). Not built yet: the irr_mc row (assembled-block issue).
+     - ``tests/test_mismatch.py``: the Rayleigh odds (σ 0.006 gives 14.4% for 500 samples at 40 dB, σ 0.0045 gives 97.5%), the kit's mismatch cards against an ngspice draw, and a seeded nodal Monte Carlo of 150 samples of the irpf within its predicted spread. *Down-converter hand analysis* gives the worst of 500 at 60.75 dB (seed 1). Not built yet: the irr_mc row (assembled-block issue).
      - Fixed. Budget closes with the kit's cards (H3).
    * - R9
      - A resistor at twice its size in the last irpf stage leaves IRR at 48.5 dB or more at the CI corners, and 10% in the first stage still gives 41.5 to 43.5 dB. The planted fault is never caught.
      - major
      - One whole arm of the first irpf stage is mis-sized in both views, by an amount the hand analysis shows takes IRR below 35 dB at all three CI corners (F3).
-     - ``tests/test_mismatch.py``: one first-stage arm needs −28.6% or +38.3% to fall below 35 dB at all three CI corners, ±20% leaves 36.9 to 39.8 dB, and the chosen −50% leaves 28.1 to 29.0 dB. Not built yet: the ``[[fault]]`` patch with ``fails = "spec:irr"`` (assembled-block issue).
+     - ``tests/test_mismatch.py``: one first-stage arm needs −28.6% or +38.7% to fall below 35 dB at all three CI corners, ±20% leaves 37.4 to 39.6 dB on arm 0, and the chosen −50% stays under 30 dB on every arm (28.0 to 29.0 dB in *Down-converter hand analysis*). Not built yet: the ``[[fault]]`` patch with ``fails = "spec:irr"`` (assembled-block issue).
      - Fixed in the analysis. The fault size is −50% (the arm at two units). Patch not built yet.
    * - R10
      - The Metal5 enclosure of each MIM (Mim.c) and spacing add 21 to 23% per unit, and dummy rings add 275 and 209 sites. The block comes to about 207,000 µm² against the 200,000 µm² row.
      - major
      - The smaller front end (3.6 pF qgen, 10 pF Cin) brings the estimate to about 139,000 µm². Measured cell areas replace the estimate.
-     - Signoff's area figures for qgen and irpf in CI, reported in the polyphase area note. The dqdc area row is not built yet (assembled-block issue).
+     - Signoff's area figures for qgen and irpf in CI, reported in *Polyphase cells after extraction* (Cell areas). The dqdc area row is not built yet (assembled-block issue).
      - Fixed in the plan. Cell areas measured, block area not built yet.
    * - R11
      - The time budget priced the whole block at the cost of its bare core. The core alone takes 24 CPU-s for 350 ns against 20 CPU-s for the block, and about 157 CI transients come to about 54 minutes on two cores. The band bench at 150 MHz was off the 4 MHz grid.
@@ -80,10 +89,10 @@ This table lists every finding on the down-converter plan with its severity, its
      - Not built yet: a recorded timing of the conv bench and CI wall time on a 2-core machine (assembled-block issue).
      - Fixed in the plan, not built yet.
    * - S1
-     - At fast_cold a 100 ns vddbuf ramp to 1.98 V turns the reference and tails on early, but the bases, with a time constant up to 85 ns, lag. The HBTs stay off, the tails hold the emitters near 0 V and the collectors follow the rail. A schematic study of one buffer half (``benches/studies/``) shows it: Vce reaches 1.98 V in the 100 ns and the 10 ns ramp, with the bases at 0.52 V at the end of the 100 ns ramp, and 1.12 V in a 1 µs ramp.
+     - At fast_cold a 100 ns vddbuf ramp to 1.98 V turns the reference and tails on early, but the bases, with a time constant up to 85 ns, lag. The HBTs stay off, the tails hold the emitters near 0 V and the collectors follow the rail. The *vddbuf ramp studies* of one buffer half show it. Vce reaches 1.98 V in the 100 ns and the 10 ns ramp, with the bases at 0.52 V at the end of the 100 ns ramp, and 1.12 V in a 1 µs ramp.
      - major
      - The collector loads are fed through an hv pMOS header held off until the bases are up, and the vce bench ramps vddbuf in 10 ns as well as 1 µs (F1). A detector on the replica base node does not serve (H2).
-     - ``benches/studies/`` (run outside CI). Not built yet: the 10 ns ramp in the vce bench (buffer issue).
+     - The study decks in ``benches/studies/`` (run outside CI). Not built yet: the 10 ns ramp in the vce bench (buffer issue).
      - Still open. The rule is in the design notes and the vce row stays on the pending list.
    * - S2
      - With "c" parasitics on the top cell, unequal wiring resistance on the IF nets is not seen. A nodal solve of the irpf fed from 550 Ω into 0.25 pF gives 38.5 dB of image rejection with 30 Ω more on both Q inputs (100 µm of 0.3 µm Metal2), 58.5 dB with 3 Ω and 68.5 dB with 1 Ω, against 90.1 dB clean.
@@ -95,13 +104,13 @@ This table lists every finding on the down-converter plan with its severity, its
      - A Verilog-A model set from the description alone cannot match the extracted block's IRR within 1 dB. The ideal irpf rejects the image sequence at 44 MHz by 90.1 dB, and 2% more capacitance in every middle-stage arm gives 77.9 dB, 12.2 dB less. A 0.1% I/Q imbalance alone limits rejection to 66.0 dB by 4/ε².
      - major
      - The polyphase parts of the model come from the extracted R and C, and only the mixer's gain and I/Q imbalance are fitted (F4).
-     - ``tests/test_analysis.py`` (the nodal case). Not built yet: the model comparison bench (model issue).
+     - ``tests/test_analysis.py`` (``test_two_percent_more_capacitance_in_the_middle_stage_moves_rejection_by_10_db``) makes the 90.1 dB and the 12.2 dB shift to 77.9 dB. ``test_a_tenth_of_a_percent_imbalance_alone_limits_rejection_to_66_db`` in the same file makes the 66.0 dB from 4/ε² at ε = 0.001. Not built yet: the model comparison bench (model issue).
      - Still open. The rule is in the design notes.
    * - F1
      - No fixed series device meets both the supply-slew rule and the slow_hot headroom. A follower that drops 0.48 V at no current drops 0.8 to 0.94 V at 0.7 mA at slow_hot and forward-biases the base-collector junction by 0.7 V.
      - critical
      - An hv pMOS header on the collector loads, held off until the bases are up. The buffer studies measured a 43 mV drop at slow_hot with the tail node at 0.22 V. The budget sizes the header at 1000/0.45 µm for 33 to 42 mV.
-     - ``tests/test_budget.py`` (header drop inside the slow_hot windows). Not built yet: the vce bench with the 10 ns ramp and the rfbuf bench (buffer issue).
+     - ``tests/test_budget.py`` (the slow_hot windows, whose operating point includes the header drop). Not built yet: the vce bench with the 10 ns ramp and the rfbuf bench (buffer issue).
      - Fixed in the plan. Bench not built yet.
    * - F2
      - With the 16 switches split into four groups at the irpf corners, a path that differs at one corner (9 Ω on the RF branches, or the LO 2 ps late) costs 54.7 or 62.3 dB while the phase totals stay equal.
@@ -110,10 +119,10 @@ This table lists every finding on the down-converter plan with its severity, its
      - Not built yet: the phase-symmetry check on ``dqmix`` and on the top cell (mixer and assembled-block issues).
      - Fixed in the plan, not built yet.
    * - F3
-     - The planted irpf fault was sized too small. A whole first-stage arm at ±20% leaves 36.9 to 39.8 dB over the CI corners and arms (hand analysis, 550 Ω drive), and one unit at +20% leaves 48.3 to 53.1 dB.
+     - The planted irpf fault was sized too small. A whole first-stage arm at ±20% leaves 37.0 to 39.9 dB over the CI corners and arms (hand analysis, 550 Ω drive), and one unit at +20% leaves 48.5 to 52.8 dB.
      - major
-     - One whole first-stage arm at −50% (two 250 Ω units), which the hand analysis puts at 28.1 to 29.0 dB at all three CI corners, more than 6 dB under 35 dB.
-     - ``tests/test_mismatch.py`` (the boundaries −28.6% and +38.3% and the chosen size). Not built yet: the fault patch (assembled-block issue).
+     - One whole first-stage arm at −50% (two 250 Ω units), which the hand analysis puts at 28.0 to 29.0 dB at all three CI corners, more than 6 dB under 35 dB.
+     - ``tests/test_mismatch.py`` (the boundaries −28.6% and +38.7% and the chosen size). Not built yet: the fault patch (assembled-block issue).
      - Fixed in the analysis. Patch not built yet.
    * - F4
      - A model fitted at one point misses the planted fault by about 49 dB, and refitted on the faulted copy the test is circular.
@@ -128,7 +137,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - Not built yet: the timed conv run and the top-cell check (assembled-block issue).
      - Fixed in the plan, not built yet.
    * - H1
-     - With the plan's 80 Ω of emitter degeneration the budget gives +3.08 dBm of IIP3 at slow_hot against the +5 dBm row, because I·RL falls to 0.37 V at 1.62 V. The buffer term sets it.
+     - With the plan's 80 Ω of emitter degeneration the budget gives +3.02 dBm of IIP3 at slow_hot against the +5 dBm row, because I·RL falls to 0.37 V at 1.62 V. The buffer term sets it.
      - major
      - 110 Ω of degeneration in the description. The budget then closes every row: IIP3 +5.29 dBm and gain −4.49 dB at slow_hot. The margins are thin, 0.29 dB on IIP3 and 7 mV on the base-collector junction at DC at fast_cold, so the buffer issue must confirm them in simulation.
      - ``tests/test_budget.py`` (the shipped description closes; 80 Ω misses IIP3 at slow_hot). Not built yet: the iip3 bench (assembled-block issue).
@@ -137,7 +146,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - The header's detector on the replica base node fires while the buffer bases are still at 0.7 to 0.8 V, because that node is stiff and rises with the rail. In the buffer study Vce still reaches 1.98 V in a 100 ns ramp and 1.94 V in a 10 ns ramp at fast_cold.
      - major
      - The detector watches a copy of the base feed (the same RC, loading neither), which held Vce to 1.31 V in both ramps. That figure moved to 1.39 V at a 5 ps step, so the margin must be shown on the drawn cell.
-     - ``benches/studies/`` (run outside CI). Not built yet: the vce bench on the rfbuf cell (buffer issue).
+     - The study decks in ``benches/studies/`` (run outside CI). Not built yet: the vce bench on the rfbuf cell (buffer issue).
      - Still open. The rule is in the design notes.
    * - H3
      - The irpf's gain and phase errors under mismatch are correlated by 0.93, because every first-stage resistor error acts through one combination of the four arms. The irpf alone therefore has a near Gaussian tail, not the Rayleigh tail the plan assumed.
@@ -148,7 +157,7 @@ This table lists every finding on the down-converter plan with its severity, its
    * - H4
      - The plan's gain budget puts Cac at −0.5 dB and base-current shifts at a few mV. The irpf input is capacitive (551 − 570j Ω at 44 MHz), so 4 pF in series costs 1.2 to 1.6 dB, and base current moves the bias by 43 mV at tt and 104 mV at slow_hot.
      - minor
-     - The budget counts both. A replica base resistor copies the base-current drop onto the replica. The gain still closes with 3.4 dB to spare at slow_hot.
+     - The budget counts both. A replica base resistor copies the base-current drop onto the replica. The gain still closes with 3.5 dB to spare at slow_hot.
      - ``tests/test_budget.py``.
      - Fixed in the analysis.
    * - P1
@@ -161,8 +170,8 @@ This table lists every finding on the down-converter plan with its severity, its
      - The two extracted cells held 640 rppd devices, 456 of them dummies, and took 460 CPU-s per 300 ns transient with KLU as the repair issue measured them (684 CPU-s here on a loaded machine), against about 40 CPU-s that the CI budget leaves them.
      - blocking
      - Dummies drawn on GatPoly without the rppd markers, which no extraction sees, one device per half-arm, and KLU for every bench through signoff's ``[spice] options``.
-     - ``python3 -m sonnet_quad.timing`` (tables in ``doc/polyphase.rst``), ``tests/test_timing.py`` (log parser, and KLU against the default solver on the extracted qgen).
-     - Reduced to 89.3 CPU-s (``doc/timing.rst``). The target is missed, and the ``vss`` network and the small pieces of signal wire in the extraction are the next cut (G5).
+     - ``python3 -m sonnet_quad.timing`` (tables in *Polyphase cells after extraction*), ``tests/test_timing.py`` (log parser, and KLU against the default solver on the extracted qgen).
+     - Reduced to 89.3 CPU-s (*Polyphase cells after extraction*, Transient cost). The target is missed, and the ``vss`` network and the small pieces of signal wire in the extraction are the next cut (G5).
    * - P3
      - Coupling that bypasses stages fills and moves the nulls. 0.54 fF from the input to the output of one phase, where an input fan ran under an output lane, moved the irpf nulls by up to 3%. Unshielded tracks and crossings held up to 32 fF between consecutive nodes of one phase.
      - blocking
@@ -176,7 +185,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - ``tests/test_polyphase.py`` (no such pair in either cell, the plain qgen fill has one, and a hand-made case each way).
      - Fixed.
    * - P5
-     - The shields and patches load every node. The extracted qgen passes the wanted sequence with −6.15 dB at 200 MHz against −4.41 dB drawn, and the irpf loses 0.39 dB. The hand budget of ``doc/budget.rst`` has drawn values only and closes the gain row at slow_hot with 3.51 dB to spare. With the extracted capacitance of both cells added, the margin falls to 1.27 dB (G4).
+     - The shields and patches load every node. The extracted qgen passes the wanted sequence with −6.15 dB at 200 MHz against −4.41 dB drawn, and the irpf loses 0.39 dB. The hand budget (*Down-converter hand analysis*) has drawn values only and closes the gain row at slow_hot with 3.51 dB to spare. With the extracted capacitance of both cells added, the margin falls to 1.27 dB (G4).
      - major
      - None yet. The budget must take the extracted sequence gains, and the qgen shields and patches can shrink where the nulls allow.
      - ``tests/test_ppf_ac.py`` (the extracted passed-gain comparisons stand as listed misses with these figures).
@@ -191,7 +200,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - The repaired cells take 116,100 µm² (irpf) and 67,081 µm² (qgen), 183,181 µm² together against 96,237 µm² before, which leaves 17,000 µm² of the 200,000 µm² area row for the rest of the block.
      - blocking for the area row
      - Not yet. The levers are the empty corners of each cell, folding the longest qgen half-arms, and narrower shields and patches.
-     - signoff's area figures (``doc/polyphase.rst``). The area row stays on the pending list until the top cell exists.
+     - signoff's area figures (*Polyphase cells after extraction*, Cell areas). The area row stays on the pending list until the top cell exists.
      - Open.
    * - G1
      - When the top plate lanes are packed at the closest spacing, a ``vss`` patch under one lane touches the landing stack of the next. An irpf with a fourth stage then built without error and shorted every internal node to ``vss``, and a qgen of 50 fF units the same way. The shipped cells had 1.3 µm to spare.
@@ -202,9 +211,9 @@ This table lists every finding on the down-converter plan with its severity, its
    * - G2
      - A qgen with one or two capacitors per stage, or with five stages, stops with "no free tap column" from the floorplan, with a traceback.
      - major
-     - The build now fails in one line naming the file for every description the compiler cannot draw. Drawing them is left to the loader and registry issue.
-     - ``tests/test_polyphase.py`` (the one-line failure on the 50 fF qgen). The tap-column cases are in the loader and registry issue.
-     - Open.
+     - The build fails in one line naming the file for every description the compiler cannot draw, and the loader now runs the floorplan, so a tap-column failure names the file and the ``stages`` key (C3).
+     - ``tests/test_description.py`` (the one-capacitor qgen, a shared tap column, 1000 stages) and ``tests/test_polyphase.py`` (the 50 fF qgen, which still fails only in the drawing).
+     - Fixed.
    * - G3
      - The extraction still holds 0.29 fF between in(k) and out(k) of irpf and 0.19 fF in qgen. A nodal solve of the drawn irpf with only that capacitor added moves its nulls by −0.93%, +1.48% and −0.53% and leaves 76.9 dB at 44 MHz, so this coupling alone spends the 1% budget of the nulls. Lanes held 3 µm inside the dummy ring cut it to 0.18 fF but cost DRC and moved other nulls further.
      - major
@@ -221,7 +230,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - With KLU the extracted cells take 162 CPU-s per 300 ns together, 83 CPU-s with every ``vss`` node merged, and 46 CPU-s with wiring resistors under 0.5 Ω shorted and capacitors under 0.01 fF dropped as well, which keeps the nulls within 0.04% and the rejection within 0.4 dB. Merging ``vss`` alone does not reach 40 CPU-s.
      - blocking for the CI budget
      - The layout must yield fewer pieces, ``vss`` as a few wide plates with few ties and fewer small pieces of signal wire, because signoff's extraction is not post-processed.
-     - ``python3 -m sonnet_quad.timing`` (``doc/polyphase.rst``).
+     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost).
      - Open.
    * - G6
      - Magic's 0.014 to 0.019 Ω difference on irpf phase 0 (P6) is above the 0.01 Ω tolerance, so the phase-symmetry check cannot pass the clean irpf and its mutation cases there stand as misses. The turned copies of the GDS are identical layer by layer. The ``--order`` help implied that the direction round the ring mattered, but both directions compare the same pairs.
@@ -235,3 +244,141 @@ This table lists every finding on the down-converter plan with its severity, its
      - All of these are the same in the four phases, so each stage's half-arm length could absorb them, trimmed from the extracted netlist on the 5 nm grid.
      - ``tests/test_ppf_sweep.py``.
      - Open.
+   * - C1
+     - The layout recomputed the half-arms, the floorplan, the dummy counts and the sense from the description instead of reading them from the circuit, and the loader kept its own realized-pole formula beside the compiler's. Only LVS kept the two views in step, and a change to one side alone could pass every test.
+     - major
+     - Each cell kind is one module in ``compiler/`` that gives its circuit, draws the layout from that circuit's devices and returns its ports and record. One function computes the realized poles from the circuit, and the loader judges the asked poles against it. The registry lists the kinds, and the loader, the build, the netlister and the edge-dummy check iterate it.
+     - ``tests/test_registry.py``: the drawing places lengths changed in the circuit alone, refuses a circuit whose phases differ or that lacks a dummy, takes its sense from the capacitor nets, and a stub kind added with one line is loaded, netlisted, drawn and recorded. A scratch layer-by-layer XOR, run outside the project, found the GDS of both cells unchanged from the build at ff93285 apart from the new ``vss`` pin boxes.
+     - Fixed.
+   * - C2
+     - ``build/cells/CELL.json`` was compared only with the asked poles within 2%, so a record holding the asked poles instead of the realized ones passed every test. The probe's only other survivor inverted the sense of both views together, which LVS cannot see, and the tests held the sense only against the code's own rule.
+     - major
+     - The record is compared with the poles of its own netlist within 0.001 MHz, and the sense with a nodal solve of the netlist's ideal network against the architecture's words (qgen passes Q leading I, irpf the opposite). Both are planted faults.
+     - ``tests/test_cells.py`` (``make check-cells``) and the ``[[fault]]`` entries ``record_asked_poles`` and ``sense_swapped``. The solve gives 37.8 dB of rejection for qgen at 200 MHz and 90.2 dB for irpf at 44 MHz, and the asked poles sit 66 to 435 times the tolerance from the realized ones.
+     - Fixed.
+   * - C3
+     - Descriptions that load and then fail late: 1000 stages ran 143 s into the compiler, ``unit_r_ohm`` of 1e-30 or 20 Ω failed in the kit module, a qgen of one capacitor per stage failed in the floorplan, and a YAML alias bomb as ``unit_r_ohm`` ran out of memory printing its value. A unit capacitor of 1e-30 fF, a pole of 1e-6 MHz or an arm of 1 GΩ reached the compiler as well.
+     - major
+     - The polyphase kind checks a unit resistor against the kit's shortest rppd body, a unit capacitor against the kit's MIM width and area, a half-arm against the longest rppd, at most 4096 units a quadrant (before rounding), and runs the floorplan. Messages quote a value only to its first levels and items. Each failure names the file and the key, and the build writes nothing.
+     - ``tests/test_description.py``: one case file for each, each also through the build's command line, the unit limits a grid step either side, 4096 units either side, and the build without the kit.
+     - Fixed.
+   * - C4
+     - An arm of one unit resistor had no case. The odd-count rule refuses it, but a change that skipped counts of one would build an open arm and pass every test.
+     - minor
+     - A case of its own.
+     - ``tests/test_description.py`` (``one_unit_arm.yaml``).
+     - Fixed.
+   * - C5
+     - Via cuts, enclosures, minimum widths, the grid, the MIM plate margin and the rppd implant outline were typed into the layout code.
+     - minor
+     - The via and width rules and the grid are read from the technology file of the kit's PCell library, and the plate margin and implant outline from the PCells as drawn. The Via1 to Via4 cuts keep 10 nm more than the end-cap enclosure on every side, as before.
+     - The scratch XOR of C1, and DRC and LVS of both cells in CI.
+     - Fixed.
+   * - K1
+     - A kind registered with the section ``mixer`` was silently replaced by the loader's fixed chain section of that name, and the build then stopped with an ``AttributeError``. Two kinds giving one section were not refused either.
+     - major
+     - The registry refuses a section given by two kinds and a kind missing any of its parts, and the loader refuses a kind's section that is also a chain section.
+     - ``tests/test_registry.py`` (a second kind of the same section, a kind taking ``mixer``, a kind without ``record``).
+     - Fixed.
+   * - K2
+     - With a second kind really registered in a copy, 95 of 376 fast tests failed, 86 of them because every registered section was required and the description cases lack it, and two because each kind wrote its own port format.
+     - major
+     - A kind says whether its sections are optional (``OPTIONAL``), and the build writes the ports of every cell itself. Rerun in a copy with the stub kind as a real module, one registry line and a ``stub`` section in the shipped description: 409 passed, and the 3 failures were the registry test that holds ``signoff/dqdc.toml`` and the extract target to the registry (the new cell needs its ``[[cell]]`` entry and its place in ``make extract``) and the two stub tests, which add the same kind a second time.
+     - ``tests/test_registry.py`` (an optional kind leaves descriptions without it alone).
+     - Fixed. A new cell also needs its signoff entry and extract name, which a test holds in step.
+   * - K3
+     - The netlister added ``u`` only to parameters named ``w`` and ``l``, so a device whose lengths go by other names would have been written in metres without an error.
+     - minor
+     - Each kind gives every parameter of its devices with the suffix it takes, and a parameter outside that form is refused.
+     - ``tests/test_registry.py`` (a parameter outside the form).
+     - Fixed.
+   * - K4
+     - Each kind wrote its own ``ports`` record, so the top assembler and the LEF writer had no fixed format to read.
+     - minor
+     - The build writes every cell's ports in one form: name, layer, box and width in nm.
+     - ``tests/test_registry.py``.
+     - Fixed.
+   * - K5
+     - A value nested 300 brackets deep ended in a ``RecursionError`` traceback of 213 kB.
+     - major
+     - The loader reports values nested too deep in one line.
+     - ``tests/test_description.py`` (``deep_nesting.yaml``).
+     - Fixed.
+   * - K6
+     - Descriptions that load but cannot be drawn (a two-stage qgen, four equal stages, ``unit_r_ohm`` of 2000 Ω) fail with a message that names the cell but no key. Units of 3 to 6 fF failed in a via fill that named neither.
+     - major
+     - Units too small for their taps are refused at load (K7). The other failures name the file and the cell in one line and write nothing, and the band and lane fitting stays in the drawing, so no key is named.
+     - ``tests/test_description.py`` (two such cases in one line).
+     - Open for the key.
+   * - K7
+     - Units of 7 to 35 fF built with TopVia2 cuts outside the top plate, because the 6 µm pad was wider than the plate. A 73 µm unit built a Metal4 tap wider than the kit's 30 µm slit limit.
+     - major
+     - The top pad shrinks to the plate, the bottom plate tap stays under the slit limit, and the loader refuses units narrower than one tap cut of each plate needs (2.32 µm, 8.4 fF). Scratch signoff runs, outside CI, found DRC and LVS clean for qgen of 10 and 20 fF units and for a lead-sense qgen. The 8000 fF qgen still fails the kit's recommended total MIM area per chip, which the loader does not bound.
+     - ``tests/test_description.py`` (the tapped limit worked from the via rules, and a step either side).
+     - Fixed, except the chip's MIM area.
+   * - K8
+     - An integer of 5000 digits failed with a plain ``ValueError`` and no line.
+     - minor
+     - The loader reads integers itself and reports the line and column.
+     - ``tests/test_description.py`` (``huge_integer.yaml``).
+     - Fixed.
+   * - K9
+     - YAML 1.1 read ``4:10`` as 250 and accepted ``0xFA`` and ``2_50``, and would read ``0250`` as octal 168.
+     - minor
+     - Only plain decimal numbers are numbers, and a leading zero stays decimal.
+     - ``tests/test_description.py`` (three refused forms and the leading zero).
+     - Fixed.
+   * - K10
+     - An output folder that is a file stopped the build with a traceback.
+     - minor
+     - The build reports it in one line.
+     - ``tests/test_description.py``.
+     - Fixed.
+   * - K11
+     - The kit's PCell library writes and deletes a module by a fixed name in the shared temporary folder on import, and two builds at once raced on it.
+     - major
+     - Each import gets a temporary folder of its own. Six builds started at once all passed in a scratch run.
+     - ``tests/test_kit.py`` (every scratch module the library removes lies in its own folder).
+     - Fixed.
+   * - K12
+     - ``Port.width`` was the shorter side of the pin box, so every input and output reported 800 nm, not its 3 µm track.
+     - major
+     - A port carries the width of the route that meets it.
+     - ``tests/test_registry.py`` (each input and output once, at the track width).
+     - Fixed.
+   * - K13
+     - ``vss`` is four pads, one in each band, and the port test compared names only, so a dropped port passed.
+     - minor
+     - The test counts the ports of every name.
+     - ``tests/test_registry.py``.
+     - Fixed.
+   * - K14
+     - The drawing read phase 0 only, so a circuit with one capacitor fewer in phase 2, a missing or bent half-arm, or a half-arm on another phase's node drew all phases alike.
+     - minor
+     - The drawing checks that every phase holds the devices, nets and counts of phase 0 before it repeats it.
+     - ``tests/test_registry.py`` (four such circuits).
+     - Fixed.
+   * - K15
+     - Numbers still typed in the layout code: the plate overhang in the lane limit, the tap width, the rppd spacer and a dozen offsets in the band.
+     - minor
+     - They come from the PCell or the kit's technology file, or are named. The pad sizes and the frame gap stay named design choices.
+     - The scratch XOR of C1, rerun after the change.
+     - Fixed.
+   * - K16
+     - The edge-dummy check fixed its array table at import, and its test compared the table with itself.
+     - minor
+     - The check reads the registry when it runs.
+     - ``tests/test_registry.py``.
+     - Fixed.
+   * - K17
+     - The cells and their ports are listed in ``signoff/dqdc.toml`` apart from the registry, and the cells in the extract target.
+     - minor
+     - A test holds both to the registry and the circuits' ports.
+     - ``tests/test_registry.py``.
+     - Fixed.
+   * - K18
+     - Of the 14 probed changes, 10 were caught by tests, 2 were harmless and 2 changed only the drawing. Dropping the first shield of every band took 5 fF from each input to ``vss`` in the extraction, alike in all phases. Swapping the top and bottom of the resistor heads' pads moved the band's Metal1 to Metal3 and added 0.03 Ω and 0.07 fF of coupling, alike in all phases. Neither is seen by a test, and DRC and LVS were not run on them.
+     - minor
+     - A test counts the shields of every band. The head pads are left to DRC, LVS and the extracted benches.
+     - ``tests/test_polyphase.py`` (the shields).
+     - Open for the head pads.

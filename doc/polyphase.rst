@@ -1,7 +1,7 @@
 Polyphase cells after extraction
 ================================
 
-The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 460 CPU-s per 300 ns transient with KLU. The cells were redrawn as ``doc/design.rst`` describes: one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. This note gives the extracted figures of the redrawn cells. Every figure below was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that added this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table names the commit it was run at.
+The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 460 CPU-s per 300 ns transient with KLU. The cells were redrawn as the design notes (Polyphase cells) describe: one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. This note gives the extracted figures of the redrawn cells. Every figure below was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that added this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table names the commit it was run at.
 
 Nulls and image rejection
 -------------------------
@@ -55,7 +55,7 @@ What still moves the nulls was found by taking the extracted netlists apart. Wit
 - Capacitance between consecutive nodes of one phase (up to 16 fF across an irpf arm) lies across a resistor and only fills its null, to about −86 dB in a nodal solve.
 - A unit facing a unit of the neighbouring quadrant in another stage couples neighbouring phases across stages, which moves nulls. The plain ``qgen`` fill had such pairs, and the dummy column and row at its quadrant edges remove them. A coupling of 1.0 fF in ``qgen`` and 1.45 fF in ``irpf`` remains between the first-stage node of one phase and the output of the neighbouring phase, and its source has not been found.
 
-The shielding costs passed-sequence gain. The shields and patches add 46 to 71 fF to ``vss`` on every qgen node, against its 300 fF groups, and the extracted qgen passes the wanted sequence with −6.15 dB at 200 MHz against −4.41 dB for the drawn circuit. The irpf loses 0.39 dB (−2.13 against −1.74 dB at 44 MHz). The gain budget in ``doc/budget.rst`` uses drawn values and does not hold these losses yet. With the extracted capacitance of both cells added, the budget leaves 1.27 dB of the gain row at slow_hot instead of 3.51 dB (design review G4).
+The shielding costs passed-sequence gain. The shields and patches add 46 to 71 fF to ``vss`` on every qgen node, against its 300 fF groups, and the extracted qgen passes the wanted sequence with −6.15 dB at 200 MHz against −4.41 dB for the drawn circuit. The irpf loses 0.39 dB (−2.13 against −1.74 dB at 44 MHz). The gain budget of the *Down-converter hand analysis* uses drawn values and does not hold these losses yet. With the extracted capacitance of both cells added, the budget leaves 1.27 dB of the gain row at slow_hot instead of 3.51 dB (design review G4).
 
 Phase symmetry
 --------------

@@ -4,9 +4,9 @@ from dataclasses import dataclass, field
 @dataclass
 class Device:
     name: str
-    model: str                 # kit subcircuit: rppd, cap_cmim
+    model: str                 # kit subcircuit, such as rppd
     nets: tuple                # in the kit's pin order
-    params: dict               # w and l in um, plus b for rppd
+    params: dict               # w and l in um
     dummy: bool = False
     tags: dict = field(default_factory=dict)
 
@@ -18,23 +18,12 @@ class Circuit:
     devices: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
 
+    def __post_init__(self):
+        self._names = {device.name for device in self.devices}
+
     def add(self, device):
-        if any(existing.name == device.name for existing in self.devices):
+        if device.name in self._names:
             raise ValueError(f"{self.name}: device {device.name} twice")
+        self._names.add(device.name)
         self.devices.append(device)
         return device
-
-    def device(self, name):
-        for device in self.devices:
-            if device.name == name:
-                return device
-        raise KeyError(name)
-
-    def nets(self):
-        names = set(self.ports)
-        for device in self.devices:
-            names.update(device.nets)
-        return names
-
-    def select(self, **tags):
-        return [d for d in self.devices if all(d.tags.get(k) == v for k, v in tags.items())]

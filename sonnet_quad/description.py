@@ -1,32 +1,12 @@
-import math
 import pathlib
 import re
 from dataclasses import dataclass
 
 import yaml
 
-
-POLE_TOLERANCE = 0.02
-WHOLE_TOLERANCE = 1e-9
-SENSES = ("lead", "lag")
-
-
-class DescriptionError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Polyphase:
-    name: str
-    stages: int
-    poles_mhz: tuple[float, ...]
-    impedance_ohm: tuple[float, ...]
-    unit_r_ohm: float
-    unit_c_ff: float
-    sense: str
-    r_units: tuple[int, ...]
-    c_units: tuple[int, ...]
-    realized_poles_mhz: tuple[float, ...]
+from . import compiler
+from .compiler.polyphase import Polyphase  # noqa: F401  the polyphase section, for the loader's users
+from .schema import DescriptionError, Field, shown, value
 
 
 @dataclass(frozen=True)
@@ -62,11 +42,17 @@ class Coupling:
 @dataclass(frozen=True)
 class Description:
     path: pathlib.Path
-    qgen: Polyphase
-    irpf: Polyphase
-    mixer: Mixer | None = None
-    buffer: Buffer | None = None
-    coupling: Coupling | None = None
+    sections: dict              # section name to checked values
+
+    def __getattr__(self, name):
+        given = self.__dict__.get("sections", {})
+        if name in given or name in sections():
+            return given.get(name)
+        raise AttributeError(name)
+
+    def cells(self):
+        """(kind, section) of every cell the description asks for, in the registry's order."""
+        return [(kind, self.sections[name]) for kind, name in compiler.cell_sections() if name in self.sections]
 
     def polyphase(self) -> tuple[Polyphase, ...]:
         return (self.qgen, self.irpf)
@@ -74,30 +60,12 @@ class Description:
     def chain(self) -> tuple[Mixer, Buffer, Coupling]:
         """The mixer, buffer and coupling sections, which a chain analysis needs."""
         for name in CHAIN_SECTIONS:
-            if getattr(self, name) is None:
+            if self.sections.get(name) is None:
                 raise DescriptionError(f"{self.path}: {name}: missing section, needed by the chain analysis")
         return (self.mixer, self.buffer, self.coupling)
 
 
 # SCHEMA
-
-@dataclass(frozen=True)
-class Field:
-    kind: str                   # count, number, numbers or choice
-    per: str = ""               # count key that sets a list length
-    noun: str = ""              # plural used in a length message
-    choices: tuple[str, ...] = ()
-
-
-POLYPHASE_FIELDS = {
-    "stages": Field("count"),
-    "poles_mhz": Field("numbers", per="stages", noun="poles"),
-    "impedance_ohm": Field("numbers", per="stages", noun="impedances"),
-    "unit_r_ohm": Field("number"),
-    "unit_c_ff": Field("number"),
-    "sense": Field("choice", choices=SENSES),
-}
-
 MIXER_FIELDS = {
     "switch_w_um": Field("number"),
     "switch_l_um": Field("number"),
@@ -125,16 +93,29 @@ COUPLING_FIELDS = {
     "mixer_bias_ohm": Field("number"),
 }
 
-SECTIONS = {
-    "qgen": POLYPHASE_FIELDS,
-    "irpf": POLYPHASE_FIELDS,
-    "mixer": MIXER_FIELDS,
-    "buffer": BUFFER_FIELDS,
-    "coupling": COUPLING_FIELDS,
-}
 
-# A description of the polyphase cells alone leaves out all three; one of them calls for the others.
-CHAIN_SECTIONS = ("mixer", "buffer", "coupling")
+def _plain(kind):
+    def build(name, values, path):
+        return kind(**values)
+    return build
+
+
+# The chain sections feed the hand analysis until their cells are built.
+CHAIN = {
+    "mixer": (MIXER_FIELDS, _plain(Mixer)),
+    "buffer": (BUFFER_FIELDS, _plain(Buffer)),
+    "coupling": (COUPLING_FIELDS, _plain(Coupling)),
+}
+CHAIN_SECTIONS = tuple(CHAIN)
+
+def sections():
+    """Section name to (fields, loader): every cell kind's sections in the registry's order, then the chain."""
+    found = {name: (kind.FIELDS, kind.section) for kind, name in compiler.cell_sections()}
+    for name in CHAIN:
+        if name in found:
+            raise ValueError(f"{name} is a chain section and cannot be a cell kind's as well")
+    found.update(CHAIN)
+    return found
 
 
 # YAML READER
@@ -159,12 +140,32 @@ def _mapping_without_duplicates(loader, node):
 _Loader.add_constructor(
     yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping_without_duplicates)
 
-# PyYAML follows YAML 1.1 and reads 1e3 (no dot) as a string. Resolve it as a
-# float so an exponent written without a dot is not reported as a wrong type.
-_Loader.add_implicit_resolver(
-    "tag:yaml.org,2002:float",
-    re.compile(r"^[-+]?(?:[0-9][0-9_]*)(?:\.[0-9_]*)?[eE][-+]?[0-9]+$"),
-    list("-+0123456789"))
+# NUMBERS
+# PyYAML follows YAML 1.1, which reads 4:10 as 250, 0xFA and 2_50 as numbers, 017 as octal
+# and 1e3 (no dot) as a string. Only plain decimal numbers are numbers here.
+INT = re.compile(r"^[-+]?[0-9]+$")
+FLOAT = re.compile(r"^[-+]?(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$|^[-+]?[0-9]+[eE][-+]?[0-9]+$"
+                   r"|^[-+]?\.(?:inf|Inf|INF)$|^\.(?:nan|NaN|NAN)$")
+NUMBER_TAGS = ("tag:yaml.org,2002:int", "tag:yaml.org,2002:float")
+
+_Loader.yaml_implicit_resolvers = {
+    first: [(tag, pattern) for tag, pattern in resolvers if tag not in NUMBER_TAGS]
+    for first, resolvers in yaml.SafeLoader.yaml_implicit_resolvers.items()
+}
+_Loader.add_implicit_resolver(NUMBER_TAGS[0], INT, list("-+0123456789"))
+_Loader.add_implicit_resolver(NUMBER_TAGS[1], FLOAT, list("-+0123456789."))
+
+
+def _decimal(loader, node):
+    text = loader.construct_scalar(node)
+    try:
+        return int(text, 10)
+    except ValueError as error:
+        raise yaml.constructor.ConstructorError(None, None, f"cannot read {shown(text)}: {error}",
+                                                node.start_mark) from None
+
+
+_Loader.add_constructor(NUMBER_TAGS[0], _decimal)
 
 
 def _read(path: pathlib.Path):
@@ -175,6 +176,8 @@ def _read(path: pathlib.Path):
 
     try:
         return yaml.load(text, Loader=_Loader)
+    except RecursionError:
+        raise DescriptionError(f"{path}: YAML parse error: values nested too deep") from None
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
         where = f"line {mark.line + 1}, column {mark.column + 1}: " if mark else ""
@@ -182,55 +185,14 @@ def _read(path: pathlib.Path):
         raise DescriptionError(f"{path}: {where}YAML parse error: {problem}") from error
 
 
-# FIELD CHECKS
-
-def _is_number(value) -> bool:
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
-def _positive(value, where: str) -> float:
-    if not _is_number(value):
-        raise DescriptionError(f"{where}: must be a number, got {value!r}")
-    if not math.isfinite(value):
-        raise DescriptionError(f"{where}: must be finite, got {value!r}")
-    if value <= 0:
-        raise DescriptionError(f"{where}: must be greater than zero, got {value!r}")
-    return float(value)
-
-
-def _field(value, field: Field, where: str, section: dict):
-    if field.kind == "count":
-        if not isinstance(value, int) or isinstance(value, bool):
-            raise DescriptionError(f"{where}: must be an integer, got {value!r}")
-        if value < 1:
-            raise DescriptionError(f"{where}: must be at least 1, got {value!r}")
-        return value
-
-    if field.kind == "number":
-        return _positive(value, where)
-
-    if field.kind == "numbers":
-        if not isinstance(value, list):
-            raise DescriptionError(f"{where}: must be a list of numbers, got {value!r}")
-        count = section[field.per]
-        if len(value) != count:
-            raise DescriptionError(f"{where}: {len(value)} {field.noun} for {count} {field.per}")
-        return tuple(_positive(item, f"{where}[{index}]") for index, item in enumerate(value))
-
-    if field.kind == "choice":
-        if value not in field.choices:
-            allowed = " or ".join(field.choices)
-            raise DescriptionError(f"{where}: must be {allowed}, got {value!r}")
-        return value
-
-    raise AssertionError(f"unknown field kind {field.kind!r}")
-
+# CHECKS
 
 def _same_keys(raw: dict, expected: dict, path: pathlib.Path, prefix: str, noun: str, optional=()):
     for key in raw:
         if key not in expected:
             allowed = ", ".join(expected)
-            raise DescriptionError(f"{path}: {prefix}{key}: unknown {noun} (expected {allowed})")
+            named = key if isinstance(key, str) else shown(key)
+            raise DescriptionError(f"{path}: {prefix}{named}: unknown {noun} (expected {allowed})")
     for key in expected:
         if key not in raw and key not in optional:
             raise DescriptionError(f"{path}: {prefix}{key}: missing {noun}")
@@ -238,7 +200,7 @@ def _same_keys(raw: dict, expected: dict, path: pathlib.Path, prefix: str, noun:
 
 def _section(raw, name: str, fields: dict, path: pathlib.Path) -> dict:
     if not isinstance(raw, dict):
-        raise DescriptionError(f"{path}: {name}: must be a mapping of keys, got {raw!r}")
+        raise DescriptionError(f"{path}: {name}: must be a mapping of keys, got {shown(raw)}")
 
     _same_keys(raw, fields, path, f"{name}.", "key")
 
@@ -246,71 +208,8 @@ def _section(raw, name: str, fields: dict, path: pathlib.Path) -> dict:
     order = sorted(fields, key=lambda key: fields[key].kind != "count")
     values = {}
     for key in order:
-        values[key] = _field(raw[key], fields[key], f"{path}: {name}.{key}", values)
+        values[key] = value(raw[key], fields[key], f"{path}: {name}.{key}", values)
     return values
-
-
-# POLYPHASE UNITS
-
-def _polyphase(name: str, values: dict, path: pathlib.Path) -> Polyphase:
-    unit_r = values["unit_r_ohm"]
-    unit_c = values["unit_c_ff"] * 1e-15
-    r_units, c_units, realized = [], [], []
-
-    for stage, (pole_mhz, impedance) in enumerate(zip(values["poles_mhz"], values["impedance_ohm"])):
-        ratio = impedance / unit_r
-        count = round(ratio)
-        if abs(ratio - count) > WHOLE_TOLERANCE * ratio:
-            raise DescriptionError(
-                f"{path}: {name}.impedance_ohm[{stage}]: {impedance:.12g} ohm is {ratio:.12g} "
-                f"units of {unit_r:g} ohm, not a whole number")
-        if count % 2:
-            raise DescriptionError(
-                f"{path}: {name}.impedance_ohm[{stage}]: {impedance:g} ohm is {count} "
-                f"units of {unit_r:g} ohm, an odd count, and every arm is split into two halves")
-
-        resistance = count * unit_r
-        ideal_c = 1 / (2 * math.pi * resistance * pole_mhz * 1e6)
-        units = max(1, round(ideal_c / unit_c))
-        pole = 1 / (2 * math.pi * resistance * units * unit_c) / 1e6
-        error = (pole - pole_mhz) / pole_mhz
-        if abs(error) > POLE_TOLERANCE:
-            raise DescriptionError(
-                f"{path}: {name}.poles_mhz[{stage}]: {units} x {values['unit_c_ff']:g} fF "
-                f"with {count} x {unit_r:g} ohm gives {pole:.4g} MHz for {pole_mhz:g} MHz "
-                f"({error:+.2%}), outside {POLE_TOLERANCE:.0%}")
-
-        r_units.append(count)
-        c_units.append(units)
-        realized.append(pole)
-
-    return Polyphase(
-        name=name,
-        stages=values["stages"],
-        poles_mhz=values["poles_mhz"],
-        impedance_ohm=values["impedance_ohm"],
-        unit_r_ohm=unit_r,
-        unit_c_ff=values["unit_c_ff"],
-        sense=values["sense"],
-        r_units=tuple(r_units),
-        c_units=tuple(c_units),
-        realized_poles_mhz=tuple(realized),
-    )
-
-
-def _plain(kind):
-    def build(name, values, path):
-        return kind(**values)
-    return build
-
-
-BUILDERS = {
-    "qgen": _polyphase,
-    "irpf": _polyphase,
-    "mixer": _plain(Mixer),
-    "buffer": _plain(Buffer),
-    "coupling": _plain(Coupling),
-}
 
 
 # LOAD
@@ -322,7 +221,11 @@ def load(path) -> Description:
     if not isinstance(raw, dict):
         raise DescriptionError(f"{path}: top level must be a mapping of sections, got {type(raw).__name__}")
 
-    _same_keys(raw, SECTIONS, path, "", "section", optional=CHAIN_SECTIONS)
+    schema = sections()
+    optional = CHAIN_SECTIONS + tuple(name for kind, name in compiler.cell_sections() if kind.OPTIONAL)
+    _same_keys(raw, schema, path, "", "section", optional=optional)
+
+    # chain sections go together
     given = [name for name in CHAIN_SECTIONS if name in raw]
     for name in CHAIN_SECTIONS:
         if given and name not in raw:
@@ -330,11 +233,9 @@ def load(path) -> Description:
                 f"{path}: {name}: missing section ({given[0]} is given, and "
                 f"{', '.join(CHAIN_SECTIONS[:-1])} and {CHAIN_SECTIONS[-1]} go together)")
 
-    built = {}
-    for name, fields in SECTIONS.items():
-        if name not in raw:
-            continue
-        values = _section(raw[name], name, fields, path)
-        built[name] = BUILDERS[name](name, values, path)
-
-    return Description(path=path, **built)
+    # sections in schema order
+    loaded = {}
+    for name, (fields, build) in schema.items():
+        if name in raw:
+            loaded[name] = build(name, _section(raw[name], name, fields, path), path)
+    return Description(path=path, sections=loaded)

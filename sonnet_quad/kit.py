@@ -1,15 +1,16 @@
 import ast
 import functools
+import json
 import math
 import operator
 import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-GRID_NM = 5
 
 
 class KitError(RuntimeError):
@@ -18,7 +19,6 @@ class KitError(RuntimeError):
 
 # LAYERS
 LAYERS = {
-    "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
@@ -67,12 +67,68 @@ def pcell_library():
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
     import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The library writes a preprocessed module under the temporary folder by a fixed name
+    # and deletes it, so two builds at once race on the file. Each import gets its own folder.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sonnet_quad_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     library = pya.Library.library_by_name("SG13_dev")
     if library is None:
         raise KitError("the kit's PCell library SG13_dev did not load")
     return library
+
+
+# DESIGN RULES
+TECH_FILE = "sg13g2_tech.json"
+_LENGTH_UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}      # PCell length suffixes, in um
+
+
+@functools.lru_cache(maxsize=None)
+def rules():
+    """The techParams of the kit's PCell library, which holds its design rules in um."""
+    path = pdk_root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / TECH_FILE
+    try:
+        params = json.loads(_read(path))["techParams"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"cannot read the techParams of {TECH_FILE}: {error}") from None
+    if not isinstance(params, dict):
+        raise KitError(f"the techParams of {TECH_FILE} are not a table")
+    return params
+
+
+def rule(name):
+    """A plain number of the technology file."""
+    value = rules().get(name)
+    if value is None:
+        raise KitError(f"{TECH_FILE} has no rule {name}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"{TECH_FILE}: {name} is {value!r}, not a number")
+    return value
+
+
+def rule_um(name):
+    """A length of the technology file in um, written as a number of um or with a unit (0.50u, 1m)."""
+    value = rules().get(name)
+    if isinstance(value, str):
+        match = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([unm])\s*", value)
+        if not match:
+            raise KitError(f"{TECH_FILE}: {name} is {value!r}, not a length")
+        return float(match.group(1)) * _LENGTH_UNITS[match.group(2)]
+    return float(rule(name))
+
+
+def rule_nm(name):
+    """A length of the technology file in whole nm."""
+    value = rule_um(name) * 1000
+    if abs(value - round(value)) > 1e-6:
+        raise KitError(f"{TECH_FILE}: {name} is not a whole number of nm")
+    return round(value)
 
 
 # MODEL CONSTANTS
@@ -100,12 +156,12 @@ def _param(text, name, where):
 @dataclass(frozen=True)
 class Passives:
     rsh_rppd: float          # ohm/sq
-    rppd_dw_subckt: float    # m, added to w in the rppd subcircuit
-    rppd_dw_model: float     # m, added again by the r3_cmc card (xw)
-    rppd_rzspec: float       # ohm*m, end resistance per width
-    rppd_lhead: float        # m, head length in the substrate capacitance
-    rppd_cax: float          # F/um2 of that area, per end
-    rppd_cpx: float          # F/um of that perimeter, per end
+    rppd_dw_subckt: float    # m, subcircuit weff offset
+    rppd_dw_model: float     # m, added again by r3_cmc
+    rppd_rzspec: float       # ohm*m, end resistance times w
+    rppd_lhead: float        # m, head length for capacitance
+    rppd_cax: float          # F/um2, per end
+    rppd_cpx: float          # F/um, per end
     rppd_tc1: float          # 1/K, sheet resistance
     rppd_tc2: float          # 1/K2
     rppd_tc1_ends: float     # 1/K, end resistance
@@ -113,7 +169,7 @@ class Passives:
     cmim_perimeter: float    # F/m
 
 
-# corner files give some values as products, such as 0.9*1.5E-15
+# Corner files give some values as products, such as 0.9*1.5E-15.
 _NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 _PRODUCT = re.compile(rf"^({_NUMBER})(?:\s*\*\s*({_NUMBER}))*$")
 
@@ -177,17 +233,20 @@ def passives(res="res_typ", cap="cap_typ"):
 
 
 # DEVICE VALUES
-def snap(value_um, step_nm=GRID_NM):
+def grid_nm():
+    return rule_nm("grid")
+
+
+def snap(value_um, step_nm=None):
+    step_nm = step_nm or grid_nm()
     return round(value_um * 1000 / step_nm) * step_nm / 1000
 
 
-TNOM = 27.0                 # deg C, ngspice default, which the kit keeps
+TNOM = 27.0                 # deg C, ngspice default
 
 
-def rppd_resistance(w_um, l_um, bends=0, res="res_typ", temp=TNOM):
+def rppd_resistance(w_um, l_um, res="res_typ", temp=TNOM):
     """Resistance of an unbent rppd, body plus both ends."""
-    if bends:
-        raise KitError("bent rppd units are not used")
     kit = passives(res)
     w = w_um * 1e-6
     width = w + kit.rppd_dw_subckt + kit.rppd_dw_model
@@ -227,8 +286,8 @@ def cmim_side(c_ff):
     area = kit.cmim_area
     perimeter = 4 * kit.cmim_perimeter
     side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * c_ff * 1e-15)) / (2 * area)
-    # an even number of grid steps keeps the unit centre on the grid
-    return snap(side, 2 * GRID_NM)
+    # An even number of grid steps keeps the unit centre on the grid.
+    return snap(side, 2 * grid_nm())
 
 
 # HBT MODEL CARD
@@ -287,7 +346,7 @@ class Vbic:
     corner: str
     nx: int
     tnom: float             # deg C
-    values: dict            # lower-case card name: value
+    values: dict            # lower-case card name to value
 
     def __getattr__(self, name):
         values = self.__dict__.get("values", {})
@@ -307,13 +366,15 @@ def hbt_model(corner="hbt_typ", nx=1, temp=TNOM):
     """The npn13G2 card of the kit evaluated at a corner, for Nx emitters, with temper at temp."""
     if corner not in HBT_CORNERS:
         raise KitError(f"unknown HBT corner {corner!r} (expected {', '.join(HBT_CORNERS)})")
+
+    # corner parameters
     models = model_dir()
     names = {"temper": float(temp)}
     for name, text in _assignments(re.sub(r"^\.param", "", _section(_read(models / "cornerHBT.lib"), corner),
                                           flags=re.M | re.I)):
         names[name] = _evaluate(text, names, f"cornerHBT.lib {corner} ({name})")
 
-    # the HBT card carries Latin-1 comments (micro and degree signs)
+    # The HBT card carries Latin-1 comments (micro and degree signs), so it is not read as UTF-8.
     card = _read(models / HBT_CARD, encoding="latin-1")
     subckt = re.search(r"^\.subckt\s+npn13G2\s+c\s+b\s+e\s+bn\s*$(.*?)^\.ends\s+npn13G2\b", card, re.M | re.S | re.I)
     if not subckt:
@@ -327,6 +388,7 @@ def hbt_model(corner="hbt_typ", nx=1, temp=TNOM):
         names[name] = _evaluate(text, names, f"{HBT_CARD} npn13G2 ({name})")
     names["nx"] = float(nx)
 
+    # model values
     values = {}
     for name, text in _assignments(model.group(1)):
         values[name] = _evaluate(text, names, f"{HBT_CARD} npn13G2_NX_vbic ({name})")

@@ -1,3 +1,4 @@
+import functools
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -7,27 +8,62 @@ from . import kit
 # METAL STACK
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
-MIN_WIDTH = {"Metal1": 160, "Metal2": 200, "Metal3": 200, "Metal4": 200, "Metal5": 200,
-             "TopMetal1": 1640, "TopMetal2": 2000}
+ENDCAP_MARGIN = 10          # added to end-cap enclosure
 
 
 @dataclass(frozen=True)
 class ViaRule:
     size: int
     space: int
-    below: int      # enclosure by the lower metal
-    above: int      # enclosure by the upper metal
-    array_space: int = 0    # in one direction, for arrays of more than 3 by 3 cuts
+    below: int                  # lower metal enclosure
+    above: int                  # upper metal enclosure
+    array_space: int = 0        # between rows of crowded arrays
+    array_count: int = 0
 
 
-VIA_RULES = {
-    "Via1": ViaRule(190, 220, 60, 60, 290),
-    "Via2": ViaRule(190, 220, 60, 60, 290),
-    "Via3": ViaRule(190, 220, 60, 60, 290),
-    "Via4": ViaRule(190, 220, 60, 60, 290),
-    "TopVia1": ViaRule(420, 420, 100, 420),
-    "TopVia2": ViaRule(900, 1060, 500, 500),
-}
+@functools.lru_cache(maxsize=None)
+def via_rules():
+    """Cut rules of the kit's technology file in nm, by via name."""
+    nm = kit.rule_nm
+    rules = {}
+    for via in VIAS[:4]:
+        prefix = "V1" if via == "Via1" else "Vn"
+        rules[via] = ViaRule(nm(f"{prefix}_a"), nm(f"{prefix}_b"),
+                             nm(f"{prefix}_c1") + ENDCAP_MARGIN, nm("Mn_c1") + ENDCAP_MARGIN,
+                             nm(f"{prefix}_b1"), int(kit.rule(f"{prefix}_b1_nr")))
+    rules["TopVia1"] = ViaRule(nm("TV1_a"), nm("TV1_b"), nm("TV1_c"), nm("TV1_d"))
+    rules["TopVia2"] = ViaRule(nm("TV2_a"), nm("TV2_b"), nm("TV2_c"), nm("TV2_d"))
+    return rules
+
+
+@functools.lru_cache(maxsize=None)
+def min_widths():
+    names = {"Metal1": "M1_a", "TopMetal1": "TM1_a", "TopMetal2": "TM2_a"}
+    return {metal: kit.rule_nm(names.get(metal, "Mn_a")) for metal in METALS}
+
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    layer: str
+    box: tuple                  # nm, cell frame
+    width: int                  # nm, of the route that meets the pin
+
+    @property
+    def centre(self):
+        x1, y1, x2, y2 = self.box
+        return (x1 + x2) // 2, (y1 + y2) // 2
+
+    def record(self):
+        return {"name": self.name, "layer": self.layer, "box_nm": list(self.box), "width_nm": self.width}
+
+
+@dataclass(frozen=True)
+class Drawn:
+    cell: object                # top cell in its layout
+    ports: list                 # every pin, cell frame
+    facts: dict                 # sizes for the record
 
 
 def new_layout():
@@ -101,13 +137,23 @@ class Canvas:
             shape = db.Box(int(x1), int(y1), int(x2), int(y2)).transformed(self.trans)
             self.cell.shapes(layer(self.layout, name, kit.PIN_DATATYPE)).insert(shape)
 
+    def pin(self, name, text, box, width=None):
+        """A pin box with its label at the centre, returned as a Port in the cell's frame.
+
+        width is that of the route meeting the pin, by default the box's shorter side."""
+        x1, y1, x2, y2 = box
+        self.label(name, text, (x1 + x2) // 2, (y1 + y2) // 2, box=box)
+        moved = db.Box(int(x1), int(y1), int(x2), int(y2)).transformed(self.trans)
+        width = width or min(moved.width(), moved.height())
+        return Port(text, name, (moved.left, moved.bottom, moved.right, moved.top), width)
+
     def place(self, child, x=0, y=0, rotation=0, mirror=False):
         local = db.Trans(rotation // 90, mirror, int(x), int(y))
         self.cell.insert(db.CellInstArray(child.cell_index(), self.trans * local))
 
 
 def via_array(canvas, via, x, y, columns, rows, pitch_y=None):
-    rule = VIA_RULES[via]
+    rule = via_rules()[via]
     pitch = rule.size + rule.space
     pitch_y = pitch_y or pitch
     x0 = x - ((columns - 1) * pitch + rule.size) // 2
@@ -120,21 +166,24 @@ def via_array(canvas, via, x, y, columns, rows, pitch_y=None):
 
 def via_fill(canvas, via, box):
     """As many cuts as the box holds inside the enclosure of both metals."""
-    rule = VIA_RULES[via]
+    rule = via_rules()[via]
     x1, y1, x2, y2 = box
-    margin = max(rule.below, rule.above) + 5       # room to snap the centre to the grid
+    margin = max(rule.below, rule.above) + kit.grid_nm()      # room for grid snapping
     pitch = rule.size + rule.space
     columns = (x2 - x1 - 2 * margin + rule.space) // pitch
     rows = (y2 - y1 - 2 * margin + rule.space) // pitch
     if columns < 1 or rows < 1:
         raise ValueError(f"{via}: box {box} holds no cut")
+
+    # crowded arrays space their rows
     pitch_y = pitch
-    if columns > 3 and rows > 3 and rule.array_space > rule.space:
+    crowded = rule.array_count
+    if columns > crowded and rows > crowded and rule.array_space > rule.space:
         pitch_y = rule.size + rule.array_space
-        rows = max(3, (y2 - y1 - 2 * margin + rule.array_space) // pitch_y)
-        if rows == 3:
+        rows = max(crowded, (y2 - y1 - 2 * margin + rule.array_space) // pitch_y)
+        if rows == crowded:
             pitch_y = pitch
-    step = kit.GRID_NM
+    step = kit.grid_nm()
     via_array(canvas, via, (x1 + x2) // 2 // step * step, (y1 + y2) // 2 // step * step, columns, rows, pitch_y)
     return columns * rows
 
@@ -146,13 +195,14 @@ def strap(canvas, box, joined=None):
     """A Metal2 route doubled on Metal3, joined by Via2 over the joined part (all of it by default)."""
     canvas.box("Metal2", *box)
     canvas.box("Metal3", *box)
-    # cuts keep clear of the ends, where the route meets other straps and their cuts
+    # Cuts keep clear of the ends, where the route meets other straps and their cuts.
     x1, y1, x2, y2 = joined or box
     x1, y1, x2, y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
     long_x = x2 - x1 >= y2 - y1
     inset = (STRAP_INSET, 0) if long_x else (0, STRAP_INSET)
     x1, y1, x2, y2 = x1 + inset[0], y1 + inset[1], x2 - inset[0], y2 - inset[1]
-    pad = VIA_RULES["Via2"].size + 2 * VIA_RULES["Via2"].below + 10
+    rule = via_rules()["Via2"]
+    pad = rule.size + 2 * (max(rule.below, rule.above) + kit.grid_nm())
     if x2 - x1 >= pad and y2 - y1 >= pad:
         via_fill(canvas, "Via2", (x1, y1, x2, y2))
 
@@ -169,22 +219,24 @@ def stack_box(canvas, box, lower, upper):
 
 
 def via_pad(via, count):
-    rule = VIA_RULES[via]
+    rule = via_rules()[via]
     span = (count - 1) * (rule.size + rule.space) + rule.size
     return span + 2 * rule.below, span + 2 * rule.above
 
 
-def stack(canvas, x, y, lower, upper, count=2, pads=True):
-    """Via stack between two metals with a pad on every metal it passes."""
+def stack(canvas, x, y, lower, upper, count=2):
+    """Via stack between two metals with a square pad on every metal it passes. Returns the lowest pad's side."""
     first, last = METALS.index(lower), METALS.index(upper)
     if first >= last:
         raise ValueError(f"stack from {lower} to {upper}")
+    sides = []
     for level in range(first, last):
         via = VIAS[level]
         n = 1 if via == "TopVia2" else count
         via_array(canvas, via, x, y, n, n)
         below, above = via_pad(via, n)
-        if pads:
-            for metal, size in ((METALS[level], below), (METALS[level + 1], above)):
-                size = max(size, MIN_WIDTH[metal])
-                canvas.centred(metal, x, y, size, size)
+        for metal, size in ((METALS[level], below), (METALS[level + 1], above)):
+            size = max(size, min_widths()[metal])
+            canvas.centred(metal, x, y, size, size)
+            sides.append(size)
+    return sides[0]

@@ -1,31 +1,26 @@
 from pathlib import Path
 
-PARAMETER_ORDER = {
-    "rppd": ("w", "l", "b", "m"),
-    "cap_cmim": ("w", "l", "m"),
-}
+from . import compiler
 
 
-def _value(name, value):
-    if name in ("w", "l"):
-        return f"{value:g}u"
-    return f"{value:g}"
-
-
-def device_line(device):
-    order = PARAMETER_ORDER.get(device.model)
-    if order is None:
+def device_line(device, forms=None):
+    form = (forms or compiler.device_parameters()).get(device.model)
+    if form is None:
         raise ValueError(f"{device.name}: no netlist form for model {device.model}")
+    unknown = set(device.params) - set(form)
+    if unknown:
+        raise ValueError(f"{device.name}: {device.model} takes no {', '.join(sorted(unknown))}")
     params = dict(device.params)
     params.setdefault("m", 1)
     words = [f"X{device.name}", *device.nets, device.model]
-    words += [f"{key}={_value(key, params[key])}" for key in order if key in params]
+    words += [f"{key}={params[key]:g}{suffix}" for key, suffix in form.items() if key in params]
     return " ".join(words)
 
 
 def subcircuit(circuit):
+    forms = compiler.device_parameters()
     lines = [f".subckt {circuit.name} {' '.join(circuit.ports)}"]
-    lines += [device_line(device) for device in circuit.devices]
+    lines += [device_line(device, forms) for device in circuit.devices]
     lines.append(f".ends {circuit.name}")
     return "\n".join(lines) + "\n"
 

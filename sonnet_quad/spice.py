@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import kit
 
-TIMEOUT_S = 120             # every bench deck so far runs in about a second
+TIMEOUT_S = 120             # decks take about a second
 PROGRAM = "ngspice"
 
 _FIGURE = re.compile(r"^[ \t]*([A-Za-z_][\w.]*)[ \t]*=[ \t]*(.*?)[ \t]*$", re.M)

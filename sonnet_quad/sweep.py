@@ -13,23 +13,23 @@ from . import spice
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ppf_sweep.sp"
 BUILD = ROOT / "build"
-DATA = "ppf_sweep.dat"                      # written by the deck into its run folder
+DATA = "ppf_sweep.dat"                      # written by the deck
 COLUMNS = ("frequency", "passed_db", "rejected_db")
 VIEWS = {"schematic": "spice", "extracted": "extracted"}
 
 SOURCE_OHM = 550.0
 LOAD_FARAD = 0.25e-12                       # fixed in the deck
 
-# Linear sweeps (start Hz, stop Hz, points). The irpf grid holds 44 MHz exactly, and each grid
-# has at least 80 points in the window of its lowest pole.
-SWEEPS = {"irpf": (30e6, 60e6, 1201), "qgen": (120e6, 580e6, 1841)}
+# Each linear grid has 80 points or more in the window of its lowest pole, and the irpf grid
+# holds 44 MHz exactly.
+SWEEPS = {"irpf": (30e6, 60e6, 1201), "qgen": (120e6, 580e6, 1841)}   # start Hz, stop Hz, points
 
-WINDOW = 0.08                               # relative half width around each expected pole
+WINDOW = 0.08                               # relative half width per pole
 MIN_POINTS = 20
 
 # LIMITS
-NULL_TOLERANCE = 0.01                       # relative distance of a null from its realized pole
-MIN_REJECTION_DB = 80.0                     # rejected sequence below the passed one
+NULL_TOLERANCE = 0.01                       # relative, null from realized pole
+MIN_REJECTION_DB = 80.0                     # rejected below passed, dB
 REJECTION_HZ = {"irpf": 44e6}
 
 
@@ -135,8 +135,7 @@ def nulls(freq, rejection_db, poles):
             raise SweepError(f"the deepest point near the {pole / 1e6:.4g} MHz pole is on the window edge "
                              f"at {freq[lowest] / 1e6:.6g} MHz, so the window holds no null")
 
-        # The parabola goes through the power ratio, not through dB, because a deep null is a
-        # cusp in dB and close to a parabola in power.
+        # Fit in power, not dB, because a deep null is a cusp in dB and close to a parabola in power.
         around = slice(lowest - 1, lowest + 2)
         power = 10 ** (rejection_db[around] / 10)
         top, least = _vertex(freq[around], power)

@@ -27,14 +27,14 @@ VIEWS = ("schematic", "extracted")
 SOLVERS = ("default", "klu")
 SOLVER_LINES = {"default": "SPARSE 1.3", "klu": "KLU"}
 STOP_NS = 300.0
-TARGET_CPU_S = 40.0         # both extracted cells with KLU together
+TARGET_CPU_S = 40.0         # both extracted cells, KLU
 TIMEOUT_S = 3600
 JOBS = 2
 WAVES = "ppf_tran.dat"
 
 # KLU TOLERANCE
-# The specification asks for 40 dB of image rejection. A solver difference of 1e-5 of the output
-# amplitude is 100 dB down, so it moves a 40 dB image figure by 0.001 dB and a 60 dB one by 0.09 dB.
+# A solver difference of 1e-5 of the output amplitude is 100 dB down, so it moves a 40 dB image
+# figure by 0.001 dB and a 60 dB one by 0.09 dB.
 KLU_TOLERANCE = 1e-5
 
 CPU_LINE = "CPU time of the ngspice process (seconds) = "
@@ -63,7 +63,7 @@ class Row:
     cell: str
     view: str
     solver: str
-    measurement: Measurement = None     # None when the run was left out
+    measurement: Measurement = None     # None if not run
 
 
 @dataclass(frozen=True)
@@ -365,7 +365,7 @@ def table(rows, cells, stop_ns, run_line, sources, notes=()):
     return "\n".join(lines) + "\n"
 
 
-# COMMAND
+# COMMAND LINE
 def _pair(text):
     view, _, solver = text.partition(":")
     if view not in VIEWS or solver not in SOLVERS:

@@ -8,13 +8,13 @@ RPPD = {"w": "3u", "l": "2.62u", "b": "0", "ps": "0.18u"}
 CMIM = {"w": "8.11u", "l": "8.11u"}
 C_PITCH = 10000
 
-# rppd rows, dbu
+# RPPD ROWS (dbu)
 R_WIDTH = 3000
 R_SPARE = 2625  # dummy at each row end
-R_LENGTHS = (2620, 5520, 8420)  # one live row each, bottom first
+R_LENGTHS = (2620, 5520, 8420)  # live rows, bottom first
 R_ROW_PITCH = 5000
-R_END = 610  # body end to unit outline along the current
-R_SIDE = 180  # body side to unit outline across the current
+R_END = 610  # body end to outline
+R_SIDE = 180  # body side to outline
 HEAD_GAP = 600
 FRAME = 400
 FRAME_GAP = 370
@@ -47,9 +47,9 @@ class ArrayCell:
     kind: str
     rows: int  # dummies included
     columns: int
-    labels: list = field(default_factory=list)  # (text, (layer, datatype), point in the array frame)
+    labels: list = field(default_factory=list)  # (text, layer spec, point)
     height: int = 0
-    frame: db.Box = None  # a vss bar in the array frame
+    frame: db.Box = None  # vss bar, array frame
 
 
 def new_layout():
@@ -116,7 +116,7 @@ def dummy_cell(layout, live, length, width=R_WIDTH, extra=(), open_head=False):
 
 
 def _bare_unit(cell, layout, x, y, length, width, live, heads=2):
-    # body and heads with no contact, so no head reaches metal
+    # Body and heads are drawn without contacts, so no head reaches metal.
     body = (x, y, x + length, y + width)
     _box(cell, layout, POLYRES if live else GATPOLY, *body)
     _box(cell, layout, SALBLOCK, x, y - 200, x + length, y + width + 200)
@@ -159,7 +159,7 @@ def resistor_array(layout, name, lengths=R_LENGTHS, bottom=None, top=None, omit=
     labels = [("vss", (8, 25), db.Point(left_frame.center().x, 0))]
 
     for row, middle in enumerate(middles):
-        placed = []  # (position, Metal1 pads left to right) of each unit that takes ties
+        placed = []  # (position, pads) of tied units
         x = 0
         for position, length in enumerate([R_SPARE, middle, R_SPARE]):
             site = (row, position)
@@ -193,7 +193,7 @@ def resistor_array(layout, name, lengths=R_LENGTHS, bottom=None, top=None, omit=
             if not (live_site and is_live):
                 placed.append((position, pads))
 
-        # ties: row ends to the frame, facing heads of neighbouring dummies joined
+        # frame and neighbour ties
         metal1 = cell.shapes(layout.layer(*METAL1))
         for position, pads in placed:
             if position == 0:
@@ -228,7 +228,7 @@ def capacitor_array(layout, name, rows, columns, omit=(), cut=(), dummies=(), ba
     shift = shift or {}
     swap = swap or {}
 
-    # vss spines on Metal4 and TopMetal2, joined by a via stack
+    # vss spines and via stack
     height = rows * pitch
     _box(cell, layout, METAL4, -5000, -2000, -3000, height)
     _box(cell, layout, TOPMETAL2, -5000, -2000, -3000, height)
@@ -238,11 +238,13 @@ def capacitor_array(layout, name, rows, columns, omit=(), cut=(), dummies=(), ba
     _square(cell, layout, TOPVIA1, db.Point(-4000, -1000), 420)
     _square(cell, layout, TOPVIA2, db.Point(-4000, -1000), 900)
 
+    # vss rails
     for row in range(rows):
         y = row * pitch
         _box(cell, layout, METAL4, -5000, y - 550, columns * pitch, y - 50)
         _box(cell, layout, TOPMETAL2, -5000, y + 3000, columns * pitch, y + 5000)
 
+    # units and ties
     labels = [("vss", (134, 25), db.Point(-4000, 1000))]
     for row in range(rows):
         for column in range(columns):
@@ -253,7 +255,7 @@ def capacitor_array(layout, name, rows, columns, omit=(), cut=(), dummies=(), ba
             x, y = column * pitch + dx, row * pitch + dy
 
             if site in bare:
-                # plates with no Vmim and no TopMetal1, so the top plate reaches no metal
+                # Plates without Vmim and TopMetal1 leave the top plate on no metal.
                 _box(cell, layout, MIM, x, y, x + 8110, y + 8110)
                 _box(cell, layout, METAL5, x - 600, y - 600, x + 8710, y + 8710)
                 continue

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-# small dense solves run faster on one BLAS thread, and CI may have two cores
+# Small dense solves run faster on one BLAS thread, and CI may have two cores.
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
@@ -32,7 +32,7 @@ def pytest_collection_modifyitems(config, items):
             seen.add(item.nodeid)
             item.add_marker(pytest.mark.xfail(reason=f"listed miss: {reason}", strict=False))
 
-    # a listed case that no longer exists is an error once the whole suite is collected
+    # A listed case that no longer exists is an error once the whole suite is collected.
     whole = not config.args or [str(Path(a)) for a in config.args] == ["tests"]
     stale = sorted(set(misses) - seen)
     if whole and stale and not config.option.keyword and not config.option.markexpr:

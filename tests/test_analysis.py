@@ -36,7 +36,7 @@ def test_minus_20_dbm_is_89_4_mv():
 
 def test_dbm_round_trip_and_a_factor_of_two():
     assert power.voc_to_dbm(power.dbm_to_voc(-25)) == pytest.approx(-25)
-    # 100 mV from 100 ohm was once taken for -20 dBm
+    # the R7 case
     assert power.voc_to_dbm(0.1) == pytest.approx(-19.03, abs=0.01)
     assert power.voc_to_dbm(2 * 0.0894) - power.voc_to_dbm(0.0894) == pytest.approx(6.02, abs=0.01)
 
@@ -98,7 +98,7 @@ def test_irpf_nulls_sit_on_the_realized_poles(cells):
 
 
 def test_qgen_quadrature_across_the_band(cells):
-    # real differential input; the earlier ngspice run on the schematic gave 1.64 degrees and -7.45 dB
+    # Real differential input. The figures match an earlier ngspice run of the schematic.
     qgen, _ = cells
     worst = 0
     for step in range(0, 339, 6):
@@ -119,8 +119,14 @@ def test_single_quadrature_needs_a_tenth_of_a_degree_and_a_tenth_of_a_percent():
     assert imagerej.irr_db(gain, phase) == pytest.approx(41.2, abs=0.1)
 
 
+def test_a_tenth_of_a_percent_imbalance_alone_limits_rejection_to_66_db():
+    # 4 / 0.001^2 is 66.02 dB, the limit that design review S3 puts on a model without layout imbalance
+    assert imagerej.irr_db(0.001, 0.0) == pytest.approx(66.02, abs=0.01)
+    assert imagerej.irr_db(0.0, math.atan(0.001)) == pytest.approx(66.02, abs=0.01)
+
+
 def test_double_quadrature_relief_at_2_4_degrees_and_3_percent():
-    # recomputed, equation 6 gives 57.8 dB here, not the 60 dB the text states
+    # Equation 6 gives 57.8 dB here, not the 60 dB the dissertation states.
     gain, phase = imagerej.double_quadrature(0.03, math.radians(2.4), 0.03, math.radians(2.4), 0.001)
     double = imagerej.irr_db(gain, phase)
     assert double == pytest.approx(57.76, abs=0.05)
@@ -137,7 +143,7 @@ def test_epsilon_round_trip():
 
 @pytest.mark.parametrize("error", [0.01, -0.01, 0.003])
 def test_equation_3_against_the_nodal_irpf(cells, error):
-    # a Q gain error ahead of an otherwise perfect irpf leaks the image by error / 2
+    # A Q gain error ahead of a perfect irpf leaks the image by error / 2.
     _, irpf = cells
     results = {}
     for kind in ("lag", "lead"):
@@ -168,7 +174,7 @@ def test_ideal_25_percent_commutator_gain_is_0_90():
     assert commutator.fundamental_gain() == pytest.approx(0.9003, abs=1e-4)
     for value in out:
         assert abs(value) == pytest.approx(commutator.fundamental_gain(), rel=0.005)
-    # the product lands on the lag sequence, the one irpf passes
+    # product on the lag sequence
     parts = polyphase.components(out)
     assert abs(parts["lag"]) > 100 * abs(parts["lead"])
 
@@ -180,7 +186,7 @@ def test_tied_outputs_under_a_50_percent_lo_collapse(ideal):
 
 
 def test_time_domain_chain_agrees_with_the_phasor_cascade(cells):
-    # stiff buffer and switches: the time-domain run must give 0.90 times the phasor gains
+    # stiff buffer and switches
     qgen, irpf = cells
     stiff = chain.Chain(qgen, irpf, buffer_ohm=1.0, coupling_farad=1e-9,
                         switching=commutator.Switching(ron_ohm=1.0))
@@ -207,7 +213,7 @@ def test_qgen_of_the_wrong_sense_loses_the_wanted_tone(ideal, design):
     assert chain.gain_db(ideal) - chain.gain_db(wrong) > 30
 
 
-# SECOND REVIEW, CASES 2 AND 3
+# REVIEW CASES S2 AND S3
 @pytest.mark.parametrize("ohm, expected", [(1.0, 68.5), (3.0, 58.5)])
 def test_extra_resistance_on_both_q_inputs(cells, ohm, expected):
     _, irpf = cells

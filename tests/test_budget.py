@@ -41,7 +41,7 @@ def variant(tmp_path, **values):
     return description.load(path)
 
 
-# the plan's 80 ohm of degeneration, before the shipped description moved to 110 ohm
+# the earlier 80 ohm degeneration
 @pytest.fixture(scope="module")
 def plan_design(tmp_path_factory):
     return variant(tmp_path_factory.mktemp("plan"), degeneration_ohm=80)
@@ -99,7 +99,7 @@ def test_gain_budget_starts_from_the_source_with_cin(design, corners, found):
     full = budget.db(budget.front_end(design, corners["tt"], tt.point).gain)
     assert tt.rows()[0][1] == pytest.approx(full, abs=1e-9)
 
-    # the 50 ohm pins cost 0.35 dB and the 5 pF Cin 1.56 dB, 2.07 dB together
+    # cost of pins and Cin
     bare = budget.db(budget.front_end(design, corners["tt"], tt.point, source=False).gain)
     open_cin = budget.db(budget.front_end(design, corners["tt"], tt.point, coupling=False).gain)
     neither = budget.db(budget.front_end(design, corners["tt"], tt.point, source=False, coupling=False).gain)
@@ -110,8 +110,7 @@ def test_gain_budget_starts_from_the_source_with_cin(design, corners, found):
 
 
 def test_front_end_agrees_with_the_plan(design, corners, found):
-    # The plan's -6.3 dB takes 50 fF per base. The same network with that load gives it, and the
-    # computed base load (about 91 kohm and 21 fF) with the 12 kohm bias resistors gives -6.0 dB.
+    # The plan's -6.3 dB takes 50 fF per base, and the same network with that load gives it.
     qgen = compiler.circuit(design.qgen)
     net = polyphase.network(qgen, rename=budget.PINS)
     for pin in ("p", "n"):
@@ -122,8 +121,8 @@ def test_front_end_agrees_with_the_plan(design, corners, found):
     volts = net.solve(budget.RF_HZ, {"rf_p": 0.5, "rf_n": -0.5})
     passed = polyphase.components([volts[node] for node in polyphase.outputs()])["lead"]
     assert budget.db(2 * passed) == pytest.approx(-6.3, abs=0.1)
-    # 0.44 dB better than the plan, because each half-arm is one rppd with the substrate
-    # capacitance of two ends rather than of eight
+    # The computed base load (about 113 kohm and 17 fF) and the 12 kohm bias resistors load the
+    # outputs less than 50 fF, which gains 0.44 dB.
     assert found["tt"].rows()[0][1] == pytest.approx(-5.86, abs=0.1)
     assert found["tt"].rows()[0][1] > -6.3
 
@@ -185,7 +184,7 @@ def test_buffer_gain_formula(request, budgets, degeneration, gain_db):
     tt = request.getfixturevalue(budgets)["tt"]
     stage = tt.stage
     assert tt.point.degeneration_ohm == pytest.approx(degeneration, rel=0.01)
-    # the kit's 14 ohm of emitter resistance, two devices in parallel
+    # two devices' RE in parallel
     assert stage.re_ohm - tt.point.degeneration_ohm == pytest.approx(14.2, abs=1.0)
     expected = tt.point.transistor_a * tt.point.load_ohm / (stage.vt * (1 + stage.gm * stage.re_ohm))
     assert stage.gain == pytest.approx(expected, rel=1e-12)
@@ -228,8 +227,8 @@ def test_buffer_gain_agrees_with_an_ngspice_pair(tmp_path, found):
         tail=f"{point.tail_a:.6g}", base=f"{point.base_v:.6g}"))
     figures = spice.run(deck, ("gain_db", "gain_deg"), tmp_path / "runs").figures
 
-    # the formula's gm = I/VT leaves out high injection (qb near 1.4), which the card has, 0.30 dB
-    # at 110 ohm and 0.37 dB at 80 ohm
+    # gm = I/VT leaves out the card's high injection (qb near 1.4), which costs 0.30 dB at 110 ohm
+    # and 0.37 dB at 80 ohm.
     assert abs(abs(figures["gain_deg"]) - 180) < 5
     assert budget.db(tt.stage.gain) - figures["gain_db"] == pytest.approx(0.3, abs=0.25)
 
@@ -322,7 +321,7 @@ def test_slow_hot_windows_are_met(found):
     assert window(slow, "Vbc at the -10 dBm peak").binding
 
 
-# Each pair is one description change just inside and just past one window at one corner.
+# each window, inside and past
 PAST = [
     ("slow_hot", "tail Vds", "replica_tail_ohm", 530, 520),
     ("slow_hot", "Vbc at DC", "load_ohm", 590, 610),
@@ -348,7 +347,7 @@ def test_fast_cold_vce_windows_are_met(found):
     assert window(fast, "Vce at the -10 dBm peak").value <= 1.4
     assert window(fast, "Vce at the -10 dBm peak").binding
     assert window(fast, "Vce with no collector current").value <= 1.5
-    # with no collector current the emitters follow the bases, so the bases set it
+    # bases set the no-current Vce
     no_current = fast.corner.vddbuf - fast.point.replica_v
     assert window(fast, "Vce with no collector current").value > no_current + 0.7
 
@@ -428,7 +427,7 @@ def test_gain_total_is_the_sum_of_its_rows(found):
 
 
 def test_buffer_iip3_referred_to_the_source_matches_the_plan(plan_found):
-    # the plan puts the buffer term near +7 dBm at 80 ohm
+    # buffer term near +7 dBm
     assert plan_found["tt"].point.degeneration_ohm == pytest.approx(80, rel=0.01)
     assert power.voc_to_dbm(plan_found["tt"].buffer_iip3_v) == pytest.approx(7.0, abs=1.0)
 
@@ -463,7 +462,8 @@ print ratio_db
 
 
 def test_switch_intercept_against_an_ngspice_two_tone(tmp_path, design, corners):
-    # the formula takes the channel at the RF node, which overstates its swing: 0.2 dB low here
+    # The formula takes the channel at the RF node, which overstates its swing and puts the hand
+    # intercept about 0.2 dB low here.
     mixer = design.mixer
     fitted = budget.switch(corners["tt"], mixer)
     amplitude = 0.1

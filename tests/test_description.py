@@ -1,12 +1,17 @@
 import dataclasses
 import math
+import os
 import pathlib
 import re
 import shutil
+import subprocess
+import sys
 import textwrap
 
 import pytest
 
+from sonnet_quad import build, kit
+from sonnet_quad.compiler import polyphase as compiler
 from sonnet_quad.description import Buffer, Coupling, Description, DescriptionError, Mixer, Polyphase, load
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -17,6 +22,10 @@ README = ROOT / "README.md"
 
 def relative_error(realized, asked):
     return (realized - asked) / asked
+
+
+def realized(section):
+    return compiler.realized_poles(compiler.circuit(section))
 
 
 def rejected(path):
@@ -66,23 +75,29 @@ def test_polyphase_only_description_has_no_chain():
 
 def test_shipped_poles_realized_within_two_percent():
     for section in load(SHIPPED).polyphase():
-        assert len(section.realized_poles_mhz) == section.stages
-        for asked, realized in zip(section.poles_mhz, section.realized_poles_mhz):
-            assert abs(relative_error(realized, asked)) <= 0.02
+        poles = realized(section)
+        assert len(poles) == section.stages
+        for asked, pole in zip(section.poles_mhz, poles):
+            assert abs(relative_error(pole, asked)) <= 0.02
 
 
-def test_realized_pole_follows_unit_counts():
+def test_realized_pole_follows_drawn_devices():
+    # The loader judges the drawn halves and cmim units, not the description's round values.
     qgen = load(SHIPPED).qgen
+    side = kit.cmim_side(qgen.unit_c_ff)
     for stage in range(qgen.stages):
-        resistance = qgen.r_units[stage] * qgen.unit_r_ohm
-        capacitance = qgen.c_units[stage] * qgen.unit_c_ff * 1e-15
+        half = kit.rppd_length(qgen.r_units[stage] * qgen.unit_r_ohm / 2, compiler.RES_WIDTH_UM)
+        resistance = 2 * kit.rppd_resistance(compiler.RES_WIDTH_UM, half)
+        capacitance = qgen.c_units[stage] * kit.cmim_capacitance(side, side) * 1e-15
         expected = 1 / (2 * math.pi * resistance * capacitance) / 1e6
-        assert qgen.realized_poles_mhz[stage] == pytest.approx(expected, rel=1e-12)
+        assert realized(qgen)[stage] == pytest.approx(expected, rel=1e-12)
+        ideal = 1 / (2 * math.pi * qgen.r_units[stage] * qgen.unit_r_ohm * qgen.c_units[stage] * qgen.unit_c_ff * 1e-15) / 1e6
+        assert abs(relative_error(expected, ideal)) > 1e-4
 
 
 def test_sections_are_frozen_tuples():
     qgen = load(SHIPPED).qgen
-    for field in ("poles_mhz", "impedance_ohm", "r_units", "c_units", "realized_poles_mhz"):
+    for field in ("poles_mhz", "impedance_ohm", "r_units", "c_units"):
         assert isinstance(getattr(qgen, field), tuple)
     with pytest.raises(dataclasses.FrozenInstanceError):
         qgen.stages = 4
@@ -100,13 +115,13 @@ def test_one_stage_section_loads():
     assert qgen.stages == 1
     assert qgen.r_units == (2,)
     assert qgen.c_units == (1,)
-    assert abs(relative_error(qgen.realized_poles_mhz[0], 3183.1)) <= 0.02
+    assert abs(relative_error(realized(qgen)[0], 3183.1)) <= 0.02
 
 
 @pytest.mark.parametrize("case", ["pole_inside_below.yaml", "pole_inside_above.yaml"])
 def test_pole_just_inside_two_percent_loads(case):
     qgen = load(CASES / case).qgen
-    error = relative_error(qgen.realized_poles_mhz[0], qgen.poles_mhz[0])
+    error = relative_error(realized(qgen)[0], qgen.poles_mhz[0])
     assert 0.0198 < abs(error) <= 0.02
     assert qgen.c_units[0] == 3
 
@@ -165,6 +180,22 @@ REJECTED = [
     ("chain_missing_section.yaml", "coupling", "missing section"),
     ("chain_section_not_mapping.yaml", "buffer", "must be a mapping"),
     ("chain_garbled.yaml", "", "parse error"),
+    ("one_unit_arm.yaml", "qgen.impedance_ohm[0]", "is 1 unit of 250 ohm, an odd count"),
+    ("unit_r_tiny.yaml", "qgen.unit_r_ohm", "shorter than the kit's 0.5 um"),
+    ("unit_r_twenty.yaml", "qgen.unit_r_ohm", "shorter than the kit's 0.5 um"),
+    ("one_cap_per_stage.yaml", "qgen.stages", "3 stages need a tap column each"),
+    ("tap_column_shared.yaml", "qgen.stages", "no free tap column for stage 2"),
+    ("stages_thousand.yaml", "qgen.stages", "1000 stages need a tap column each"),
+    ("alias_bomb.yaml", "qgen.unit_r_ohm", "must be a number"),
+    ("unit_c_tiny.yaml", "qgen.unit_c_ff", "needs a cmim 0 um square, outside the kit"),
+    ("unit_c_huge.yaml", "qgen.unit_c_ff", "needs a cmim 77.41 um square, outside the kit"),
+    ("pole_tiny.yaml", "qgen.poles_mhz[0]", "a quadrant holds at most 4096"),
+    ("impedance_huge.yaml", "qgen.impedance_ohm[0]", "longer than the kit's 1000 um rppd"),
+    ("sexagesimal.yaml", "qgen.unit_r_ohm", "must be a number, got '4:10'"),
+    ("hexadecimal.yaml", "qgen.unit_r_ohm", "must be a number, got '0xFA'"),
+    ("underscore_number.yaml", "qgen.unit_r_ohm", "must be a number, got '2_50'"),
+    ("huge_integer.yaml", "", "line 5, column 15: YAML parse error: cannot read"),
+    ("deep_nesting.yaml", "", "nested too deep"),
 ]
 
 
@@ -176,6 +207,140 @@ def test_rejected_case_names_file_and_key(case, key, reason):
     if key:
         assert message.startswith(f"{path}: {key}: ")
     assert reason in message
+
+
+@pytest.mark.parametrize("case, key, reason", REJECTED, ids=[row[0] for row in REJECTED])
+def test_rejected_case_builds_nothing(case, key, reason, tmp_path, capsys):
+    out = tmp_path / "out"
+    assert build.main([str(CASES / case), str(out)]) == 1
+    message = capsys.readouterr().err
+    assert message.startswith(f"error: {CASES / case}: {key}: " if key else f"error: {CASES / case}: ")
+    assert message.count("\n") == 1 and len(message) < 600
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("draw_band_two_stages.yaml", "no place for the resistor band clear of the taps and landings"),
+    ("draw_lanes_four_stages.yaml", "no room for the top plate lanes below the taps"),
+])
+def test_description_the_drawing_cannot_fit_fails_in_one_line(case, reason, tmp_path, capsys):
+    # these load, and only the drawing finds that they do not fit, so the message names the cell, not a key
+    out = tmp_path / "out"
+    assert build.main([str(CASES / case), str(out)]) == 1
+    assert capsys.readouterr().err == f"error: {CASES / case}: qgen: cannot be drawn: {reason}\n"
+    assert not out.exists()
+
+
+def test_leading_zero_is_decimal():
+    # YAML 1.1 would read 0250 as the octal 168
+    assert load(CASES / "leading_zero.yaml").qgen.unit_r_ohm == 250.0
+
+
+def test_build_into_a_file_fails_in_one_line(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.write_text("")
+    assert build.main([str(SHIPPED), str(out)]) == 1
+    assert capsys.readouterr().err.startswith(f"error: {out}: cannot write: ")
+
+
+def test_build_without_the_kit_fails_in_one_line(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    run = subprocess.run([sys.executable, "-m", "sonnet_quad.build", str(SHIPPED), str(tmp_path / "out")],
+                         cwd=ROOT, env=env, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stderr.strip().splitlines()[-1] == f"error: kit: no kit ihp-sg13g2 under PDK_ROOT ({tmp_path})"
+    assert not (tmp_path / "out").exists()
+
+
+# GENERATED CASES
+# Cases too long to write out are made here, and the committed files must equal what these give.
+def qgen_case(**changes):
+    """A description whose qgen section is the shipped one with some values replaced, as written text."""
+    qgen = {"stages": "3", "poles_mhz": "[530.5, 265.3, 132.6]", "impedance_ohm": "[1000, 2000, 4000]",
+            "unit_r_ohm": "250", "unit_c_ff": "100", "sense": "lead", **changes}
+    return ("qgen:\n" + "".join(f"  {key}: {value}\n" for key, value in qgen.items()) + "\n"
+            + (CASES / "one_unit_arm.yaml").read_text().split("\n\n", 1)[1])
+
+
+def alias_bomb():
+    layers = ["&a [1, 1, 1, 1, 1, 1, 1, 1, 1]"]
+    layers += [f"&{name} [" + ", ".join([f"*{below}"] * 9) + "]" for below, name in zip("abcdefgh", "bcdefghi")]
+    return qgen_case(unit_r_ohm="[" + ", ".join(layers) + "]")
+
+
+GENERATED = {
+    "stages_thousand.yaml": lambda: qgen_case(stages="1000", poles_mhz="[" + ", ".join(["530.5"] * 1000) + "]",
+                                              impedance_ohm="[" + ", ".join(["1000"] * 1000) + "]"),
+    "deep_nesting.yaml": lambda: qgen_case(unit_r_ohm="[" * 2000 + "]" * 2000),
+    "huge_integer.yaml": lambda: qgen_case(unit_r_ohm="1" + "0" * 5000),
+    "alias_bomb.yaml": alias_bomb,
+}
+
+
+@pytest.mark.parametrize("case", GENERATED)
+def test_generated_case_is_its_generator_output(case):
+    assert (CASES / case).read_text() == GENERATED[case]()
+
+
+def test_alias_bomb_message_stays_short():
+    # The value nests nine lists nine deep, so a full repr would never end.
+    message = rejected(CASES / "alias_bomb.yaml")
+    assert len(message) < 400
+    assert "..." in message
+
+
+@pytest.mark.parametrize("step", [-0.01, 0.01])
+def test_unit_resistor_limit(step):
+    # The shortest rppd body the kit draws sets the least unit resistance, and a body
+    # within half a grid step of it is drawn at that length.
+    width = compiler.RES_WIDTH_UM
+    shortest = kit.rule_um("rppd_minL")
+    half_step = kit.grid_nm() / 2000
+    least = kit.rppd_resistance(width, shortest - half_step)
+    if step < 0:
+        with pytest.raises(DescriptionError, match="shorter than"):
+            compiler._check_unit_resistor(least + step, "case.unit_r_ohm")
+    else:
+        compiler._check_unit_resistor(least + step, "case.unit_r_ohm")
+
+
+@pytest.mark.parametrize("narrow, fails", [(True, True), (True, False), (False, True), (False, False)])
+def test_unit_capacitor_limits(narrow, fails):
+    # each cmim side is snapped to 10 nm, so the limits are probed a side step away
+    side = compiler._narrowest_tapped_unit() / 1000 if narrow else 75.0
+    step = 0.01 if narrow != fails else -0.01
+    value = kit.cmim_capacitance(side + step, side + step)
+    if fails:
+        with pytest.raises(DescriptionError, match="narrower than" if narrow else "outside the kit's"):
+            compiler._check_unit_capacitor(value, "case.unit_c_ff")
+    else:
+        compiler._check_unit_capacitor(value, "case.unit_c_ff")
+
+
+def test_narrowest_tapped_unit_by_hand():
+    # 1 um inset each side plus one 0.19 um Via4 cut with 65 nm around it
+    assert compiler._narrowest_tapped_unit() == 2 * 1000 + 190 + 2 * 65
+
+
+@pytest.mark.parametrize("units, fails", [(4095.6, False), (4096.4, True)])
+def test_most_units_in_a_quadrant(units, fails):
+    # One stage of 1 kohm whose pole asks for just under or just over 4096 units of 100 fF.
+    pole = 1 / (2 * math.pi * 1000 * units * 100e-15) / 1e6
+    values = {"stages": 1, "poles_mhz": (pole,), "impedance_ohm": (1000.0,), "unit_r_ohm": 250.0,
+              "unit_c_ff": 100.0, "sense": "lead"}
+    if fails:
+        with pytest.raises(DescriptionError, match="at most 4096"):
+            compiler.section("qgen", values, "case")
+    else:
+        assert compiler.section("qgen", values, "case").c_units == (4096,)
+
+
+def test_floorplan_shares_no_tap_column():
+    with pytest.raises(ValueError, match="no free tap column for stage 2"):
+        compiler.floorplan([1, 1, 7])
+    plan = compiler.floorplan([3, 3, 3])
+    columns = [site[0] for site in plan.taps.values()]
+    assert len(set(columns)) == 3
 
 
 def test_missing_file_is_rejected(tmp_path):

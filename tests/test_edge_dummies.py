@@ -453,7 +453,7 @@ def test_array_without_units_fails(tmp_path, name, kind, metal):
     layout = kit.new_layout()
     empty = layout.create_cell(name)
     empty.shapes(layout.layer(*metal)).insert(db.Box(0, 0, 1000, 1000))
-    # GatPoly outside SalBlock is wiring, not a unit
+    # GatPoly outside SalBlock is wiring, not a unit.
     empty.shapes(layout.layer(*kit.GATPOLY)).insert(db.Box(2000, 0, 5000, 3000))
     array = kit.ArrayCell(empty, kind, 0, 0, [("vss", (metal[0], 25), db.Point(500, 500))])
     findings, _ = check(kit.assemble(layout, [(array, db.Trans())], tmp_path / "empty.gds"))
@@ -664,7 +664,7 @@ def test_block_cell_dummy_on_polyres_fails(built, tmp_path, cell):
         (array.cell, unit.row, unit.column, LIVE_AT_EDGE)}
 
 
-# EDIT HELPERS ON A NESTED ARRAY
+# EDITS ON A NESTED ARRAY
 
 @pytest.mark.parametrize("kind", ["rppd", "cmim"])
 @pytest.mark.parametrize("edit", ["delete", "cut"])

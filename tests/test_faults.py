@@ -10,7 +10,7 @@ from sonnet_quad import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-METAL3_SPACE_NM = 210       # M3.b of the kit's rule deck
+METAL3_SPACE_NM = 210       # kit rule M3.b
 
 
 def copy_project(folder, patch=None):
@@ -39,7 +39,7 @@ def spacing_builds(tmp_path_factory):
 
 @pytest.mark.parametrize("cell", ["qgen", "irpf"])
 def test_spacing_cut_brings_metal3_below_its_space(spacing_builds, cell):
-    # stands in for signoff's fault check, which cannot match the per-rule drc items (signoff/pending)
+    # This stands in for signoff's fault check, which cannot match the per-rule DRC items (signoff/pending).
     clean, planted = spacing_builds
     assert metal3_spacing_faults(clean / f"{cell}.gds", cell) == 0
     assert metal3_spacing_faults(planted / f"{cell}.gds", cell) > 0

@@ -1,8 +1,15 @@
+import ast
+import json
 import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from sonnet_quad import kit, spice
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "kit")
 
@@ -34,8 +41,8 @@ def test_hand_values_of_the_shipped_units():
 
 def test_unit_sizes_sit_on_the_grid():
     for value in (kit.rppd_length(250, 3.0), kit.cmim_side(240), kit.cmim_side(100)):
-        assert round(value * 1000) % kit.GRID_NM == 0
-    assert round(kit.cmim_side(240) * 1000) % (2 * kit.GRID_NM) == 0
+        assert round(value * 1000) % kit.grid_nm() == 0
+    assert round(kit.cmim_side(240) * 1000) % (2 * kit.grid_nm()) == 0
 
 
 def test_a_resistor_below_its_end_resistance_fails():
@@ -63,3 +70,64 @@ def test_a_garbled_model_file_fails(tmp_path, monkeypatch):
             kit.passives()
     finally:
         kit.passives.cache_clear()
+
+
+# DESIGN RULES
+def test_rules_come_from_the_kit_technology_file():
+    assert kit.rule_nm("V1_a") == 190 and kit.rule_nm("TV2_b") == 1060
+    assert kit.rule_um("rppd_minL") == 0.5 and kit.rule_um("rppd_maxL") == 1000.0
+    assert kit.grid_nm() == 5
+
+
+def test_a_rule_the_kit_lacks_fails():
+    with pytest.raises(kit.KitError, match="has no rule nokit_a"):
+        kit.rule("nokit_a")
+
+
+@pytest.mark.parametrize("params, call, message", [
+    ({"X_a": "0.5q"}, lambda: kit.rule_um("X_a"), "not a length"),
+    ({"X_a": "fast"}, lambda: kit.rule("X_a"), "not a number"),
+    ({"X_a": 0.0051}, lambda: kit.rule_nm("X_a"), "whole number of nm"),
+    ({"X_a": True}, lambda: kit.rule("X_a"), "not a number"),
+])
+def test_a_garbled_rule_fails(tmp_path, monkeypatch, params, call, message):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+    folder.mkdir(parents=True)
+    (folder / kit.TECH_FILE).write_text(json.dumps({"techParams": params}))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.rules.cache_clear()
+    try:
+        with pytest.raises(kit.KitError, match=message):
+            call()
+    finally:
+        kit.rules.cache_clear()
+
+
+def test_a_garbled_technology_file_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+    folder.mkdir(parents=True)
+    (folder / kit.TECH_FILE).write_text("{ not json")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.rules.cache_clear()
+    try:
+        with pytest.raises(kit.KitError, match="cannot read the techParams"):
+            kit.rules()
+    finally:
+        kit.rules.cache_clear()
+
+
+def test_pcell_library_keeps_its_scratch_files_in_a_folder_of_its_own():
+    # the library writes and deletes a module by a fixed name, which two builds at once would share
+    probe = (
+        "import os\n"
+        "removed = []\n"
+        "real = os.remove\n"
+        "os.remove = lambda path, *a, **k: (removed.append(str(path)), real(path, *a, **k))[1]\n"
+        "from sonnet_quad import kit\n"
+        "kit.pcell_library()\n"
+        "print(repr(removed))\n")
+    run = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)
+    removed = ast.literal_eval(run.stdout.strip().splitlines()[-1])
+    scratch = [path for path in removed if path.endswith("_pre.py")]
+    assert scratch
+    assert all(os.path.basename(os.path.dirname(path)).startswith("sonnet_quad_pcells_") for path in scratch)

@@ -44,7 +44,8 @@ def test_kit_terms_come_from_the_model_files():
 
 
 def test_unit_sigmas_by_hand():
-    # 3 um x 2.625 um unit: 3.006 um at the card, 3.012 um after xw, 23.3 ohm of unvaried ends
+    # A 3 um by 2.625 um unit is 3.006 um wide at the card and 3.012 um after xw, with 23.3 ohm
+    # of unvaried ends.
     sheet = 1.5 / math.sqrt(2.625 * 3.006)
     across = 100 * 0.01 / math.sqrt(2.625) / 3.012
     along = 100 * 0.01 / math.sqrt(3.006) / 2.625
@@ -228,7 +229,7 @@ def test_monte_carlo_sigmas_match_the_linear_prediction(circuit, short_run):
     predicted = mismatch.predicted_covariance(circuit)
     assert short_run.sigma_gain == pytest.approx(math.sqrt(predicted[0, 0]), rel=0.2)
     assert short_run.sigma_phase == pytest.approx(math.sqrt(predicted[1, 1]), rel=0.2)
-    # the arm errors all push epsilon along one line, so the parts are far from independent
+    # The arm errors all push epsilon along one line, so the parts are far from independent.
     assert short_run.correlation > 0.8
     assert predicted[0, 1] / math.sqrt(predicted[0, 0] * predicted[1, 1]) > 0.8
 
@@ -240,8 +241,8 @@ def test_monte_carlo_worst_sits_in_the_predicted_spread(circuit, short_run):
     assert low < short_run.worst < high
 
 
-    # the image sequence's own leak (89 dB ideal, moved by the draws) adds to epsilon's, so 4/eps^2
-    # holds only near the worst samples
+    # The image sequence's own leak (90 dB ideal, moved by the draws) adds to epsilon's, so 4/eps^2
+    # holds only near the worst samples.
     estimated = np.array([mismatch.irr_of_epsilon(e) for e in short_run.epsilon])
     worst = short_run.irr_db < 65
     assert worst.sum() >= 10
@@ -329,7 +330,7 @@ def test_fault_error_clears_the_boundary_with_margin(circuit, corners, boundarie
     boundary = boundaries[1 if error > 0 else -1]
     assert abs(error) > 1.5 * abs(boundary.error)
     assert max(irr_over(circuit, corners, error, phases=range(4))) < mismatch.FAULT_LIMIT_DB - 5
-    # a whole number of 250 ohm units in each half of the four-unit arm
+    # whole units per half
     assert (4 * (1 + error)) % 2 == 0
 
 

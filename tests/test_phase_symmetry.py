@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "phase_symmetry"
 RINGS = {"irpf": [0, 3, 2, 1], "qgen": [0, 1, 2, 3]}
 ENDS = {"first": 0, "last": -1}
-LINK = "m_1"                # the wire between the two halves of a first-stage arm
+LINK = "m_1"                # link between first-stage halves
 
 
 def extracted(cell):
@@ -85,7 +85,7 @@ def drop_segment(copy, phase, opens):
     if opens:
         return copy.lines.pop(only_path(copy, copy.net(LINK, phase)))
 
-    # the largest segment of a loop, so that the net stays in one piece
+    # largest segment of a loop
     net = copy.net("n_1", phase)
     for index in sorted(copy.segments(net), key=lambda i: -float(copy.lines[i].split()[3])):
         _, first, second, _ = copy.lines[index].split()
@@ -125,7 +125,7 @@ def test_extracted_cell_passes_both_ways_round(cell):
     forward, summary = compare(path, RINGS[cell])
     backward, other = compare(path, reverse(RINGS[cell]))
     assert forward == [] and backward == []
-    # in, n_1, n_2, out and the three links between arm halves, in each phase
+    # seven nets in each phase
     assert summary["cell"] == cell and summary["phases"] == 4 and summary["nets"] == 28
     assert summary["worst_resistance_ohm"] == pytest.approx(other["worst_resistance_ohm"], abs=1e-12)
     assert summary["worst_capacitance_f"] == pytest.approx(other["worst_capacitance_f"], abs=1e-24)
@@ -148,7 +148,7 @@ def test_segment_just_past_tolerance_fails(tmp_path, cell, end):
         assert len(found) == 2, [str(mismatch) for mismatch in found]
         for mismatch in found:
             assert mismatch.role == LINK and phase in mismatch.phases
-            # the untouched phase keeps its own value, which agrees with the others within tolerance
+            # untouched phase keeps its value
             assert min(mismatch.values) == pytest.approx(ohms, abs=phase_symmetry.resistance_tolerance(ohms))
             assert max(mismatch.values) == pytest.approx(ohms + 1.1 * phase_symmetry.resistance_tolerance(ohms))
 
@@ -221,7 +221,7 @@ def test_hand_written_ring_passes_both_ways_round():
     for order in both_ways([0, 1, 2, 3]):
         found, summary = compare(CASES / "ring.spice", order)
         assert found == []
-        assert summary["roles"] == 4  # in, m_1, out and the floating pieces
+        assert summary["roles"] == 4  # in, m_1, out, floating
 
 
 @pytest.mark.parametrize("share, fails", [(0.9, False), (1.1, True)])

@@ -29,7 +29,7 @@ def built(tmp_path_factory):
 
 
 def arms(cell_circuit):
-    """Series chain of every arm as {(phase, stage): [nets]} read from the netlist view."""
+    """The devices of every arm by (phase, stage), from the circuit."""
     chains = {}
     for device in cell_circuit.devices:
         if device.model == "rppd" and not device.dummy:
@@ -79,7 +79,7 @@ def test_unit_counts_and_dummies(design, name):
     cell = polyphase.circuit(section)
     live_caps = [d for d in cell.devices if d.model == "cap_cmim" and not d.dummy]
     assert len(live_caps) == 4 * sum(section.c_units)
-    size = polyphase.floorplan(section)[1]
+    size = polyphase.floorplan(section.c_units).size
     assert len([d for d in cell.devices if d.model == "cap_cmim"]) == size * size
     for device in cell.devices:
         if device.dummy:
@@ -112,8 +112,8 @@ def test_written_poles_lie_within_two_percent_of_the_description(design, built, 
 
 
 def test_realized_pole_is_one_over_two_pi_rc(design):
-    # first qgen stage: 4 units of 250 ohm and 3 of 100 fF make 1 kohm and 300 fF, 530.5 MHz
-    realized = polyphase.realized_poles(design.qgen, polyphase.circuit(design.qgen))[0]
+    # The first qgen stage has 4 units of 250 ohm and 3 of 100 fF, and 1 kohm with 300 fF gives 530.5 MHz.
+    realized = polyphase.realized_poles(polyphase.circuit(design.qgen))[0]
     assert realized == pytest.approx(530.5, rel=0.003)
 
 
@@ -170,7 +170,7 @@ def test_lag_cell_is_the_mirror_image_of_the_lead_cell(design):
     drawn = {}
     for section in (lead, lag):
         layout = lay.new_layout()
-        top, _ = polyphase.draw(section, polyphase.circuit(section), layout)
+        top = polyphase.draw(polyphase.circuit(section), layout).cell
         drawn[section.sense] = {
             key: db.Region(top.begin_shapes_rec(index)).merged()
             for index in layout.layer_indexes()
@@ -184,7 +184,7 @@ def test_lag_cell_is_the_mirror_image_of_the_lead_cell(design):
 
 
 def test_a_broken_quarter_turn_is_seen(built):
-    # the symmetry test itself must notice one stray shape
+    # The symmetry test itself must notice one stray shape.
     _, paths = built
     layout, top, regions = flat_regions(paths["qgen"], "qgen")
     metal = regions[kit.LAYERS["Metal3"]] + db.Region(db.Box(0, 0, 1000, 1000))
@@ -194,22 +194,23 @@ def test_a_broken_quarter_turn_is_seen(built):
 # FACING UNITS ACROSS QUADRANTS
 @pytest.mark.parametrize("name", ["qgen", "irpf"])
 def test_no_live_unit_facing_another_quadrant_in_another_stage(design, name):
-    side, size, assignment, _, _, _ = polyphase.floorplan(getattr(design, name))
-    assert not polyphase._facing_groups_differ(assignment, size)
+    plan = polyphase.floorplan(getattr(design, name).c_units)
+    assert not polyphase._facing_groups_differ(plan.assignment, plan.size)
 
 
 def test_plain_qgen_fill_would_face_other_stages(design):
-    # three units a stage fill a 3 by 3 quadrant, whose last column meets the next quadrant's first stage
-    inner = polyphase.quadrant_size(design.qgen)
+    # Three units a stage fill a 3 by 3 quadrant, whose last column meets the next quadrant's first stage.
+    inner = polyphase.quadrant_size(design.qgen.c_units)
     sites = iter(polyphase.fill_order(inner))
     assignment = {next(sites): stage for stage, count in enumerate(design.qgen.c_units, start=1) for _ in range(count)}
     assert polyphase._facing_groups_differ(assignment, 2 * inner + 2)
-    side, size, _, spares, _, _ = polyphase.floorplan(design.qgen)
-    assert (side, size, len(spares)) == (inner + 1, 2 * inner + 4, 7)
+    plan = polyphase.floorplan(design.qgen.c_units)
+    spares = len(polyphase.fill_order(plan.side)) - len(plan.assignment)
+    assert (plan.side, plan.size, spares) == (inner + 1, 2 * inner + 4, 7)
 
 
 def test_facing_units_of_one_stage_are_allowed():
-    # one stage in every quadrant: all faces across quadrants join units of one stage
+    # With one stage in every quadrant, every face across quadrants joins units of one stage.
     assignment = {(i, j): 1 for i in (1, 2) for j in (1, 2)}
     assert not polyphase._facing_groups_differ(assignment, 6)
     assignment[(2, 1)] = 2          # faces the next quadrant's (1, 2), a first-stage unit
@@ -218,7 +219,7 @@ def test_facing_units_of_one_stage_are_allowed():
 
 # LIVE RESISTOR HEADS OFF VSS
 def heads_on_vss(gds, cell):
-    """Contacts of live rppd heads that sit on the vss net, from the drawn metal and vias."""
+    """Count of live rppd head contacts on the vss net, from the drawn poly, metal and vias."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(cell)
@@ -234,7 +235,7 @@ def heads_on_vss(gds, cell):
         l2n.connect(layers[via], layers[upper])
     l2n.connect(layers["Metal1"], label)
 
-    # dummy bodies are poly, so their inner heads reach vss through them
+    # Dummy bodies are poly, so their inner heads reach vss through them.
     poly = l2n.make_layer(layout.layer(*kit.LAYERS["GatPoly"]), "GatPoly")
     contact = l2n.make_layer(layout.layer(*kit.LAYERS["Cont"]), "Cont")
     l2n.connect(poly)
@@ -256,7 +257,7 @@ def test_no_live_head_sits_on_vss(built, name):
 
 
 def test_four_stage_irpf_keeps_its_nodes_off_vss(tmp_path):
-    # a fourth stage once packed the lanes so tightly that a vss patch touched a landing
+    # A fourth stage once packed the lanes so tightly that a vss patch touched a landing.
     data = yaml.safe_load(DESIGN.read_text())
     data["irpf"].update(stages=4, poles_mhz=[55.3, 44.2, 33.2, 33.2], impedance_ohm=[1000, 1500, 2000, 2000])
     path = tmp_path / "irpf4.yaml"
@@ -272,7 +273,7 @@ def test_probe_sees_a_head_tied_to_vss(built, tmp_path):
     top = layout.cell("qgen")
     live = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["EXTBlock"])))
     frames = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal1"])))
-    # join one live unit's heads to everything around it on Metal1
+    # live unit shorted to vss
     unit = next(live.each()).bbox()
     top.shapes(layout.layer(*kit.LAYERS["Metal1"])).insert(unit.enlarged(8000, 8000))
     path = tmp_path / "qgen.gds"
@@ -282,11 +283,31 @@ def test_probe_sees_a_head_tied_to_vss(built, tmp_path):
 
 
 def test_floorplan_the_compiler_cannot_draw_fails_in_one_line(tmp_path, capsys):
-    # 50 fF units put six units in a qgen stage, and the lanes no longer fit below the taps
+    # 50 fF units put six units in a qgen stage, and the lanes no longer fit below the taps.
     data = yaml.safe_load(DESIGN.read_text())
     data["qgen"]["unit_c_ff"] = 50
     path = tmp_path / "qgen50.yaml"
     path.write_text(yaml.safe_dump(data))
     assert main([str(path), str(tmp_path / "out")]) == 1
-    assert capsys.readouterr().err == f"error: {path}: qgen: no room for the top plate lanes below the taps\n"
+    assert capsys.readouterr().err == f"error: {path}: qgen: cannot be drawn: no room for the top plate lanes below the taps\n"
     assert not (tmp_path / "out").exists()
+
+
+# SHIELDS
+def shield_bars(gds, cell):
+    """Lengths of the Metal3 bars as wide as a shield, which nothing else on Metal3 is."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    metal = db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*kit.LAYERS["Metal3"]))).merged()
+    boxes = [p.bbox() for p in metal.each() if p.is_box()]
+    return [max(b.width(), b.height()) for b in boxes if min(b.width(), b.height()) == polyphase.SHIELD_WIDTH]
+
+
+@pytest.mark.parametrize("name", ["qgen", "irpf"])
+def test_every_band_keeps_its_shields(design, built, name):
+    # a shield above and below each of the four tracks of a band, so a dropped one changes only the extraction
+    out, _ = built
+    bars = shield_bars(out / "gds" / f"{name}.gds", name)
+    stages = getattr(design, name).stages
+    assert len(bars) == 4 * (stages + 2)
+    assert min(bars) > 100_000

@@ -18,7 +18,7 @@ CELLS = ("irpf", "qgen")
 STAGES = (1, 2, 3)
 DRIVE = polyphase.Drive(sweep.SOURCE_OHM, sweep.LOAD_FARAD)
 
-# agreement of the schematic with the hand analysis and with its own record
+# schematic against hand and record
 HAND_NULL = 5e-4
 HAND_REJECTION_DB = 0.5
 RECORD_NULL = 2e-3

@@ -10,8 +10,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 CASES = Path(__file__).resolve().parent / "cases" / "timing"
 STOP = 300e-9
 
-# The default solver takes about 0.5 CPU-s per ns of the extracted qgen, so the comparison covers
-# only the first 10 ns (2008 time points).
+# The default solver takes about 0.5 CPU-s per ns of the extracted qgen, so only the first 10 ns
+# (2008 time points) are compared.
 KLU_CELL = "qgen"
 KLU_STOP = 10e-9
 

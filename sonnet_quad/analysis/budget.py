@@ -18,16 +18,16 @@ DESIGN = ROOT / "designs" / "dqdc.yaml"
 
 RF_HZ = chain.WANTED_HZ
 IF_HZ = chain.IF_HZ
-PIN_OHM = power.SOURCE_OHM / 2          # in series with each RF pin
+PIN_OHM = power.SOURCE_OHM / 2          # per RF pin
 IF_LOAD_FARAD = chain.LOAD_FARAD
-LO_CHAIN_MA = 1.5                       # the plan's estimate for divider, 25% gates and drivers
-SUM_MIN_DB = -3.0                       # gain plus IIP3, with both rows met
-SWITCH_VDS = 0.01                       # V across the switch when its resistance is read
-SWITCH_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)    # channel potential about the RF bias, V
+LO_CHAIN_MA = 1.5                       # divider, 25% gates and drivers
+SUM_MIN_DB = -3.0                       # gain plus IIP3, dB
+SWITCH_VDS = 0.01                       # switch Vds for Ron
+SWITCH_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)    # around the RF bias, V
 PINS = {"in0": "pin_p", "in1": "pin_p", "in2": "pin_n", "in3": "pin_n"}
 NOMINAL_VDDBUF = 1.8
 CURRENT_TOLERANCE = 0.02                # sized current against current_ma
-PLAN_DB = (-6.3, 9.0, -0.5, -2.0, -4.5)  # the plan's gain rows, for comparison only
+PLAN_DB = (-6.3, 9.0, -0.5, -2.0, -4.5)  # printed for comparison only
 
 
 class BudgetError(RuntimeError):
@@ -55,8 +55,8 @@ def limits(path=buffer.LIMITS):
 # FRONT END
 @dataclass(frozen=True)
 class FrontEnd:
-    gain: complex           # passed sequence, V(out0) - V(out2) over the open-circuit voltage
-    base_peak: float        # largest base amplitude per volt of open-circuit voltage
+    gain: complex           # V(out0) - V(out2) over Voc
+    base_peak: float        # largest base amplitude per Voc
 
 
 @lru_cache(maxsize=None)
@@ -105,8 +105,8 @@ def largest_amplitude(phasors):
 @dataclass(frozen=True)
 class Switch:
     ohm: float              # at the RF bias
-    slope: float            # 1/V, relative change per volt of channel potential
-    curve: float            # 1/V^2
+    slope: float            # relative slope, 1/V
+    curve: float            # relative curvature, 1/V^2
 
 
 def switch(at, mixer):
@@ -146,15 +146,15 @@ def switch_intercept(fitted, loop_ohm):
 # BACK END
 @dataclass(frozen=True)
 class BackEnd:
-    collector: complex      # load of one collector at RF
+    collector: complex      # one collector, at RF
     buffer: float           # loaded differential gain
     coupling: float         # Cac divider
     switch: float           # Ron against the irpf input
     mixer: float            # commutator times the switch loss
-    irpf: float             # passed sequence, input node to output node
-    irpf_input: complex     # per phase, passed sequence, at IF
-    irpf_source: complex    # what each irpf input sees, at IF
-    rf_right: complex       # from each RF node into the switch and its bias resistor
+    irpf: float             # passed sequence, node to node
+    irpf_input: complex     # passed sequence, at IF
+    irpf_source: complex    # seen by each irpf input
+    rf_right: complex       # into switch and bias resistor
 
 
 def irpf_solve(design, at, source):

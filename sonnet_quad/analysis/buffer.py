@@ -14,15 +14,15 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "dqdc.limits.toml"
 RUNS = Path(tempfile.gettempdir()) / "sonnet_quad_buffer"
 
-BOLTZMANN_Q = 1.380662e-23 / 1.602189e-19      # V/K, the constants of ngspice's VBIC code
+BOLTZMANN_Q = 1.380662e-23 / 1.602189e-19      # V/K, as ngspice's VBIC code
 KELVIN = 273.15
-RES_WIDTH_UM = 3.0          # rppd width of the bias, load and degeneration resistors
-DEVICES = 2                 # npn13G2 devices (Nx = 1) per transistor
+RES_WIDTH_UM = 3.0          # bias, load and degeneration rppd
+DEVICES = 2                 # npn13G2 devices per transistor
 PAIRS = 2                   # I and Q
-OFF_AMPERE = 1e-6           # per device, the residual current of "no collector current"
-DRIVE_DBM = -10.0           # top of the operating input range
+OFF_AMPERE = 1e-6           # per device, "no collector current"
+DRIVE_DBM = -10.0           # top of input range
 HEADER_FINGER_UM = 10.0
-SETTLE_V = 1e-4             # operating point iteration stops below this change
+SETTLE_V = 1e-4             # operating point convergence, V
 
 
 class AnalysisError(RuntimeError):
@@ -33,7 +33,7 @@ class AnalysisError(RuntimeError):
 @dataclass(frozen=True)
 class Corner:
     name: str
-    process: str            # MOS corner, tt, ss or ff
+    process: str            # tt, ss or ff
     temp: float             # deg C
     vdd: float
     vddbuf: float
@@ -124,18 +124,6 @@ def mim(farad, at):
 
 
 # NPN13G2 FROM THE MODEL CARD
-#
-# One device, VBIC as ngspice evaluates it, with the card's temperature mapping:
-#   T = ambient + rth * (Ic * Vce + Ib * Vbe)                        self-heating
-#   IS(T) = IS * ((T/Tnom)^XIS * exp(-EA * (1 - T/Tnom) / VT))^(1/NF),  VT = k T / q
-#   NF(T) = NF * (1 + TNF * (T - Tnom))
-#   Ic = IS(T) * (exp(Vbei / (NF(T) VT)) - 1) / qb
-#   qb = (q1 + sqrt(q1^2 + 4 q2)) / 2,  q1 = 1 + qje/VER + qjc/VEF,  q2 = Ic * qb / IKF
-#   Ib = IBEI(T) (exp(Vbei / (NEI VT)) - 1) + IBEN(T) (exp(Vbei / (NEN VT)) - 1)
-#   Vbe = Vbei + (Ic + Ib) RE(T) + Ib (RBX + RBI)(T)
-# IBEI and IBEN map like IS with XII, EAIE, NEI and XIN, EANE, NEN. qje and qjc are the
-# normalized depletion charges with PE and PC mapped to T.
-
 @dataclass(frozen=True)
 class Npn:
     ic: float               # A
@@ -143,7 +131,7 @@ class Npn:
     vbe: float              # terminal, V
     vbei: float             # intrinsic junction
     temp: float             # device, deg C
-    vt: float               # k T / q at the device
+    vt: float               # thermal voltage at the device
     gm: float               # dIc/dVbei at fixed temperature, S
     re: float               # ohm
     rb: float
@@ -201,7 +189,7 @@ def _transport(card, mapped, vbei, vce):
     return forward / qb, qb
 
 
-# card values the equations above take at their VBIC defaults
+# modelled at VBIC defaults only
 VBIC_DEFAULTS = {"wbe": 1.0, "nkf": 0.5, "qbm": 0.0}
 
 
@@ -214,7 +202,20 @@ def _check_card(card):
 
 
 def npn(card, ic, vce, ambient, heating=True):
-    """Operating point of one npn13G2 device carrying collector current ic at terminal vce."""
+    """Operating point of one npn13G2 device carrying collector current ic at terminal vce.
+
+    VBIC as ngspice evaluates it, with the card's temperature mapping:
+
+        T = ambient + rth * (Ic * Vce + Ib * Vbe)                        self-heating
+        IS(T) = IS * ((T/Tnom)^XIS * exp(-EA * (1 - T/Tnom) / VT))^(1/NF),  VT = k T / q
+        NF(T) = NF * (1 + TNF * (T - Tnom))
+        Ic = IS(T) * (exp(Vbei / (NF(T) VT)) - 1) / qb
+        qb = (q1 + sqrt(q1^2 + 4 q2)) / 2,  q1 = 1 + qje/VER + qjc/VEF,  q2 = Ic * qb / IKF
+        Ib = IBEI(T) (exp(Vbei / (NEI VT)) - 1) + IBEN(T) (exp(Vbei / (NEN VT)) - 1)
+        Vbe = Vbei + (Ic + Ib) RE(T) + Ib (RBX + RBI)(T)
+
+    IBEI and IBEN map like IS with XII, EAIE, NEI and XIN, EANE, NEN. qje and qjc are the
+    normalized depletion charges with PE and PC mapped to T."""
     _check_card(card)
     if not ic > 0:
         raise AnalysisError(f"npn13G2 collector current must be positive, got {ic!r}")
@@ -267,8 +268,8 @@ def npn_at_emitter(card, ie, vce, ambient, heating=True):
 
 
 # NGSPICE OPERATING POINTS OF THE MOS DEVICES
-# The sg13_hv and sg13_lv devices are PSP cards, for which no hand model is credible here,
-# so their Vgs, tail current, header drop and switch resistance come from one-device runs.
+# The sg13_hv and sg13_lv cards are PSP, which no hand model follows closely enough, so every
+# MOS figure (Vgs, tail current, header drop, switch resistance) comes from a one-device run.
 
 def mos_header(title, at, kind):
     library, section = kit.mos_corner(at.process, kind)
@@ -277,7 +278,6 @@ def mos_header(title, at, kind):
 
 @lru_cache(maxsize=None)
 def _run(text, figures):
-    # a failed run keeps its folder for reading, a good one is removed
     RUNS.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="deck-", dir=RUNS))
     deck = folder / "op.sp"
@@ -329,7 +329,7 @@ def npn_spice(hbt, temp, ic, vce):
         "Vb b 0 0.8",
         "Xq c b 0 0 npn13G2 Nx=1",
     ]
-    # meas prints its own line, with other digits than print, so each result is copied first
+    # meas prints its own line with other digits than print, so each result goes through let.
     control = ["dc Vb 0.5 1.1 0.2m", "let ib = -i(Vb)",
                f"meas dc found_vbe find v(b) when i(Vc)={-ic:.6g}",
                f"meas dc found_base find ib when i(Vc)={-ic:.6g}",
@@ -353,7 +353,7 @@ class Point:
     base_v: float
     emitter_v: float        # transistor emitter, above the degeneration
     tail_v: float
-    device: Npn             # one of the two devices of a transistor
+    device: Npn             # one device of a transistor
     replica: Npn
     replica_a: float        # feed into the replica node
     compensation_ohm: float # replica base resistor
@@ -437,10 +437,10 @@ def operating_point(at, design):
 @dataclass(frozen=True)
 class Gain:
     vt: float
-    gm: float               # I / VT of one transistor
-    re_ohm: float           # degeneration plus the transistor's own emitter resistance
-    gain: float             # differential, I RL / (VT (1 + gm RE))
-    iip3_v: float           # differential input amplitude, 4 VT (1 + gm RE)^1.5
+    gm: float               # I/VT of one transistor
+    re_ohm: float           # degeneration plus intrinsic RE
+    gain: float             # differential, I*RL/(VT*(1+gm*RE))
+    iip3_v: float           # input amplitude, 4*VT*(1+gm*RE)^1.5
 
     @property
     def loop(self):
@@ -482,8 +482,8 @@ class Window:
     name: str
     value: float
     limit: float
-    upper: bool             # the value must stay at or below the limit
-    binding: bool = True    # false where the plan names another corner for this window
+    upper: bool             # limit is a maximum
+    binding: bool = True    # false off its named corner
 
     @property
     def margin(self):
@@ -516,8 +516,8 @@ def no_current_vce(point):
     return point.corner.vddbuf - (point.replica_v - off.vbe)
 
 
-# Windows a plan row gives for one corner only; the others hold at every corner. A junction
-# 0.2 V forward conducts nothing at -40 C, so that row is named for slow_hot alone.
+# Windows that bind at one corner only. A junction 0.2 V forward conducts nothing at -40 C, so
+# the peak Vbc window binds at slow_hot alone.
 NAMED_CORNER = {
     "tail Vds": "slow_hot",
     "Vbc at the -10 dBm peak": "slow_hot",

@@ -19,13 +19,13 @@ class Chain:
     qgen: object                        # circuits from the compiler
     irpf: object
     buffer_gain: float = 3.0            # differential, collector over base
-    buffer_ohm: float = 450.0           # collector load seen by the mixer
+    buffer_ohm: float = 450.0           # collector load, seen by mixer
     coupling_farad: float = 4e-12
     qgen_load_farad: float = 50e-15     # buffer input
     switching: commutator.Switching = commutator.Switching(lo_hz=LO_HZ)
     corner: polyphase.Corner = polyphase.TYPICAL
     errors: polyphase.Errors = None     # on the irpf
-    q_gain_error: float = 0.0           # of the Q pair against the I pair
+    q_gain_error: float = 0.0           # Q pair against I pair
     q_phase_rad: float = 0.0
     settle_periods: int = 25
     window_periods: int = 61            # 250 ns at 244 MHz
@@ -36,7 +36,7 @@ def rf_phasors(chain, hz, voc=1.0):
     half = voc / 2
     drive = polyphase.Drive(0.0, chain.qgen_load_farad)
     bases = polyphase.solve(chain.qgen, hz, [half, half, -half, -half], drive, chain.corner)
-    # each pair inverts its differential input; its two collectors swing in opposite directions
+    # inverting pairs, collectors in antiphase
     collectors = []
     for k in range(4):
         pair = bases[k % 2] - bases[k % 2 + 2]

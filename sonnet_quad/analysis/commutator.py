@@ -22,11 +22,11 @@ def fundamental_gain(duty=0.25):
 @dataclass(frozen=True)
 class Switching:
     lo_hz: float = 244e6
-    duty: float = 0.25              # 0.25 or 0.5 of the LO period per phase
+    duty: float = 0.25              # LO period fraction per phase
     turn: int = -1                  # IF node m meets RF node m + turn * k while LO phase k is high
     ron_ohm: float = 50.0
     steps_per_period: int = 512
-    delay_steps: tuple = (0, 0, 0, 0)   # late edges of each LO phase, in steps
+    delay_steps: tuple = (0, 0, 0, 0)   # per-phase edge delay, in steps
 
     def high(self, step):
         """LO phases that are high during the given step of the LO period."""
@@ -49,7 +49,7 @@ def if_node(m):
 def transient(net, sources, switching, settle_periods, window_periods):
     """Backward-Euler transient of a linear network whose switches follow the LO.
 
-    net holds every fixed element; sources maps a node to (series ohm, phasor, hz), a sine
+    net holds every fixed element, and sources maps a node to (series ohm, phasor, hz), a sine
     behind a resistor. Returns the sample times of the window and {node: samples}."""
     names = net.nodes()
     for node in sources:
@@ -84,7 +84,7 @@ def transient(net, sources, switching, settle_periods, window_periods):
     for node, (ohm, _, _) in sources.items():
         conductance[index[node], index[node]] += 1 / ohm
 
-    # one system matrix per set of high LO phases
+    # one matrix per switch state
     systems = {}
     for position in range(switching.steps_per_period):
         high = switching.high(position)

@@ -16,8 +16,8 @@ LIMITS = ROOT / "signoff" / "dqdc.limits.toml"
 
 # IF DRIVE OF THE IRPF
 IF_HZ = chain.IF_HZ
-MIXER_SOURCE_OHM = 550.0    # the buffer's 450 ohm collector load plus the mixer switch on-resistance
-IF_LOAD_FARAD = chain.LOAD_FARAD    # the baseband input on every IF pin
+MIXER_SOURCE_OHM = 550.0    # collector load plus switch Ron
+IF_LOAD_FARAD = chain.LOAD_FARAD    # baseband input per IF pin
 DRIVE = polyphase.Drive(MIXER_SOURCE_OHM, IF_LOAD_FARAD)
 
 SEED = 1
@@ -33,11 +33,11 @@ def irpf_circuit(path=DESIGN):
 # KIT MISMATCH CARDS
 @dataclass(frozen=True)
 class KitMismatch:
-    rppd_rsh: float         # % um, sheet resistance sigma times sqrt(L W)
+    rppd_rsh: float         # % um, sheet sigma times sqrt(LW)
     rppd_w: float           # um^1.5, width sigma times sqrt(L)
     rppd_l: float           # um^1.5, length sigma times sqrt(W)
-    rppd_effective: bool    # r3_cmc sw_mmgeo: effective rather than drawn geometry in the sigmas
-    cmim_area: float        # relative capacitance sigma times sqrt(area in um2)
+    rppd_effective: bool    # sigmas on effective geometry (sw_mmgeo)
+    cmim_area: float        # relative, times sqrt(area in um2)
 
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -93,14 +93,14 @@ def kit_mismatch():
     _, card = _rppd_card(plain)
     terms = {key: _number(card, key, plain, "res_rppd") for key in ("smm_rsh", "smm_w", "smm_l")}
 
-    # the mismatch library must switch r3_cmc's mismatch on with one-sigma draws of the same terms
+    # mismatch library matches, switched on
     subckt, mismatch_card = _rppd_card(mismatch)
     for key, value in terms.items():
         if _number(mismatch_card, key, mismatch, "res_rppd") != value:
             raise kit.KitError(f"{key} of res_rppd differs between {plain} and {mismatch}")
     if _number(subckt, "sw_mman", mismatch, "rppd") != 1:
         raise kit.KitError(f"rppd in {mismatch} does not switch on sw_mman")
-    # gauss(1, 1, ...) centres each draw on one sigma rather than zero, which moves identical units alike
+    # gauss(1, 1, ...) centres each draw on one sigma, not zero, which moves identical units alike.
     for key in ("nsmm_rsh", "nsmm_w", "nsmm_l"):
         _, spread = _draw(subckt, key, mismatch, "rppd")
         if spread != 1:
@@ -109,7 +109,7 @@ def kit_mismatch():
     if effective:
         effective = _number(mismatch_card, "sw_mmgeo", mismatch, "res_rppd") == 1
 
-    # cmim: scale = 1 + (draw - 1) / sqrt(area in um2)
+    # cmim area law
     capacitors = "capacitors_mod_mismatch.lib"
     cmim = _block(_model_text(capacitors), r"^\.subckt\s+cap_cmim\b.*?^\.ends\s+cap_cmim\b", capacitors,
                   "the cap_cmim subcircuit")
@@ -133,7 +133,7 @@ def rppd_sigma(w_um, l_um, res="res_typ", temp=kit.TNOM, terms=None):
     the length by smm_l/sqrt(W), all on the body only, so the end resistance dilutes them."""
     terms = terms or kit_mismatch()
     passives = kit.passives(res)
-    width = w_um + passives.rppd_dw_subckt * 1e6            # W handed to the r3_cmc card
+    width = w_um + passives.rppd_dw_subckt * 1e6            # W at the r3_cmc card
     model_width = width + passives.rppd_dw_model * 1e6      # after the card's own xw
     geometry = model_width if terms.rppd_effective else width
     sheet = 0.01 * terms.rppd_rsh / math.sqrt(l_um * geometry)
@@ -182,7 +182,7 @@ def arm_sigmas(circuit, corner=polyphase.TYPICAL, terms=None):
     return sigmas
 
 
-# IMAGE REJECTION AT THE I OUTPUT
+# IMAGE REJECTION, I OUTPUT
 def i_output(volts):
     return volts[0] - volts[2]
 
@@ -255,7 +255,7 @@ def outside(radius, major, minor, points=2001):
     """Odds that |epsilon| exceeds radius when its two parts along the principal axes have sigmas major and minor."""
     _sigma(major)
     _sigma(minor)
-    # integrate along the wider axis, where the density stays smooth
+    # Integrate along the wider axis, where the density stays smooth.
     major, minor = max(major, minor), min(major, minor)
     theta = np.linspace(-math.pi / 2, math.pi / 2, points)
     across = np.vectorize(math.erf)(radius * np.cos(theta) / (minor * math.sqrt(2)))
@@ -398,10 +398,10 @@ def fault_irr(circuit, error, corner, phase=0, stage=FAULT_STAGE, drive=DRIVE):
 
 @dataclass(frozen=True)
 class Boundary:
-    error: float            # smallest error in its direction that puts every corner below the limit
-    corner: str             # the corner and arm that set it
+    error: float            # smallest error failing every corner
+    corner: str             # corner and arm setting it
     phase: int
-    per_corner: dict        # corner name: the same boundary for that corner alone
+    per_corner: dict        # boundary of each corner alone
 
 
 def _crossing(circuit, sign, corner, phase, limit, stage, step=0.05, reach=3.0):
@@ -443,7 +443,7 @@ def fault_error():
 
     Both views draw it from identical units, and it sits well past the boundary (about -29%) and
     about 6 dB under the 35 dB line at every CI corner, whichever arm carries it. +50% is the other
-    unit-step choice but leaves under 2 dB at slow_hot."""
+    unit-step choice but leaves less than 2 dB under the line at slow_hot."""
     return -0.5
 
 

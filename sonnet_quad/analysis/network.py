@@ -11,7 +11,7 @@ class Network:
     """Linear network of resistors and capacitors, solved by nodal analysis."""
     resistors: list = field(default_factory=list)      # (a, b, ohm)
     capacitors: list = field(default_factory=list)     # (a, b, farad)
-    sources: dict = field(default_factory=dict)        # node: (volt, series impedance function of f)
+    sources: dict = field(default_factory=dict)        # series impedance function per node
 
     def resistor(self, a, b, ohm):
         if not ohm > 0:

@@ -110,7 +110,7 @@ def equation_section(qgen, irpf):
     double = imagerej.irr_db(*imagerej.double_quadrature(0.03, radians(2.4), 0.03, radians(2.4), 0.001))
     single_wide = imagerej.irr_db(*imagerej.single_quadrature(0.03, radians(2.4), 0.001))
 
-    # RF and LO errors of the chain against equation 6
+    # chain errors against equation 6
     ideal = chain.Chain(qgen, irpf, q_phase_rad=radians(10),
                         switching=commutator.Switching(delay_steps=(0, 10, 0, 10)))
     rf_gain, rf_phase = chain.quadrature_error(chain.rf_phasors(ideal, chain.IMAGE_HZ))

@@ -47,7 +47,7 @@ class Errors:
     """Relative errors of one arm's resistance or capacitance, keyed by (phase, stage)."""
     resistance: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
-    series_ohm: dict = field(default_factory=dict)   # extra series resistance at a net, such as in1
+    series_ohm: dict = field(default_factory=dict)   # extra series ohm per net
 
 
 def network(circuit, corner=TYPICAL, errors=None, rename=None):

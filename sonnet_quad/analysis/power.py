@@ -1,6 +1,6 @@
 import math
 
-SOURCE_OHM = 100.0          # differential, 50 ohm in series with each pin
+SOURCE_OHM = 100.0          # differential, 50 ohm per pin
 
 
 def dbm_to_voc(dbm, source_ohm=SOURCE_OHM):

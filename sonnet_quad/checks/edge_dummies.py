@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .. import kit
+from .. import compiler, kit
 from ..layout import METALS as METAL_NAMES, VIAS as VIA_NAMES
 
 # LAYERS
@@ -19,12 +19,11 @@ CONT = kit.LAYERS["Cont"]
 MIM = kit.LAYERS["MIM"]
 VMIM = kit.LAYERS["Vmim"]
 METALS = {name: kit.LAYERS[name] for name in METAL_NAMES}
-VIAS = [  # via, lower metal, upper metal
+VIAS = [  # name, layer, lower, upper
     (via, kit.LAYERS[via], METAL_NAMES[level], METAL_NAMES[level + 1]) for level, via in enumerate(VIA_NAMES)
 ]
 LABEL_DATATYPES = (kit.TEXT_DATATYPE, kit.PIN_DATATYPE)
 SUPPLY = "vss"
-ARRAY_KINDS = {"rarray_": "rppd", "carray_": "cmim"}
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -34,8 +33,8 @@ class LayoutError(Exception):
 
 @dataclass(frozen=True)
 class Finding:
-    array: str  # instance path of the array, empty for the whole layout
-    row: int  # -1 when the finding is not about one unit
+    array: str  # instance path, empty if layout-wide
+    row: int  # -1 unless about one unit
     column: int
     message: str
 
@@ -50,7 +49,7 @@ class Finding:
 @dataclass
 class Terminal:
     name: str
-    nets: list = field(default_factory=list)  # one entry per probed piece, None when nothing was hit
+    nets: list = field(default_factory=list)  # net or None per piece
     floating: bool = False
 
 
@@ -58,15 +57,15 @@ class Terminal:
 class Unit:
     row: int
     column: int
-    body: db.Polygon  # in the array cell's own frame
+    body: db.Polygon  # array cell frame
     terminals: list = field(default_factory=list)
     edge: bool = False
     dummy: bool = False  # tied as a dummy
     live: bool = False  # rppd body on PolyRes
-    markers: tuple = ()  # device markers over a GatPoly body
+    markers: tuple = ()  # markers over a GatPoly body
     heads: list = field(default_factory=list)
-    contacted: list = field(default_factory=list)  # per head, in the order of heads
-    along: tuple = (0, 0)  # body span along the current, dbu
+    contacted: list = field(default_factory=list)  # per head, same order
+    along: tuple = (0, 0)  # span along the current, dbu
     across: tuple = (0, 0)
 
 
@@ -78,15 +77,15 @@ class Array:
     trans: db.ICplxTrans  # array frame to top frame
     bodies: list = field(default_factory=list)
     units: dict = field(default_factory=dict)  # (row, column) to Unit
-    pitch: tuple = (None, None)  # x and y in dbu, None along an axis with one site
+    pitch: tuple = (None, None)  # dbu, None for one site
     axis: int = None  # rppd current along x (0) or y (1)
-    rows: list = field(default_factory=list)  # rppd units, lowest row first, each in current order
+    rows: list = field(default_factory=list)  # rppd rows, lowest first
 
 
 # INPUT
 
 def _array_kind(name):
-    for prefix, kind in ARRAY_KINDS.items():
+    for prefix, kind in compiler.arrays().items():
         if name.startswith(prefix):
             return kind
     return None
@@ -159,6 +158,7 @@ class Nets:
         self.layers = {}
         self.reached = {}
 
+        # Poly under PolyRes is a live body and is left out, so that it does not join its two heads.
         gatpoly = _region(layout, top, GATPOLY) - _region(layout, top, POLYRES)
         self._add("poly", gatpoly)
         self._add("Cont", _region(layout, top, CONT))
@@ -169,7 +169,7 @@ class Nets:
         for name, spec, _, _ in VIAS:
             self._add(name, _region(layout, top, spec))
 
-        # MIM reaches TopMetal1 through Vmim only and is never joined to Metal5
+        # MIM reaches TopMetal1 through Vmim only and is never joined to Metal5.
         joins = [("poly", "Cont"), ("Cont", "Metal1"), ("MIM", "Vmim"), ("Vmim", "TopMetal1")]
         for name, _, lower, upper in VIAS:
             joins += [(lower, name), (name, upper)]
@@ -227,6 +227,7 @@ def _labels(layout, top, nets):
 # ARRAYS
 
 def _placements(layout, top):
+    # cells that hold arrays
     holders = set()
     for cell in layout.each_cell():
         if _array_kind(cell.name) is None and any(
@@ -234,6 +235,7 @@ def _placements(layout, top):
         ):
             holders.add(cell.cell_index())
 
+    # array instances
     found = []
 
     def walk(cell, trans, path):
@@ -254,6 +256,7 @@ def _placements(layout, top):
     else:
         walk(top, db.ICplxTrans(), [])
 
+    # paths, indexed when repeated
     counts = {}
     for path, *_ in found:
         key = "/".join(path)
@@ -373,6 +376,7 @@ def _rows(array, units, findings):
 
 
 def _check_rows(array, findings):
+    # width and centre line
     width = _common([unit.across[1] - unit.across[0] for unit in array.units.values()])
     for row in array.rows:
         centre = _common([sum(unit.across) for unit in row])
@@ -381,12 +385,13 @@ def _check_rows(array, findings):
             if own != width:
                 findings.append(Finding(array.path, unit.row, unit.column,
                                         f"unit is {_um(own)} um wide, the array's units are {_um(width)} um"))
-            # centres are doubled, so half the offset is the distance
+            # Centres are doubled, so the distance is half the offset.
             offset = abs(sum(unit.across) - centre)
             if offset:
                 findings.append(Finding(array.path, unit.row, unit.column,
                                         f"unit sits {_um(offset / 2)} um off its row's centre line"))
 
+    # dummy rows above and below
     dummy_rows = [index for index, row in enumerate(array.rows)
                   if all(not unit.live and not unit.markers for unit in row)]
     for index, row in enumerate(array.rows):
@@ -439,7 +444,7 @@ def _grid(array, findings):
         shown = ", ".join(f"{w / 1000:g} x {h / 1000:g} um" for w, h in sizes[:3])
         findings.append(Finding(array.path, -1, -1, f"units differ in size ({shown})"))
 
-    # Centres are kept doubled so that odd widths stay on whole dbu
+    # Centres are kept doubled so that odd widths stay on whole dbu.
     xs = [box.left + box.right for box in boxes]
     ys = [box.bottom + box.top for box in boxes]
     x_axis = _grid_axis(xs, 2 * max(width for width, _ in sizes))
@@ -506,6 +511,7 @@ def _check_unit(array, unit, supply, names, findings):
             findings.append(Finding(array.path, unit.row, unit.column, "edge unit is a live rppd (PolyRes body)"))
         return
 
+    # supply ties
     if supply is None:
         return
     off = []
@@ -531,9 +537,10 @@ def survey(gds_path, top=None):
 
     arrays = _placements(layout, top_cell)
     if not arrays:
-        findings.append(Finding("", -1, -1, f"no rarray_ or carray_ cell under {top_cell.name}"))
+        findings.append(Finding("", -1, -1, f"no {' or '.join(compiler.arrays())} cell under {top_cell.name}"))
         return arrays, findings
 
+    # supply net
     nets = Nets(layout, top_cell)
     names, stray = _labels(layout, top_cell, nets)
     for metal, point in stray:
@@ -545,6 +552,7 @@ def survey(gds_path, top=None):
     elif len(supply) > 1:
         findings.append(Finding("", -1, -1, f"{SUPPLY} labels sit on {len(supply)} separate nets"))
 
+    # units of every array
     for array in arrays:
         cell = layout.cell(array.cell)
         if array.kind == "rppd":

@@ -11,17 +11,18 @@ import numpy as np
 SUPPLY = "vss"
 GROUND = "0"
 FLOATING = "float"
-RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}  # two ends written either way round, then the body
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}  # either end first, body last
 
-# Floating metal comes tied to node 0 through 1e15 ohm (Rfloat) so that a simulator finds a DC path
+# Magic ties floating metal to node 0 through 1e15 ohm (Rfloat) to give it a DC path.
+# A resistor to node 0 below this value is refused.
 TIE_OHMS = 1e12
 
 # TOLERANCES
-# 0.01 ohm plus 1e-4 of the largest compared value (64 ohm) is 1.6e-5 of a 1 kohm arm, and an
-# imbalance that small limits image rejection to 4/eps^2, about 100 dB.
+# 0.01 ohm plus 1e-4 of the largest compared value (64 ohm) is 1.6e-5 of a 1 kohm arm, which
+# limits image rejection to about 100 dB by 4/eps^2.
 R_ABSOLUTE = 0.01
 R_RELATIVE = 1e-4
-# 0.01 fF plus 1e-3 of a total stays near 1e-4 of the smallest cap group (300 fF in qgen), and
+# 0.01 fF plus 1e-3 of a total stays near 1e-4 of the smallest cap group (300 fF in qgen) and
 # far above the 5e-6 rounding of the six digits Magic writes.
 C_ABSOLUTE = 0.01e-15
 C_RELATIVE = 1e-3
@@ -200,7 +201,7 @@ class Net:
     nodes: set = field(default_factory=set)
     segments: list = field(default_factory=list)
     pins: list = field(default_factory=list)  # (device, pin index)
-    shared: bool = False  # floating piece coupled to more than one phase
+    shared: bool = False  # floating, coupled to several phases
 
     @property
     def floating(self):
@@ -269,9 +270,8 @@ class Section:
         return found
 
     def _collect(self):
-        # Magic writes a via as an ordinary resistor between the nodes of its two layers, with the
-        # via resistance over the cut count, and then merges it with the wire pieces around it when
-        # it simplifies the network, so vias cannot be told from wire and are compared with them.
+        # Magic writes a via as a resistor between its two layers and merges it into the wire
+        # around it, so vias are compared as wire.
         for element, first, second, ohms in self.netlist.segments:
             net = self.net(first)
             if self.net(second) is not net:
@@ -371,8 +371,9 @@ class Section:
                 net.role = FLOATING
 
     def _place_floating(self):
-        # A floating piece belongs to the phase whose nets it couples to; pieces that couple
-        # only to vss and other pieces take the phase of those pieces.
+        """Give each floating piece the phase of the nets it couples to.
+
+        A piece that couples only to vss and to other pieces takes the phase of those pieces."""
         partners = defaultdict(set)
         for _, first, second, _ in self.netlist.couplings:
             a, b = self.nets[net_of(first)], self.nets[net_of(second)]
@@ -510,15 +511,17 @@ class Signature:
     nets: str
     devices: Counter
     pieces: int
-    between: dict  # (class, class) to ohm, every class tied together
-    spread: dict  # (class of several pins, class of one pin) to sorted ohm per pin
+    between: dict  # (class, class) to ohm
+    spread: dict  # (group, single) to sorted ohms
     capacitance: dict  # neighbour to farad
     floating: int = 0
 
 
-# vss is one net for all four phases and the names of its pieces carry no place, so its segments
-# and the dummies on it are not split by phase. Every phase's capacitance to it is compared.
 def _signature(section, role, phase, couplings):
+    """What one role looks like in one phase.
+
+    vss is one net for all four phases and the names of its pieces carry no place, so its segments
+    and the dummies on it are not split by phase. Every phase's capacitance to it is compared."""
     members = section.members(role, phase)
     names = "/".join(sorted(net.name for net in members)) if role != FLOATING else f"{len(members)} pieces"
     inside = {net.name for net in members}
@@ -633,6 +636,12 @@ def _compare(role, phases, signatures, worst, near):
 def compare(path, order):
     """Compare every phase of an extracted polyphase section with its neighbours in the ring.
 
+    Magic cuts every shape into horizontal strips and reduces the network from a node it picks
+    itself, so a quarter turn gives other segments for the same wire. The segments are therefore
+    compared as the resistance between device pins, and each cap group is taken tied together
+    between neighbours. Pin by pin, a group is compared with the phase half a turn away, whose
+    plates Magic cuts the same way.
+
     Returns the mismatches and a summary with the largest differences found."""
     section = Section(parse(path), [int(phase) for phase in order])
     couplings = _couplings(section)
@@ -640,11 +649,6 @@ def compare(path, order):
     worst = Worst()
     count = len(section.order)
 
-    # Magic cuts every shape into horizontal strips and reduces the network from a node it picks
-    # itself, so a quarter turn gives other segments for the same wire. The segments are therefore
-    # compared as the resistance between device pins, and each cap group is taken tied together
-    # between neighbours. Pin by pin, a group is compared with the phase half a turn away, whose
-    # plates Magic cuts the same way.
     for role in section.roles:
         signatures = {phase: _signature(section, role, phase, couplings) for phase in section.order}
         for index, phase in enumerate(section.order):

@@ -7,25 +7,78 @@ from .. import kit
 from .. import layout as lay
 from ..circuit import Circuit, Device
 from ..primitives import capacitor_array, resistor_array
+from ..schema import DescriptionError, Field
 
-RES_WIDTH_UM = 3.0          # rppd width of every arm and dummy
+RES_WIDTH_UM = 3.0          # every arm and dummy
 PHASES = 4
+POLE_TOLERANCE = 0.02
+WHOLE_TOLERANCE = 1e-9
+MOST_UNITS = 4096           # 64 by 64 per quadrant
+SENSES = ("lead", "lag")
 
 # BAND GEOMETRY (nm)
-TRACK_WIDTH = 3000          # Metal3 node tracks along the cap array
-TRACK_PITCH = 4600          # room for a vss shield between neighbouring tracks
+TRACK_WIDTH = 3000          # Metal3 node tracks
+TRACK_PITCH = 4600          # room for a vss shield
 SHIELD_WIDTH = 600
-PATCH_MARGIN = 1500         # vss patch beyond a crossing fan or tap
-TOP_PAD = 6000              # TopMetal2 pad over the tap unit of a top plate group, 3 by 3 TopVia2
-LANDING_EXTRA = 2000        # landing stack wider than its lane, for two columns of TopVia2
-TRACK_TOP = 7000            # cap array edge to the first track, room for the lanes below the array
-LANE_WIDTHS = (4000, 3500, 3000, 2500, 2000)   # TopMetal2 lanes to the next quadrant, widest that fits
-LANE_SPACE = 3000            # a landing and the vss patch beside it under the next lane need 2.8 um
-TAP_WIDTH = 3000            # Metal4 from each bottom plate group down to its track
-FAN_WIDTH = 3000            # Metal2 from the resistor arrays to the tracks
+PATCH_MARGIN = 1500         # patch beyond a crossing route
+TOP_PAD = 6000              # TopMetal2 pad for 3x3 TopVia2, smaller on a smaller plate
+TAP_INSET = 1000            # bottom plate tap inside the MIM edge
+LANDING_EXTRA = 2000        # room for two TopVia2 columns
+TRACK_TOP = 7000            # leaves room for the lanes
+LANE_WIDTHS = (4000, 3500, 3000, 2500, 2000)   # TopMetal2 lanes, widest first
+LANE_SPACES = (8000, 6000, 4000, 3000)          # between lanes, widest first
+LANE_SPACE = LANE_SPACES[-1]  # a landing and the vss patch beside it need 2.8 um
+TAP_WIDTH = 3000            # Metal4 bottom plate taps
+FAN_WIDTH = 3000            # Metal2 fans to the tracks
 FAN_PITCH = 6000
-LINK_PITCH = 4000           # links between arm halves under array a and in the gap to array b
+LINK_PITCH = 4000           # links between arm halves
 EDGE = 600                  # outline margin
+CLEARANCE = 1000            # between band routes and arrays
+SWITCH_PAD = 1500           # half height of layer-change pads
+TRACK_OVERHANG = 3000       # past the last connection
+VSS_WIDTH = 1000            # Metal4 ring to frame line
+PLACE_STEP = 500            # band placement search step
+BAND_DROP = 4500            # lowest shield to the top of the resistor band
+FAN_SWITCH = 2000           # lowest shield to the fans' drop to Metal1
+TAP_SWITCH = 2500           # highest shield to the taps' rise to Metal5
+JOINT = 300                 # strap cuts clear of a joint
+TIE_INSET = 200             # vss tie inside array a's frame corner
+LANE_START = 1500           # first lane above the track room
+PIN_LENGTH = 800            # in and out pins
+
+# REGISTRY ENTRY
+SECTIONS = ("qgen", "irpf")
+OPTIONAL = False            # every description names both cells
+
+FIELDS = {
+    "stages": Field("count"),
+    "poles_mhz": Field("numbers", per="stages", noun="poles"),
+    "impedance_ohm": Field("numbers", per="stages", noun="impedances"),
+    "unit_r_ohm": Field("number"),
+    "unit_c_ff": Field("number"),
+    "sense": Field("choice", choices=SENSES),
+}
+
+# netlist parameters in order, with the unit suffix each value takes
+DEVICES = {
+    "rppd": {"w": "u", "l": "u", "b": "", "m": ""},
+    "cap_cmim": {"w": "u", "l": "u", "m": ""},
+}
+
+ARRAYS = {resistor_array.PREFIX: "rppd", capacitor_array.PREFIX: "cmim"}
+
+
+@dataclass(frozen=True)
+class Polyphase:
+    name: str
+    stages: int
+    poles_mhz: tuple[float, ...]
+    impedance_ohm: tuple[float, ...]
+    unit_r_ohm: float
+    unit_c_ff: float
+    sense: str
+    r_units: tuple[int, ...]
+    c_units: tuple[int, ...]
 
 
 def node(phase, stage, stages):
@@ -44,7 +97,7 @@ def ports():
 @dataclass
 class Units:
     res_w: float
-    res_l: float                # dummy resistor length, one unit of the description
+    res_l: float                # dummy rppd, one unit
     cap_side: float
     r_ohm: float
     c_ff: float
@@ -62,8 +115,106 @@ def half_lengths(section):
     return [kit.rppd_length(count * section.unit_r_ohm / 2, RES_WIDTH_UM) for count in section.r_units]
 
 
+# SECTION
+def section(name, values, path):
+    """The checked section, whose whole even resistor counts and cap counts realize each pole and fit a floorplan."""
+    where = f"{path}: {name}"
+
+    # unit resistor and capacitor
+    unit_r = values["unit_r_ohm"]
+    _check_unit_resistor(unit_r, f"{where}.unit_r_ohm")
+    _check_unit_capacitor(values["unit_c_ff"], f"{where}.unit_c_ff")
+
+    # stage counts
+    r_units, c_units = [], []
+    for stage, (pole_mhz, impedance) in enumerate(zip(values["poles_mhz"], values["impedance_ohm"])):
+        ratio = impedance / unit_r
+        count = round(ratio)
+        if abs(ratio - count) > WHOLE_TOLERANCE * ratio:
+            raise DescriptionError(
+                f"{where}.impedance_ohm[{stage}]: {impedance:.12g} ohm is {ratio:.12g} "
+                f"units of {unit_r:g} ohm, not a whole number")
+        if count % 2:
+            raise DescriptionError(
+                f"{where}.impedance_ohm[{stage}]: {impedance:g} ohm is {count} "
+                f"unit{'s' if count > 1 else ''} of {unit_r:g} ohm, an odd count, and every arm is split into two halves")
+        half = count * unit_r / 2
+        longest = kit.rule_um("rppd_maxL")
+        if kit.rppd_length(half, RES_WIDTH_UM) > longest:
+            raise DescriptionError(
+                f"{where}.impedance_ohm[{stage}]: {impedance:g} ohm needs half-arms of {half:g} ohm, "
+                f"longer than the kit's {longest:g} um rppd")
+        r_units.append(count)
+
+        # Refuse a huge count before rounding it, because the ratio can be infinite.
+        needed = 1 / (2 * math.pi * count * unit_r * pole_mhz * 1e6) / (values["unit_c_ff"] * 1e-15)
+        if not needed <= MOST_UNITS - sum(c_units):
+            raise DescriptionError(
+                f"{where}.poles_mhz[{stage}]: {pole_mhz:g} MHz needs {needed:.3g} unit capacitors, and a "
+                f"quadrant holds at most {MOST_UNITS}")
+        c_units.append(max(1, round(needed)))
+
+    # floorplan fits
+    try:
+        floorplan(c_units)
+    except ValueError as error:
+        raise DescriptionError(f"{where}.stages: {error}") from None
+
+    # realized poles
+    checked = Polyphase(name=name, r_units=tuple(r_units), c_units=tuple(c_units), **values)
+    realized = realized_poles(circuit(checked))
+    for stage, (asked, pole) in enumerate(zip(checked.poles_mhz, realized)):
+        error = (pole - asked) / asked
+        if abs(error) > POLE_TOLERANCE:
+            raise DescriptionError(
+                f"{where}.poles_mhz[{stage}]: {c_units[stage]} x {values['unit_c_ff']:g} fF "
+                f"with {r_units[stage]} x {unit_r:g} ohm gives {pole:.4g} MHz for {asked:g} MHz "
+                f"({error:+.2%}), outside {POLE_TOLERANCE:.0%}")
+    return checked
+
+
+def _check_unit_resistor(unit_r, where):
+    """One unit sets the dummies' length, so it must give an rppd of at least the kit's shortest body."""
+    shortest = kit.rule_um("rppd_minL")
+    try:
+        length = kit.rppd_length(unit_r, RES_WIDTH_UM)
+    except kit.KitError:
+        length = 0.0
+    if length < shortest:
+        ends = kit.rppd_resistance(RES_WIDTH_UM, 0.0)
+        raise DescriptionError(
+            f"{where}: {unit_r:g} ohm leaves a {RES_WIDTH_UM:g} um rppd a body of {length:g} um, "
+            f"shorter than the kit's {shortest:g} um (its two ends alone are {ends:.1f} ohm)")
+
+
+def _check_unit_capacitor(unit_c, where):
+    """A unit must be a cmim the kit allows, and wide enough for the taps of its group."""
+    side = kit.cmim_side(unit_c)
+    narrowest = max(kit.rule_um("Mim_a"), math.sqrt(kit.rule("Mim_f")))
+    largest = math.sqrt(kit.rule("Mim_g"))
+    if not narrowest <= side <= largest:
+        raise DescriptionError(
+            f"{where}: {unit_c:g} fF needs a cmim {side:g} um square, outside the kit's "
+            f"{narrowest:g} to {largest:g} um")
+    tapped = _narrowest_tapped_unit()
+    if side * 1000 < tapped:
+        raise DescriptionError(
+            f"{where}: {unit_c:g} fF needs a cmim {side:g} um square, narrower than the "
+            f"{tapped / 1000:g} um that holds one Via4 of the bottom plate tap and one TopVia2 of the top")
+
+
+def _narrowest_tapped_unit():
+    """Side in nm of the least cmim whose plates hold one tap cut each, with the cut's enclosures."""
+    grid = kit.grid_nm()
+    via4, top_via2 = lay.via_rules()["Via4"], lay.via_rules()["TopVia2"]
+    bottom = 2 * TAP_INSET + via4.size + 2 * (max(via4.below, via4.above) + grid)
+    top = top_via2.size + 2 * (max(top_via2.below, top_via2.above) + grid)
+    return max(bottom, top)
+
+
+# CIRCUIT VALUES
 def arm_resistances(cell):
-    """Drawn arm resistance of each stage at the typical corner, from the circuit's phase 0."""
+    """Arm resistance of each stage at the typical corner, from the circuit's phase 0."""
     arms = {}
     for device in cell.devices:
         if device.model == "rppd" and device.tags.get("phase") == 0:
@@ -72,17 +223,66 @@ def arm_resistances(cell):
     return [arms[stage] for stage in sorted(arms)]
 
 
-def realized_poles(section, cell):
+def group_capacitances(cell):
+    """Capacitance in fF of each stage's group at the typical corner, from the circuit's phase 0."""
+    groups = {}
+    for device in cell.devices:
+        if device.model == "cap_cmim" and not device.dummy and device.tags.get("phase") == 0:
+            stage = device.tags["stage"]
+            groups[stage] = groups.get(stage, 0.0) + kit.cmim_capacitance(device.params["w"], device.params["l"])
+    return [groups[stage] for stage in sorted(groups)]
+
+
+def realized_poles(cell):
     """Pole frequencies in MHz of the circuit's arms and cap groups at the typical corner."""
-    unit = units(section)
-    return tuple(1e-6 / (2 * math.pi * ohm * count * unit.c_ff * 1e-15)
-                 for ohm, count in zip(arm_resistances(cell), section.c_units))
+    arms, groups = arm_resistances(cell), group_capacitances(cell)
+    if len(arms) != len(groups) or not arms:
+        raise ValueError(f"{cell.name}: {len(arms)} arms for {len(groups)} cap groups")
+    return tuple(1e-6 / (2 * math.pi * ohm * farad * 1e-15) for ohm, farad in zip(arms, groups))
+
+
+def stage_counts(cell):
+    """Live cmim units of each stage in one phase, from the circuit."""
+    counts = {}
+    for device in cell.devices:
+        if device.model == "cap_cmim" and not device.dummy and device.tags.get("phase") == 0:
+            counts[device.tags["stage"]] = counts.get(device.tags["stage"], 0) + 1
+    if sorted(counts) != list(range(1, len(counts) + 1)):
+        raise ValueError(f"{cell.name}: cap groups of stages {sorted(counts)}")
+    return [counts[stage] for stage in sorted(counts)]
+
+
+def sense_of(cell):
+    """lead when every group's top plate sits on the next phase's node, lag when on the previous one's."""
+    stages = len(stage_counts(cell))
+    shifts = set()
+    for device in cell.devices:
+        if device.model != "cap_cmim" or device.dummy:
+            continue
+        phase, stage = device.tags["phase"], device.tags["stage"]
+        if device.nets[1] != node(phase, stage - 1, stages):
+            raise ValueError(f"{cell.name}: {device.name} bottom plate on {device.nets[1]}")
+        found = [shift for shift in (1, -1) if device.nets[0] == node(phase + shift, stage, stages)]
+        if len(found) != 1:
+            raise ValueError(f"{cell.name}: {device.name} top plate on {device.nets[0]}")
+        shifts.update(found)
+    if len(shifts) != 1:
+        raise ValueError(f"{cell.name}: cap groups shift both ways")
+    return "lead" if shifts.pop() == 1 else "lag"
 
 
 # FLOORPLAN
-def quadrant_size(section):
-    total = sum(section.c_units)
-    return math.isqrt(total - 1) + 1
+@dataclass
+class Floorplan:
+    side: int                   # sites per quadrant side
+    size: int                   # array side, ring included
+    assignment: dict            # quadrant site to stage
+    taps: dict                  # stage to its tap site
+    lanes: dict                 # stage to lane rank
+
+
+def quadrant_size(c_units):
+    return math.isqrt(sum(c_units) - 1) + 1
 
 
 def rotate(site, size, turns):
@@ -119,33 +319,42 @@ def _facing_groups_differ(assignment, size):
     return False
 
 
-def floorplan(section):
-    inner = quadrant_size(section)
+def floorplan(c_units):
+    """Sites of every stage's cap group, tap and lane. A ValueError says why none fits."""
+    stages = len(c_units)
+    inner = quadrant_size(c_units)
+    if stages > inner:
+        raise ValueError(f"{stages} stages need a tap column each, and their {sum(c_units)} unit "
+                         f"capacitors fill only {inner} columns of a quadrant")
+
+    # When the plain fill puts two stages face to face across quadrants, the quadrant grows by
+    # a dummy column and row next to the array's centre lines.
     for side in (inner, inner + 1):
         size = 2 * side + 2
         assignment = {}
         sites = iter(fill_order(inner))
-        for stage, count in enumerate(section.c_units, start=1):
+        for stage, count in enumerate(c_units, start=1):
             for _ in range(count):
                 assignment[next(sites)] = stage
         if not _facing_groups_differ(assignment, size):
             break
-    # with the larger side the outer column and row of each quadrant are dummies
-    spares = [site for site in fill_order(side) if site not in assignment]
 
-    # tap unit of each group: its fullest column, one column per group
+    # TAPS
+    # one column per tap
     taps = {}
     used = set()
-    for stage in range(1, section.stages + 1):
+    for stage in range(1, stages + 1):
         own = [s for s, g in assignment.items() if g == stage]
         columns = sorted({i for i, _ in own}, key=lambda i: (-sum(1 for s in own if s[0] == i), -i))
         column = next((i for i in columns if i not in used), None)
         if column is None:
-            raise ValueError(f"{section.name}: no free tap column for stage {stage}")
+            counts = ", ".join(str(count) for count in c_units)
+            raise ValueError(f"no free tap column for stage {stage} among {inner} columns "
+                             f"filled by {counts} unit capacitors")
         used.add(column)
         taps[stage] = min((s for s in own if s[0] == column), key=lambda s: s[1])
     lanes = {stage: rank for rank, stage in enumerate(sorted(taps, key=lambda s: taps[s][0]))}
-    return side, size, assignment, spares, taps, lanes
+    return Floorplan(side, size, assignment, taps, lanes)
 
 
 def phase_of(quadrant, sense):
@@ -161,6 +370,7 @@ def circuit(section):
     cap = {"w": unit.cap_side, "l": unit.cap_side}
     lengths = half_lengths(section)
 
+    # arms and cap groups
     for phase in range(PHASES):
         for stage in range(1, stages + 1):
             mid = f"m{phase}_{stage}"
@@ -175,11 +385,15 @@ def circuit(section):
                 cell.add(Device(f"C{phase}_{stage}_{i + 1}", "cap_cmim", (top, bottom), dict(cap),
                                 tags={"phase": phase, "stage": stage, "index": i + 1}))
 
-    side, size, assignment, spares, _, _ = floorplan(section)
-    for i in range(size * size - PHASES * len(assignment)):
+    # dummy cmim units
+    plan = floorplan(section.c_units)
+    for i in range(plan.size * plan.size - PHASES * len(plan.assignment)):
         cell.add(Device(f"CD{i + 1}", "cap_cmim", ("vss", "vss"), dict(cap), dummy=True))
-    cell.notes["realized_poles_mhz"] = realized_poles(section, cell)
-    cell.notes["sense"] = section.sense
+
+    # Resistor dummies are drawn on GatPoly and are not devices, so only their length is kept.
+    cell.notes["dummy_rppd_l_um"] = unit.res_l
+    cell.notes["realized_poles_mhz"] = realized_poles(cell)
+    cell.notes["sense"] = sense_of(cell)
     return cell
 
 
@@ -197,47 +411,91 @@ def _half_lengths(cell_circuit, stages):
         if device.model == "rppd":
             lengths.setdefault(device.tags["stage"], set()).add((device.params["w"], device.params["l"]))
     if sorted(lengths) != list(range(1, stages + 1)) or any(len(v) != 1 for v in lengths.values()):
-        raise ValueError(f"{cell_circuit.name}: half-arms of one stage differ")
+        raise ValueError("half-arms of one stage differ")
     widths = {next(iter(lengths[s]))[0] for s in lengths}
     if len(widths) != 1:
-        raise ValueError(f"{cell_circuit.name}: half-arms of more than one width")
+        raise ValueError("half-arms of more than one width")
     return widths.pop(), [next(iter(lengths[s]))[1] for s in sorted(lengths)]
 
 
-# LAYOUT
-def draw(section, cell_circuit, layout=None):
-    layout = layout or lay.new_layout()
-    stages = section.stages
-    width, lengths = _half_lengths(cell_circuit, stages)
-    cap = _uniform(cell_circuit.devices, "cap_cmim")
-    side, size, assignment, _, taps, lanes = floorplan(section)
-    top = layout.create_cell(section.name)
-    name = section.name
-    dummy_l = units(section).res_l
+def _check_phases(cell_circuit, c_units):
+    """Every phase holds what phase 0 holds, so that the drawing, which repeats phase 0, is the circuit."""
+    stages = len(c_units)
+    seen = {}
+    for device in cell_circuit.devices:
+        if device.dummy:
+            continue
+        key = (device.tags.get("phase"), device.tags.get("stage"))
+        if key[0] not in range(PHASES) or key[1] not in range(1, stages + 1):
+            raise ValueError(f"{device.name} is in no phase and stage of the cell")
+        seen.setdefault(key, []).append(device)
 
-    # capacitor array, built in the lead frame
+    for phase in range(PHASES):
+        for stage in range(1, stages + 1):
+            devices = seen.get((phase, stage), [])
+            halves = {d.tags.get("half"): d for d in devices if d.model == "rppd"}
+            caps = [d for d in devices if d.model == "cap_cmim"]
+            if len(halves) + len(caps) != len(devices) or sorted(halves) != ["a", "b"] or \
+                    sum(d.model == "rppd" for d in devices) != 2:
+                raise ValueError(f"phase {phase} stage {stage} is not two half-arms and a cap group")
+            first, last = halves["a"].nets, halves["b"].nets
+            mid = first[1]
+            if (first[0], first[2], last[0], last[1], last[2]) != \
+                    (node(phase, stage - 1, stages), "vss", mid, node(phase, stage, stages), "vss"):
+                raise ValueError(f"phase {phase} stage {stage}: half-arms on {first} and {last}")
+            if any(d.params.get("b", 0) != 0 for d in halves.values()):
+                raise ValueError(f"phase {phase} stage {stage}: a bent half-arm")
+            if len(caps) != c_units[stage - 1]:
+                raise ValueError(f"phase {phase} stage {stage}: {len(caps)} cmim units for {c_units[stage - 1]}")
+
+
+# LAYOUT
+def draw(cell_circuit, layout=None):
+    """The cell's layout, drawn from its circuit alone."""
+    layout = layout or lay.new_layout()
+
+    # circuit facts
+    name = cell_circuit.name
+    c_units = stage_counts(cell_circuit)
+    stages = len(c_units)
+    width, lengths = _half_lengths(cell_circuit, stages)
+    cap = _uniform([d for d in cell_circuit.devices if not d.dummy], "cap_cmim")
+    sense = sense_of(cell_circuit)
+    _check_phases(cell_circuit, c_units)
+    plan = floorplan(c_units)
+    side, size, assignment, taps, lanes = plan.side, plan.size, plan.assignment, plan.taps, plan.lanes
+    dummies = [d for d in cell_circuit.devices if d.model == "cap_cmim" and d.dummy]
+    if len(dummies) != size * size - PHASES * len(assignment) or any(d.params != cap for d in dummies):
+        raise ValueError(f"{len(dummies)} dummy cmim units in the circuit for "
+                         f"{size * size - PHASES * len(assignment)} sites")
+    dummy_l = cell_circuit.notes["dummy_rppd_l_um"]
+    top = layout.create_cell(name)
+    ports = []
+
+    # arrays, in the lead frame
     groups = {(i, j): capacitor_array.DUMMY for i in range(size) for j in range(size)}
     for quadrant in range(PHASES):
         for site, stage in assignment.items():
             groups[rotate(site, size, quadrant)] = (quadrant, stage)
-    caps = capacitor_array.draw(layout, f"carray_{name}", cap["w"], groups)
-    array_a = resistor_array.draw(layout, f"rarray_{name}_a", width, lengths, dummy_l)
-    array_b = resistor_array.draw(layout, f"rarray_{name}_b", width, lengths, dummy_l)
+    caps = capacitor_array.draw(layout, f"{capacitor_array.PREFIX}{name}", cap["w"], groups)
+    array_a = resistor_array.draw(layout, f"{resistor_array.PREFIX}{name}_a", width, lengths, dummy_l)
+    array_b = resistor_array.draw(layout, f"{resistor_array.PREFIX}{name}_b", width, lengths, dummy_l)
 
-    # lag is the mirror image about the y axis, with phase k renamed -k
-    frame = lay.Canvas(layout, top, db.Trans(2, True, 0, 0) if section.sense == "lag" else db.Trans())
+    # A lag cell is the lead cell mirrored about the y axis, with phase k renamed -k.
+    frame = lay.Canvas(layout, top, db.Trans(2, True, 0, 0) if sense == "lag" else db.Trans())
     frame.place(caps.cell)
 
-    # TRACKS
+    # TRACKS AND LANES
     edge = caps.extent // 2
     track_y = [-edge - TRACK_TOP - TRACK_WIDTH // 2 - n * TRACK_PITCH for n in range(stages + 1)]
     ring_x = caps.centre(1, 0)[0] + caps.pitch // 2
-    lane_width, lane_y = _lanes(section, caps, taps, lanes, edge, ring_x)
+    lane_width, lane_y = _lanes(caps, taps, lanes, edge, ring_x)
 
     # SHIELDED TRACKS
-    # every track runs between vss shields; fans cross other nodes' tracks on Metal1 over a
-    # Metal2 vss patch and taps on Metal5 under a Metal4 vss patch, and only rise or drop to
-    # the track of their own node, because even 1 fF from an input to an output fills the nulls
+    # Every track runs between vss shields. Fans cross the tracks of other nodes on Metal1 over
+    # a Metal2 vss patch, taps cross them on Metal5 under a Metal4 vss patch, and both change
+    # layer only at the track of their own node, because even 1 fF from an input to an output
+    # fills the nulls.
     gap = (TRACK_PITCH - TRACK_WIDTH - SHIELD_WIDTH) // 2
     shield_y = [track_y[0] + TRACK_WIDTH // 2 + gap + SHIELD_WIDTH // 2]
     shield_y += [track_y[n] - TRACK_WIDTH // 2 - gap - SHIELD_WIDTH // 2 for n in range(stages + 1)]
@@ -245,35 +503,35 @@ def draw(section, cell_circuit, layout=None):
     cage_bottom = shield_y[-1] - SHIELD_WIDTH // 2
 
     # RESISTOR BAND
-    # array a is turned a quarter clockwise, so its current runs down from the entries on top;
-    # array b sits to its right with its rows rising with the stage, and each link runs down
-    # from a, right under it, up in the gap and into b, the first stage outermost, so none cross
+    # Array a is turned a quarter clockwise, so its current runs down from the entries on top.
+    # Array b sits to its right with its rows rising with the stage. Each link runs down from a,
+    # right under it and up the gap into b, the first stage outermost, so that no links cross.
     a_out = array_a.outline
     b_out = array_b.outline
     half_lane = resistor_array.LANE // 2
-    a_top = cage_bottom - 4500
+    a_top = cage_bottom - BAND_DROP
     a_y = a_top + a_out[0]
     a_bottom = a_y - a_out[2]
-    xs_a = [row.entry[1] for row in array_a.rows]
-    depth = [a_bottom - 1000 - half_lane - (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
+    xs_a = list(array_a.lanes)
+    depth = [a_bottom - CLEARANCE - half_lane - (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
     b_y = a_top - b_out[3]
     b_bottom = b_y + b_out[1]
-    if b_y + array_b.rows[0].entry[1] - half_lane < depth[0] + half_lane + 1000:
-        raise ValueError(f"{name}: array b reaches below the links")
-    half_cell = -min(depth[0] - half_lane - 1000, b_bottom) + EDGE
+    if b_y + array_b.lanes[0] - half_lane < depth[0] + half_lane + CLEARANCE:
+        raise ValueError("array b reaches below the links")
+    half_cell = -min(depth[0] - half_lane - CLEARANCE, b_bottom) + EDGE
     left = -half_cell
     a_width = a_out[3] - a_out[1]
-    gap = 1000 + stages * LINK_PITCH
+    gap = CLEARANCE + stages * LINK_PITCH
     b_width = b_out[2] - b_out[0]
-    # fans from the band's left edge: the entries of a, then the exits of b, the first stage outermost
+    # fan offsets along the band
     entries = [xs_a[r] - a_out[1] for r in range(stages)]
-    exits = [a_width + gap + b_width + 1000 + FAN_WIDTH // 2 + (stages - r) * FAN_PITCH
+    exits = [a_width + gap + b_width + CLEARANCE + FAN_WIDTH // 2 + (stages - r) * FAN_PITCH
              for r in range(1, stages + 1)]
     offsets = entries + exits
     band = exits[0] + FAN_WIDTH // 2
 
-    # the band sits under the taps and landings it serves, so that the tracks stay short,
-    # and no fan passes under a tap or a landing of another node
+    # The band sits under the taps and landings it serves to keep the tracks short, and no fan
+    # may pass under a tap or landing of another node.
     taps_x = [caps.centre(*site)[0] for site in taps.values()]
     served = taps_x + list(lane_y.values())
     keep_out = [(x, FAN_WIDTH) for x in taps_x] + [(y, lane_width + LANDING_EXTRA) for y in lane_y.values()]
@@ -281,44 +539,44 @@ def draw(section, cell_circuit, layout=None):
     lowest, highest = left + EDGE, edge - band
 
     def clear(start):
-        return all(abs(start + offset - x) >= (FAN_WIDTH + wide) // 2 + PATCH_MARGIN + 1000
+        return all(abs(start + offset - x) >= (FAN_WIDTH + wide) // 2 + PATCH_MARGIN + CLEARANCE
                    for offset in offsets for x, wide in keep_out)
 
-    candidates = sorted(range(lowest, highest + 1, 500), key=lambda start: abs(start - wanted))
+    candidates = sorted(range(lowest, highest + 1, PLACE_STEP), key=lambda start: abs(start - wanted))
     start = next((c for c in candidates if clear(c)), None)
     if start is None:
-        raise ValueError(f"{name}: no place for the resistor band clear of the taps and landings")
-    start = start // kit.GRID_NM * kit.GRID_NM
+        raise ValueError("no place for the resistor band clear of the taps and landings")
+    start = start // kit.grid_nm() * kit.grid_nm()
     a_x = start - a_out[1]
     a_right = a_x + a_out[3]
-    rises = [a_right + 1000 + half_lane + (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
+    rises = [a_right + CLEARANCE + half_lane + (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
     b_x = a_right + gap - b_out[0]
     b_right = b_x + b_out[2]
     fans = [start + offset for offset in exits]
-    switch_low = cage_bottom - 2000          # fans go down to Metal1 here
-    switch_high = cage_top + 2500            # taps go up to Metal5 here
+    switch_low = cage_bottom - FAN_SWITCH          # fans drop to Metal1
+    switch_high = cage_top + TAP_SWITCH            # taps rise to Metal5
 
     def track_box(x, n, width):
         return (x - width // 2, track_y[n] - TRACK_WIDTH // 2, x + width // 2, track_y[n] + TRACK_WIDTH // 2)
 
     for quadrant in range(PHASES):
-        phase = phase_of(quadrant, section.sense)
+        phase = phase_of(quadrant, sense)
         canvas = frame.moved(db.Trans(quadrant, False, 0, 0))
         reach = {n: [] for n in range(stages + 1)}
-        crossings = []                       # (patch metal, x, width, track passed)
+        crossings = []                       # (patch metal, x, width, track)
         canvas.place(array_a.cell, a_x, a_y, rotation=270)
         canvas.place(array_b.cell, b_x, b_y)
 
         def fan(x, y_from, n):
             """Metal2 and Metal3 up to the tracks, Metal1 under the tracks it passes, then up onto track n."""
             half = FAN_WIDTH // 2
-            lay.strap(canvas, (x - half, y_from, x + half, switch_low - 1500),
-                      (x - half, y_from + 600, x + half, switch_low - 1500))
-            pad = (x - half, switch_low - 1500, x + half, switch_low + 1500)
+            lay.strap(canvas, (x - half, y_from, x + half, switch_low - SWITCH_PAD),
+                      (x - half, y_from + 2 * JOINT, x + half, switch_low - SWITCH_PAD))
+            pad = (x - half, switch_low - SWITCH_PAD, x + half, switch_low + SWITCH_PAD)
             canvas.box("Metal2", *pad)
             canvas.box("Metal1", *pad)
             lay.via_fill(canvas, "Via1", pad)
-            canvas.box("Metal1", x - half, switch_low - 1500, x + half, track_y[n] + TRACK_WIDTH // 2)
+            canvas.box("Metal1", x - half, switch_low - SWITCH_PAD, x + half, track_y[n] + TRACK_WIDTH // 2)
             land = track_box(x, n, FAN_WIDTH)
             canvas.box("Metal2", *land)
             lay.via_fill(canvas, "Via1", land)
@@ -330,45 +588,49 @@ def draw(section, cell_circuit, layout=None):
             x = a_x + xs_a[r - 1]
             half = resistor_array.LANE // 2
 
-            # entry: up to the track of the node before
+            # entry to the previous track
             fan(x, a_top - 10, r - 1)
 
-            # link: down from a, right under it, up in the gap and into b
-            y = b_y + array_b.rows[r - 1].entry[1]
+            # link from a to b
+            y = b_y + array_b.lanes[r - 1]
             low, rise = depth[r - 1], rises[r - 1]
-            lay.strap(canvas, (x - half, low - half, x + half, a_bottom), (x - half, low + half + 300, x + half, a_bottom))
+            lay.strap(canvas, (x - half, low - half, x + half, a_bottom), (x - half, low + half + JOINT, x + half, a_bottom))
             lay.strap(canvas, (x - half, low - half, rise + half, low + half))
             lay.strap(canvas, (rise - half, low - half, rise + half, y + half),
-                      (rise - half, low + half + 300, rise + half, y - half - 300))
+                      (rise - half, low + half + JOINT, rise + half, y - half - JOINT))
             lay.strap(canvas, (rise - half, y - half, b_x + b_out[0] + 10, y + half))
 
-            # exit: right, then up to the track of the node after
+            # exit to the next track
             lay.strap(canvas, (b_right - 10, y - half, fans[r - 1] + FAN_WIDTH // 2, y + half),
-                      (b_right + 600, y - half, fans[r - 1] - FAN_WIDTH // 2 - 300, y + half))
+                      (b_right + 2 * JOINT, y - half, fans[r - 1] - FAN_WIDTH // 2 - JOINT, y + half))
             fan(fans[r - 1], y - half, r)
 
-        # cap groups: bottom plates down on Metal4 and over the cage on Metal5, top plates out on TopMetal2
         for stage, (i, j) in taps.items():
             x, y = caps.centre(i, j)
-            plate = caps.side // 2 - 1000
+
+            # bottom plate to its track
+            # Metal4 wider than the kit's slit limit would need slits, so a large plate's tap stays below it.
+            plate = min(caps.side // 2 - TAP_INSET, kit.rule_nm("Slt_c") // 2 - kit.grid_nm())
             lay.via_fill(canvas, "Via4", (x - plate, y - plate, x + plate, y + plate))
             canvas.box("Metal4", x - plate, y - plate, x + plate, y + plate)
-            canvas.box("Metal4", x - TAP_WIDTH // 2, switch_high - 1500, x + TAP_WIDTH // 2, y)
-            pad = (x - FAN_WIDTH // 2, switch_high - 1500, x + FAN_WIDTH // 2, switch_high + 1500)
+            canvas.box("Metal4", x - TAP_WIDTH // 2, switch_high - SWITCH_PAD, x + TAP_WIDTH // 2, y)
+            pad = (x - FAN_WIDTH // 2, switch_high - SWITCH_PAD, x + FAN_WIDTH // 2, switch_high + SWITCH_PAD)
             canvas.box("Metal4", *pad)
             canvas.box("Metal5", *pad)
             lay.via_fill(canvas, "Via4", pad)
             land = track_box(x, stage - 1, FAN_WIDTH)
-            canvas.box("Metal5", land[0], land[1], land[2], switch_high + 1500)
+            canvas.box("Metal5", land[0], land[1], land[2], switch_high + SWITCH_PAD)
             canvas.box("Metal4", *land)
             lay.via_fill(canvas, "Via4", land)
             lay.via_fill(canvas, "Via3", land)
             crossings.extend(("Metal4", x, FAN_WIDTH, m) for m in range(stage - 1))
             reach[stage - 1].append(x)
 
+            # top plate onto its lane
             ly = lane_y[stage]
             land = edge + TRACK_TOP + TRACK_WIDTH // 2 + (stage) * TRACK_PITCH
-            top_pad = (x - TOP_PAD // 2, y - TOP_PAD // 2, x + TOP_PAD // 2, y + TOP_PAD // 2)
+            pad_side = min(TOP_PAD, caps.side)
+            top_pad = (x - pad_side // 2, y - pad_side // 2, x + pad_side // 2, y + pad_side // 2)
             lay.via_fill(canvas, "TopVia2", top_pad)
             canvas.box("TopMetal2", *top_pad)
             canvas.box("TopMetal2", x - lane_width // 2, ly - lane_width // 2, x + lane_width // 2,
@@ -376,7 +638,7 @@ def draw(section, cell_circuit, layout=None):
             canvas.box("TopMetal2", x - lane_width // 2, ly - lane_width // 2, land + TRACK_WIDTH // 2,
                        ly + lane_width // 2)
 
-        # landings of the previous quadrant's lanes
+        # previous quadrant's lane landings
         for stage in range(1, stages + 1):
             box = track_box(lane_y[stage], stage, lane_width + LANDING_EXTRA)
             lay.stack_box(canvas, box, "Metal3", "TopMetal2")
@@ -384,14 +646,14 @@ def draw(section, cell_circuit, layout=None):
             reach[stage].append(lane_y[stage])
 
         # tracks, shields, patches and pins
-        spans = [(left if n in (0, stages) else min(reach[n]) - 3000, max(reach[n]) + 3000)
+        spans = [(left if n in (0, stages) else min(reach[n]) - TRACK_OVERHANG, max(reach[n]) + TRACK_OVERHANG)
                  for n in range(stages + 1)]
         for n, (x1, x2) in enumerate(spans):
             canvas.box("Metal3", x1, track_y[n] - TRACK_WIDTH // 2, x2, track_y[n] + TRACK_WIDTH // 2)
-        right = max(x2 for _, x2 in spans) + 1000
+        right = max(x2 for _, x2 in spans) + CLEARANCE
         for y in shield_y:
             canvas.box("Metal3", left, y - SHIELD_WIDTH // 2, right, y + SHIELD_WIDTH // 2)
-            lay.via_fill(canvas, "Via3", (ring_x - 500, y - SHIELD_WIDTH // 2, ring_x + 500, y + SHIELD_WIDTH // 2))
+            lay.via_fill(canvas, "Via3", (ring_x - VSS_WIDTH // 2, y - SHIELD_WIDTH // 2, ring_x + VSS_WIDTH // 2, y + SHIELD_WIDTH // 2))
         for metal, x, wide, m in crossings:
             x1, x2 = x - wide // 2 - PATCH_MARGIN, x + wide // 2 + PATCH_MARGIN
             low, high = shield_y[m + 1], shield_y[m]
@@ -401,27 +663,49 @@ def draw(section, cell_circuit, layout=None):
                 lay.via_fill(canvas, via, (x1, y - SHIELD_WIDTH // 2, x2, y + SHIELD_WIDTH // 2))
         for n, pin in ((0, f"in{phase}"), (stages, f"out{phase}")):
             y = track_y[n]
-            canvas.label("Metal3", pin, left + 400, y,
-                         box=(left, y - TRACK_WIDTH // 2, left + 800, y + TRACK_WIDTH // 2))
+            box = (left, y - TRACK_WIDTH // 2, left + PIN_LENGTH, y + TRACK_WIDTH // 2)
+            ports.append(canvas.pin("Metal3", pin, box, width=TRACK_WIDTH))
 
-        # vss: ring to the resistor frames
+        # vss from ring to frames
         ring_y = caps.centre(1, 0)[1]
-        tie_x, tie_y = a_x + a_out[1] + 200, a_top - 200
-        below = a_top - 700
+        tie_x, tie_y = a_x + a_out[1] + TIE_INSET, a_top - TIE_INSET
+        below = a_top - TIE_INSET - VSS_WIDTH // 2
         lay.via_array(canvas, "Via4", ring_x, ring_y, 2, 2)
-        canvas.wire("Metal4", ring_x, ring_y, ring_x, below, 1000)
-        canvas.wire("Metal4", ring_x, below, tie_x, below, 1000)
-        canvas.wire("Metal4", tie_x, below, tie_x, tie_y, 1000)
-        lay.stack(canvas, tie_x, tie_y, "Metal1", "Metal4")
-        canvas.box("Metal1", a_right - 400, a_top - 400, b_x + b_out[0] + 400, a_top)
-        canvas.label("Metal1", "vss", tie_x, tie_y)
+        canvas.wire("Metal4", ring_x, ring_y, ring_x, below, VSS_WIDTH)
+        canvas.wire("Metal4", ring_x, below, tie_x, below, VSS_WIDTH)
+        canvas.wire("Metal4", tie_x, below, tie_x, tie_y, VSS_WIDTH)
+        pad = lay.stack(canvas, tie_x, tie_y, "Metal1", "Metal4")
+        bar = resistor_array.FRAME
+        canvas.box("Metal1", a_right - bar, a_top - bar, b_x + b_out[0] + bar, a_top)
+        ports.append(canvas.pin("Metal1", "vss", (tie_x - pad // 2, tie_y - pad // 2, tie_x + pad // 2, tie_y + pad // 2)))
 
     layout.cleanup()
-    return top, {"half_size_nm": half_cell, "cap_extent_nm": caps.extent, "cap_pitch_nm": caps.pitch,
-                 "quadrant_side": side, "array_size": size}
+    facts = {"half_size_nm": half_cell, "cap_extent_nm": caps.extent, "cap_pitch_nm": caps.pitch,
+             "quadrant_side": side, "array_size": size}
+    return lay.Drawn(top, ports, facts)
 
 
-def _lanes(section, caps, taps, lanes, edge, ring_x):
+# RECORD
+def record(section, cell_circuit, drawn):
+    """The cell's JSON record of asked and realized values, drawn ports and layout sizes."""
+    unit = units(section)
+    _, lengths = _half_lengths(cell_circuit, section.stages)
+    return {
+        "cell": cell_circuit.name,
+        "sense": sense_of(cell_circuit),
+        "asked_poles_mhz": list(section.poles_mhz),
+        "realized_poles_mhz": [round(pole, 3) for pole in realized_poles(cell_circuit)],
+        "r_units": list(section.r_units),
+        "c_units": stage_counts(cell_circuit),
+        "unit_r_ohm": round(unit.r_ohm, 3),
+        "arm_ohm": [round(ohm, 3) for ohm in arm_resistances(cell_circuit)],
+        "half_length_um": lengths,
+        "unit_c_ff": round(unit.c_ff, 3),
+        "layout": drawn.facts,
+    }
+
+
+def _lanes(caps, taps, lanes, edge, ring_x):
     """Width and height of the top plate lanes, which are also where they land on the next quadrant's track.
 
     The lanes run below every tap, so that the next quadrant's lanes, which rise at the tap
@@ -429,20 +713,21 @@ def _lanes(section, caps, taps, lanes, edge, ring_x):
     and to no live plate. A landing stack holds Metal4, so it keeps clear of the vss line
     from the dummy ring.
     """
-    ceiling = min(caps.centre(*site)[0] for site in taps.values()) - FAN_WIDTH // 2 - PATCH_MARGIN - 1000
-    ring_top = caps.centre(0, 0)[1] + caps.side // 2 + 600      # Metal5 edge of the dummy ring row
+    ceiling = min(caps.centre(*site)[0] for site in taps.values()) - FAN_WIDTH // 2 - PATCH_MARGIN - CLEARANCE
+    ring_top = caps.centre(0, 0)[1] + caps.side // 2 + caps.overhang      # dummy ring's Metal5 edge
     order = sorted(lanes, key=lambda s: lanes[s])
-    # neighbouring lanes carry consecutive nodes of one phase, so they are spread as far as fits
-    for space in (8000, 6000, 4000, LANE_SPACE):
+    # Neighbouring lanes carry consecutive nodes of one phase, so they are spread as far apart as fits.
+    for space in LANE_SPACES:
         for width in LANE_WIDTHS:
             heights = {}
-            y = -edge - TRACK_TOP + 1500 + width // 2
+            y = -edge - TRACK_TOP + LANE_START + width // 2
             for stage in order:
-                while abs(y - ring_x) < 500 + width // 2 + 400:
-                    y += 500
+                # each lane keeps off the vss line that leaves the ring at ring_x
+                while abs(y - ring_x) < VSS_WIDTH // 2 + width // 2 + resistor_array.FRAME:
+                    y += PLACE_STEP
                 heights[stage] = y
                 y += width + space
             top = max(heights.values()) + width // 2
             if top + width // 2 + LANE_SPACE // 2 <= ceiling and top <= ring_top:
                 return width, heights
-    raise ValueError(f"{section.name}: no room for the top plate lanes below the taps")
+    raise ValueError("no room for the top plate lanes below the taps")

@@ -2,8 +2,10 @@ from dataclasses import dataclass
 
 from .. import layout as lay
 
-PLATE_GAP = 2400         # between MIM edges; TopMetal1 space is 1.64 um, Metal5 plates sit 1.2 um apart
-BRIDGE = 2000            # width of the plate bridges
+PREFIX = "carray_"
+PLATE_GAP = 2400         # between MIM edges, so the Metal5 plates sit 1.2 um apart and TopMetal1 clears 1.64 um
+BRIDGE = 2000            # plate bridge width
+OVERLAP = 10             # Metal5 bridge onto each plate
 DUMMY = "vss"
 
 
@@ -13,7 +15,8 @@ class CapacitorArray:
     size: int                # sites per side
     pitch: int
     side: int                # MIM side in nm
-    extent: int              # Metal5 outline, one side
+    extent: int              # Metal5 outline side
+    overhang: int            # Metal5 plate beyond the MIM
 
     def centre(self, i, j):
         """Centre of site (i, j) relative to the array centre."""
@@ -29,7 +32,7 @@ def draw(layout, name, side_um, groups):
     """A square grid of identical cmim units centred on the origin.
 
     groups maps every site (i, j) to a group key. Neighbouring units of one group share both
-    plates through bridges; units keyed DUMMY also tie their plates together in the gaps.
+    plates through bridges, and units keyed DUMMY also tie their two plates together in the gaps.
     """
     size = max(i for i, _ in groups) + 1
     if set(groups) != {(i, j) for i in range(size) for j in range(size)}:
@@ -37,22 +40,28 @@ def draw(layout, name, side_um, groups):
     side = round(side_um * 1000)
     pitch = pitch_for(side)
     unit = lay.pcell(layout, "cmim", w=f"{side_um}u", l=f"{side_um}u")
+    plates = {}
+    for metal in ("Metal5", "TopMetal1"):
+        found = [p.bbox() for p in lay.shape_boxes(layout, unit, metal)]
+        if len(found) != 1:
+            raise RuntimeError(f"cmim unit has {len(found)} {metal} plates")
+        plates[metal] = found[0]
+
+    # The PCell draws the bottom plate around the MIM and the top plate inside it.
+    bottom_plate, top_plate = plates["Metal5"], plates["TopMetal1"]
+    beyond = -bottom_plate.left
     cell = layout.create_cell(name)
     canvas = lay.Canvas(layout, cell)
-    array = CapacitorArray(cell, size, pitch, side, (size - 1) * pitch + side + 1200)
+    array = CapacitorArray(cell, size, pitch, side, (size - 1) * pitch + bottom_plate.width(), beyond)
 
+    # UNITS
     for (i, j) in groups:
         x, y = array.centre(i, j)
         canvas.place(unit, x - side // 2, y - side // 2)
-    array.unit = unit
 
     # PLATE BRIDGES
-    # the PCell draws TopMetal1 inside the MIM outline by a size-dependent amount
-    top_plate = [p.bbox() for p in lay.shape_boxes(layout, unit, "TopMetal1")]
-    if len(top_plate) != 1:
-        raise RuntimeError(f"cmim unit has {len(top_plate)} TopMetal1 plates")
-    top_plate = top_plate[0]
     low = -side // 2
+    inset = beyond - OVERLAP
     half = BRIDGE // 2
     for (i, j), key in groups.items():
         x, y = array.centre(i, j)
@@ -63,13 +72,13 @@ def draw(layout, name, side_um, groups):
                 plate = (x + low + top_plate.right, x + pitch + low + top_plate.left)
                 mim = (x + side // 2, x + pitch - side // 2)
                 canvas.box("TopMetal1", plate[0], y - half, plate[1], y + half)
-                canvas.box("Metal5", mim[0] + 590, y - half, mim[1] - 590, y + half)
+                canvas.box("Metal5", mim[0] + inset, y - half, mim[1] - inset, y + half)
                 middle = ((mim[0] + mim[1]) // 2, y)
             else:
                 plate = (y + low + top_plate.top, y + pitch + low + top_plate.bottom)
                 mim = (y + side // 2, y + pitch - side // 2)
                 canvas.box("TopMetal1", x - half, plate[0], x + half, plate[1])
-                canvas.box("Metal5", x - half, mim[0] + 590, x + half, mim[1] - 590)
+                canvas.box("Metal5", x - half, mim[0] + inset, x + half, mim[1] - inset)
                 middle = (x, (mim[0] + mim[1]) // 2)
             if key == DUMMY:
                 lay.via_array(canvas, "TopVia1", middle[0], middle[1], 1, 1)

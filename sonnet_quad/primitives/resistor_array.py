@@ -2,51 +2,51 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import kit
 from .. import layout as lay
 
-BODY_GAP = 1000          # between unit outlines across the current
-HEAD_GAP = 600           # between unit outlines along the current
-FRAME = 400              # width of the vss frame bar and its substrate tap
-FRAME_GAP = 370          # tap implant to the units' EXTBlock (EXTB.c is 310)
-LANE = 3000              # Metal2 lane from a live head to the array side
+PREFIX = "rarray_"
+BODY_GAP = 1000          # outlines, across the current
+HEAD_GAP = 600           # outlines, along the current
+FRAME = 400              # frame bar and tap width
+FRAME_GAP = 370          # tap to EXTBlock, 60 nm past EXTB.c
+LANE = 3000              # Metal2 head lanes
 LANE_GAP = 500           # unit outline to lane
-PAD = 1130               # head pad depth along the current, three Via1 rows
+PAD = 1130               # head pad, three Via1 rows
 
 # The rppd PCell marks its body with PolyRes and HeatRes and the whole unit with EXTBlock.
-# A dummy keeps every other shape and draws its body on GatPoly, so that neither
-# extraction sees a device and the simulation carries no dummies.
+# A dummy drops these, keeps every other shape and draws its body on GatPoly, so that
+# extraction sees no device and the simulation carries no dummies.
 MARKERS = ("PolyRes", "HeatRes", "EXTBlock")
-
-
-@dataclass
-class Row:
-    entry: tuple                    # lane end at the array side, array coordinates
-    exit: tuple
 
 
 @dataclass
 class ResistorArray:
     cell: object
-    rows: list                      # live rows, bottom first
+    lanes: list                     # lane y per live row
     outline: tuple                  # frame included
 
 
 @dataclass
 class Unit:
     live: object
-    first: db.Box                   # Metal1 heads of the PCell as drawn (current along y)
+    first: db.Box                   # Metal1 heads, current along y
     second: db.Box
     length: int
+    implant: db.Box                 # pSD outline, sets the pitch
 
 
 def units(layout, w_um, l_um):
-    """The live rppd PCell with its Metal1 heads."""
-    live = lay.pcell(layout, "rppd", w=f"{w_um}u", l=f"{l_um}u", b="0", ps="0.18u")
+    """The live rppd PCell with its Metal1 heads and its implant outline."""
+    live = lay.pcell(layout, "rppd", w=f"{w_um}u", l=f"{l_um}u", b="0", ps=kit.rules()["rppd_defPS"])
     bars = [p.bbox() for p in lay.shape_boxes(layout, live, "Metal1")]
     if len(bars) != 2:
         raise RuntimeError(f"rppd unit has {len(bars)} Metal1 heads")
     first, second = sorted(bars, key=lambda b: b.bottom)
-    return Unit(live, first, second, round(l_um * 1000))
+    implant = db.Region(live.begin_shapes_rec(lay.layer(layout, "pSD"))).bbox()
+    if implant.empty():
+        raise RuntimeError("rppd unit has no pSD outline")
+    return Unit(live, first, second, round(l_um * 1000), implant)
 
 
 def dummy_cell(layout, unit, width):
@@ -69,7 +69,7 @@ def dummy_cell(layout, unit, width):
 
 def _length(unit):
     """Implant outline of a unit along the current."""
-    return unit.length + 1220
+    return unit.implant.height()
 
 
 def _place(canvas, unit, width, x, y, live):
@@ -77,11 +77,12 @@ def _place(canvas, unit, width, x, y, live):
 
     Returns its (left, right) Metal1 heads."""
     cell = unit.live if live else dummy_cell(canvas.layout, unit, width)
-    canvas.place(cell, x + unit.length + 610, y + 180, rotation=90)
+    dx, dy = x + unit.implant.top, y - unit.implant.left
+    canvas.place(cell, dx, dy, rotation=90)
 
-    # (px, py) -> (-py + L + 610 + x, px + 180 + y); the PCell's top head lands on the left
+    # A quarter turn takes (px, py) to (-py, px), so the PCell's top head lands on the left.
     def move(b):
-        return (-b.top + unit.length + 610 + x, b.left + 180 + y, -b.bottom + unit.length + 610 + x, b.right + 180 + y)
+        return (-b.top + dx, b.left + dy, -b.bottom + dx, b.right + dy)
     return move(unit.second), move(unit.first)
 
 
@@ -107,9 +108,10 @@ def draw(layout, name, w_um, lengths_um, dummy_um):
     longest = max(live, key=lambda unit: unit.length)
     cell = layout.create_cell(name)
     canvas = lay.Canvas(layout, cell)
-    row_h = width + 360
+    row_h = max(unit.implant.width() for unit in live + [spare])
     channel = 2 * LANE_GAP + LANE
 
+    # ROWS
     def row_units(unit):
         return [spare, unit, spare]
 
@@ -125,12 +127,13 @@ def draw(layout, name, w_um, lengths_um, dummy_um):
     # FRAME AND SUBSTRATE TAPS
     left_frame = (-FRAME_GAP - FRAME, -FRAME_GAP)
     right_frame = (right_edge + FRAME_GAP, right_edge + FRAME_GAP + FRAME)
-    tap = lay.pcell(layout, "ptap1", w="0.4u", l=f"{top_edge / 1000:g}u")
+    tap = lay.pcell(layout, "ptap1", w=f"{FRAME / 1000:g}u", l=f"{top_edge / 1000:g}u")
     for x1, x2 in (left_frame, right_frame):
         canvas.box("Metal1", x1, 0, x2, top_edge)
         canvas.place(tap, x1, 0)
 
-    result = []
+    # UNITS AND TIES
+    lanes = []
     for index, row in enumerate(rows):
         y = bottoms[index]
         x = 0
@@ -140,16 +143,18 @@ def draw(layout, name, w_um, lengths_um, dummy_um):
             heads.append(_place(canvas, unit, width, x, y, is_live))
             x += _length(unit) + HEAD_GAP
 
-        # dummies: outer heads to the frame, facing dummy heads joined
+        # row ends to the frame
         left_head, right_head = heads[0][0], heads[-1][1]
         canvas.box("Metal1", left_frame[1] - 10, left_head[1], left_head[0] + 10, left_head[3])
         canvas.box("Metal1", right_head[2] - 10, right_head[1], right_frame[0] + 10, right_head[3])
+
+        # heads joined in dummy rows
         if not 1 <= index <= len(live):
             for (_, a), (b, _) in zip(heads, heads[1:]):
                 canvas.box("Metal1", a[0], a[1], b[2], b[3])
             continue
 
-        # live unit: both heads up into the channel, then to the sides
+        # live heads to lanes
         lane_y = y + row_h + LANE_GAP + LANE // 2
         entry = _pad(canvas, heads[1][0], "left")
         exit_ = _pad(canvas, heads[1][1], "right")
@@ -157,6 +162,6 @@ def draw(layout, name, w_um, lengths_um, dummy_um):
             stub = (pad[0], pad[1], pad[2], lane_y + LANE // 2)
             lay.strap(canvas, stub, (pad[0], pad[1], pad[2], lane_y - LANE // 2 - 300))
             lay.strap(canvas, (min(end, pad[0]), lane_y - LANE // 2, max(end, pad[2]), lane_y + LANE // 2))
-        result.append(Row((left_frame[0], lane_y), (right_frame[1], lane_y)))
+        lanes.append(lane_y)
 
-    return ResistorArray(cell, result, (left_frame[0], 0, right_frame[1], top_edge))
+    return ResistorArray(cell, lanes, (left_frame[0], 0, right_frame[1], top_edge))

@@ -1,0 +1,15 @@
+qgen:
+  stages: 3
+  poles_mhz: [530.5, 265.3, 132.6]
+  impedance_ohm: [1000, 2000, 4000]
+  unit_r_ohm: 4:10
+  unit_c_ff: 100
+  sense: lead
+
+irpf:
+  stages: 3
+  poles_mhz: [55.3, 44.2, 33.2]
+  impedance_ohm: [1000, 1500, 2000]
+  unit_r_ohm: 250
+  unit_c_ff: 240
+  sense: lag

@@ -1,6 +1,6 @@
 # sonnet-quad
 
-sonnet-quad is a Python library of IHP SG13G2 layout primitives and the analog blocks compiled from them. A block is described in one YAML file. The compiler turns the description into one circuit model, and both the SPICE netlister and the layout generator read that model, so the schematic and the GDS agree by construction and LVS confirms it. Devices come from the kit's SG13_dev PCells (rppd, cmim and the others), drawn through klayout.db in plain Python.
+sonnet-quad is a Python library of IHP SG13G2 layout primitives and the analog blocks compiled from them. A block is described in one YAML file. For each cell the compiler builds one circuit from the description. The SPICE netlister writes that circuit, and the layout generator draws it from its devices alone, taking counts, sizes and sense from the circuit, so the schematic and the GDS come from one model. LVS confirms that they agree. Devices come from the kit's SG13_dev PCells (rppd, cmim and the others), drawn through klayout.db in plain Python, and the design rules come from the PCell library's technology file.
 
 The first block is `dqdc`, a double-quadrature down-converter for IHP SG13G2 after chapter II of the ATSC tuner dissertation (CMOS RF Front-End Design for Terrestrial and Mobile Digital Television Systems). Its RC polyphase cells are built so far:
 
@@ -19,7 +19,7 @@ make          # every netlist and layout from designs/dqdc.yaml, into build/
 make test     # the tests
 ```
 
-`make` also writes the hand-analysis note into `build/doc/budget.rst`, and `make note` copies it to `doc/budget.rst`, which signoff holds equal to the built one. `make test` first runs `signoff extract` on the polyphase cells, because the phase-symmetry check and the ac bench read the extracted netlists. `make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `.ci/run` does all of this with its own Python environment and prints `signoff/pending`.
+`make` also writes the hand-analysis note into `build/doc/budget.rst`, and `make note` copies it to `doc/budget.rst`, which signoff holds equal to the built one. `make test` first runs `signoff extract` on the polyphase cells, because the phase-symmetry check and the ac bench read the extracted netlists. `make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `make check-cells` runs the tests that hold each built cell's record and sense against its own netlist, which the planted faults `record_asked_poles` and `sense_swapped` must break. `.ci/run` does all of this with its own Python environment and prints `signoff/pending`.
 
 Tests that fail today stay in the suite and are listed with their reasons in `tests/misses.txt`. pytest reports them at the end of its run, and they do not fail CI.
 
@@ -80,7 +80,9 @@ coupling:
   mixer_bias_ohm: 20000
 ```
 
-Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized by whole unit capacitors within 2%. Each half-arm is drawn as one rppd of the needed length, and `unit_r_ohm` also sets the length of the resistor dummies. A load that fails names the file and the key, and nothing is written. `make` writes the realized poles of each cell into `build/cells/CELL.json`.
+Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized within 2% by whole unit capacitors and the drawn half-arms. Each half-arm is drawn as one rppd of the needed length, and `unit_r_ohm` also sets the length of the resistor dummies, so one unit must give an rppd body of at least the kit's 0.5 µm. A unit capacitor must be a cmim between 2.32 and 75 µm square (the smallest that holds one tap cut on each plate), a quadrant holds at most 4096 of them, and each stage needs a column of the quadrant for its tap. A load that fails names the file and the key, and nothing is written. Numbers are plain decimals, so YAML 1.1's `4:10`, `0xFA` and `2_50` are refused and `0250` is 250. YAML aliases are read, but a message quotes only the first levels of a value.
+
+`make` writes each cell's record into `build/cells/CELL.json`: the asked and realized poles, the unit counts, the drawn arm values and the ports, each with its name, layer, box in nm in the cell's frame and the width of the route that meets it.
 
 The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A description of the polyphase cells alone may leave all three out, but one of them calls for the other two, and the hand analysis of the chain needs them. Every value is a positive number, and `fingers` and `mirror_ratio` are whole numbers.
 
@@ -102,8 +104,8 @@ The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A 
 
 ## Layout
 
-- `sonnet_quad/description.py` loads and checks the description.
-- `sonnet_quad/compiler/polyphase.py` builds the circuit and the layout of a polyphase cell.
+- `sonnet_quad/description.py` loads the description, and each section is checked by the cell kind that owns it.
+- `sonnet_quad/compiler/` holds one module per cell kind and the registry (`compiler/__init__.py`) that the loader, the build, the netlister and the edge-dummy check iterate. A kind gives its sections' keys and checks, its circuit, a layout drawn from that circuit with its ports, and its record, so a new cell is one module and one registry line. `compiler/polyphase.py` is the kind of `qgen` and `irpf`.
 - `sonnet_quad/primitives/` holds the rppd array and the cmim array.
 - `sonnet_quad/checks/edge_dummies.py` checks that every R and C array has tied dummies on its edges (`python3 -m sonnet_quad.checks.edge_dummies build/gds/irpf.gds`).
 - `sonnet_quad/analysis/` holds the hand analysis: the nodal solve of the polyphase cells from their circuit, the time-domain chain with the commutator, the image-rejection equations, the buffer and budget analysis, and the mismatch Monte Carlo.
