@@ -41,9 +41,9 @@ note: $(BUILD)/doc/budget.rst
 signoff: cells
 	signoff run signoff/dqdc.toml
 
-# the full corner set and 500 samples need the whole block, which is not built yet
+# the full corner set and 500 samples need the whole block, and their sign-off file comes with it
 mc corners:
-	@echo "$@: signoff/dqdc_full.toml needs the assembled block, which is not built yet" >&2
+	@echo "$@: the full corner set and 500 mismatch samples need the assembled block, which is not built yet (the dqdc_full rows of signoff/pending)" >&2
 	@false
 
 clean:
