@@ -16,7 +16,25 @@ The floorplan has four-fold rotational symmetry about the cell centre, so a quar
 - Bottom plates reach their band on Metal4 under the dummy ring and then Metal5. Top plates reach the next band on TopMetal2 lanes that run below the taps and over the dummy ring. The band is placed under the taps and landings it serves, clear of every foreign tap and landing, which keeps the tracks short. The input and output tracks end in pins at the cell edge.
 - The lag cell is the lead cell mirrored about its vertical axis, with phase k renamed −k. Pins of phase k sit on the same side in both cells.
 
-Tests in ``tests/test_polyphase.py`` hold the quarter-turn symmetry of the drawing and the mirror relation between the two senses, ``tests/test_edge_dummies.py`` runs the edge-dummy check on both cells, and ``tests/test_ppf_sweep.py`` puts the extracted nulls against the realized poles. The extracted figures are in *Polyphase cells after extraction*.
+The build writes each cell's ports into its record, and the top cell will be assembled from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - where
+     - route width
+   * - in0 to in3, out0 to out3
+     - Metal3
+     - a 0.8 µm pin at the cell edge on the node's track, one per pin
+     - 3 µm
+   * - vss
+     - Metal1
+     - the tie pad on the corner of each band's first array, four in all
+     - 0.72 µm
+
+Tests in ``tests/test_polyphase.py`` hold the quarter-turn symmetry of the drawing, the mirror relation between the two senses and the shields of every band, ``tests/test_registry.py`` holds the drawing to its circuit and the ports to the pins, ``tests/test_cells.py`` holds each record and sense to its own netlist, ``tests/test_edge_dummies.py`` runs the edge-dummy check on both cells, and ``tests/test_ppf_sweep.py`` puts the extracted nulls against the realized poles. The extracted figures are in *Polyphase cells after extraction*.
 
 Rules for the parts not built yet
 ---------------------------------

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 import yaml
 
 from . import compiler
-from .compiler.polyphase import Polyphase  # noqa: F401  the polyphase section, for the loader's users
 from .schema import DescriptionError, Field, shown, value
 
 
@@ -53,9 +52,6 @@ class Description:
     def cells(self):
         """(kind, section) of every cell the description asks for, in the registry's order."""
         return [(kind, self.sections[name]) for kind, name in compiler.cell_sections() if name in self.sections]
-
-    def polyphase(self) -> tuple[Polyphase, ...]:
-        return (self.qgen, self.irpf)
 
     def chain(self) -> tuple[Mixer, Buffer, Coupling]:
         """The mixer, buffer and coupling sections, which a chain analysis needs."""
@@ -107,6 +103,7 @@ CHAIN = {
     "coupling": (COUPLING_FIELDS, _plain(Coupling)),
 }
 CHAIN_SECTIONS = tuple(CHAIN)
+
 
 def sections():
     """Section name to (fields, loader): every cell kind's sections in the registry's order, then the chain."""

@@ -12,7 +12,8 @@ import pytest
 
 from sonnet_quad import build, kit
 from sonnet_quad.compiler import polyphase as compiler
-from sonnet_quad.description import Buffer, Coupling, Description, DescriptionError, Mixer, Polyphase, load
+from sonnet_quad.compiler.polyphase import Polyphase
+from sonnet_quad.description import Buffer, Coupling, Description, DescriptionError, Mixer, load
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "description"
@@ -41,9 +42,9 @@ def test_shipped_description_loads():
 
     assert isinstance(description, Description)
     assert description.path == SHIPPED
-    assert description.polyphase() == (description.qgen, description.irpf)
+    assert [section for _, section in description.cells()] == [description.qgen, description.irpf]
 
-    qgen, irpf = description.polyphase()
+    qgen, irpf = description.qgen, description.irpf
     assert (qgen.name, qgen.stages, qgen.sense) == ("qgen", 3, "lead")
     assert qgen.r_units == (4, 8, 16)
     assert qgen.c_units == (3, 3, 3)
@@ -74,7 +75,7 @@ def test_polyphase_only_description_has_no_chain():
 
 
 def test_shipped_poles_realized_within_two_percent():
-    for section in load(SHIPPED).polyphase():
+    for _, section in load(SHIPPED).cells():
         poles = realized(section)
         assert len(poles) == section.stages
         for asked, pole in zip(section.poles_mhz, poles):
