@@ -90,7 +90,7 @@ def test_each_cell_passes_its_own_sense(cells):
 
 def test_irpf_nulls_sit_on_the_realized_poles(cells):
     _, irpf = cells
-    for pole in irpf.notes["realized_poles_mhz"]:
+    for pole in compiler.realized_poles(irpf):
         freqs = [pole * 1e6 * (1 + step / 1000) for step in range(-30, 31)]
         rejection = [polyphase.rejection(irpf, f) for f in freqs]
         null = freqs[rejection.index(min(rejection))]

@@ -50,8 +50,8 @@ def polyphase_section(qgen, irpf, corners):
             f"{polyphase.rejection(qgen, chain.WANTED_HZ, drive, corner):.1f}",
             f"{_worst_quadrature(qgen, corner):.2f}",
         ])
-    poles = ", ".join(f"{p:.1f}" for p in irpf.notes["realized_poles_mhz"])
-    qpoles = ", ".join(f"{p:.1f}" for p in qgen.notes["realized_poles_mhz"])
+    poles = ", ".join(f"{p:.1f}" for p in compiler.realized_poles(irpf))
+    qpoles = ", ".join(f"{p:.1f}" for p in compiler.realized_poles(qgen))
     lines = [
         "Polyphase cells",
         "---------------",

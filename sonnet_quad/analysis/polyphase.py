@@ -123,7 +123,7 @@ def sequence_gains(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
 
 
 def passed(circuit):
-    return circuit.notes["sense"]
+    return compiler.sense_of(circuit)
 
 
 def rejection(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):

@@ -213,24 +213,25 @@ def _narrowest_tapped_unit():
 
 
 # CIRCUIT VALUES
+def _phase_zero(cell, model):
+    """Live devices of one model in phase 0, by stage in stage order."""
+    stages = {}
+    for device in cell.devices:
+        if device.model == model and not device.dummy and device.tags.get("phase") == 0:
+            stages.setdefault(device.tags["stage"], []).append(device)
+    return dict(sorted(stages.items()))
+
+
 def arm_resistances(cell):
     """Arm resistance of each stage at the typical corner, from the circuit's phase 0."""
-    arms = {}
-    for device in cell.devices:
-        if device.model == "rppd" and device.tags.get("phase") == 0:
-            stage = device.tags["stage"]
-            arms[stage] = arms.get(stage, 0.0) + kit.rppd_resistance(device.params["w"], device.params["l"])
-    return [arms[stage] for stage in sorted(arms)]
+    return [sum(kit.rppd_resistance(d.params["w"], d.params["l"]) for d in arm)
+            for arm in _phase_zero(cell, "rppd").values()]
 
 
 def group_capacitances(cell):
     """Capacitance in fF of each stage's group at the typical corner, from the circuit's phase 0."""
-    groups = {}
-    for device in cell.devices:
-        if device.model == "cap_cmim" and not device.dummy and device.tags.get("phase") == 0:
-            stage = device.tags["stage"]
-            groups[stage] = groups.get(stage, 0.0) + kit.cmim_capacitance(device.params["w"], device.params["l"])
-    return [groups[stage] for stage in sorted(groups)]
+    return [sum(kit.cmim_capacitance(d.params["w"], d.params["l"]) for d in group)
+            for group in _phase_zero(cell, "cap_cmim").values()]
 
 
 def realized_poles(cell):
@@ -243,13 +244,10 @@ def realized_poles(cell):
 
 def stage_counts(cell):
     """Live cmim units of each stage in one phase, from the circuit."""
-    counts = {}
-    for device in cell.devices:
-        if device.model == "cap_cmim" and not device.dummy and device.tags.get("phase") == 0:
-            counts[device.tags["stage"]] = counts.get(device.tags["stage"], 0) + 1
-    if sorted(counts) != list(range(1, len(counts) + 1)):
-        raise ValueError(f"{cell.name}: cap groups of stages {sorted(counts)}")
-    return [counts[stage] for stage in sorted(counts)]
+    groups = _phase_zero(cell, "cap_cmim")
+    if list(groups) != list(range(1, len(groups) + 1)):
+        raise ValueError(f"{cell.name}: cap groups of stages {list(groups)}")
+    return [len(group) for group in groups.values()]
 
 
 def sense_of(cell):
@@ -392,8 +390,6 @@ def circuit(section):
 
     # Resistor dummies are drawn on GatPoly and are not devices, so only their length is kept.
     cell.notes["dummy_rppd_l_um"] = unit.res_l
-    cell.notes["realized_poles_mhz"] = realized_poles(cell)
-    cell.notes["sense"] = sense_of(cell)
     return cell
 
 
