@@ -22,6 +22,7 @@ LAYERS = {
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
+    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
@@ -75,6 +76,8 @@ def pcell_library():
         tempfile.tempdir = private
         try:
             import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        except ImportError as error:
+            raise KitError(f"the kit's PCell library does not load from {base}: {error}") from None
         finally:
             tempfile.tempdir = shared
 
@@ -167,6 +170,8 @@ class Passives:
     rppd_tc1_ends: float     # 1/K, end resistance
     cmim_area: float         # F/m^2
     cmim_perimeter: float    # F/m
+    cmim_tc1: float          # 1/K
+    cmim_tc2: float          # 1/K2
 
 
 # Corner files give some values as products, such as 0.9*1.5E-15.
@@ -229,6 +234,8 @@ def passives(res="res_typ", cap="cap_typ"):
         rppd_tc1_ends=_param(rppd.group(1), "tc1rc", "res_rppd"),
         cmim_area=_expression_param(corner_cap, "cap_carea", f"cornerCAP.lib {cap}"),
         cmim_perimeter=_param(core.group(1), "CJSW", "cmim_core"),
+        cmim_tc1=_param(core.group(1), "TC1", "cmim_core"),
+        cmim_tc2=_param(core.group(1), "TC2", "cmim_core"),
     )
 
 
@@ -275,10 +282,150 @@ def rppd_length(r_ohm, w_um):
     return snap(body * width / kit.rsh_rppd * 1e6)
 
 
-def cmim_capacitance(w_um, l_um, cap="cap_typ"):
+# RHIGH
+@dataclass(frozen=True)
+class Rhigh:
+    res: str
+    rsh: float               # ohm/sq at the corner
+    dw_subckt: float         # m, weff offset of the subcircuit
+    dw_model: float          # m, xw of the card, added again by r3_cmc
+    rzspec: float            # ohm*m, end resistance times w
+    lhead: float             # m, head length for capacitance
+    cax: float               # F/um2, per end
+    cpx: float               # F/um, per end
+    tc1: float               # 1/K, body
+    tc2: float               # 1/K2
+    tc1_ends: float          # 1/K, ends
+    tc2_ends: float          # 1/K2
+
+
+def _law(text, pattern, what):
+    match = re.search(pattern, text, re.M | re.I)
+    if not match:
+        raise KitError(f"rhigh subcircuit: {what} not as expected")
+    return match
+
+
+@functools.lru_cache(maxsize=None)
+def rhigh_model(res="res_typ"):
+    """The rhigh subcircuit and its r3_cmc card at a resistor corner."""
+    if res not in RES_CORNERS:
+        raise KitError(f"unknown rhigh corner {res!r} (expected {', '.join(RES_CORNERS)})")
+    models = model_dir()
+    corner = _section(_read(models / "cornerRES.lib"), res)
+    text = _read(models / "resistors_mod.lib")
+    subckt = re.search(r"^\.subckt\s+rhigh\s+1\s+2\s+bn\s*$(.*?)^\.ends\s+rhigh\b", text, re.M | re.S | re.I)
+    if not subckt:
+        raise KitError("rhigh subcircuit not found in resistors_mod.lib")
+    body = subckt.group(1)
+    params = re.match(r"\s*\.param\b(.*?)^(?!\+)", body, re.M | re.S | re.I)
+    card = re.search(r"^\.model\s+rmod_rhigh\s+r3_cmc\s*$(.*?)^(?!\+)", body, re.M | re.S | re.I)
+    if not params or not card:
+        raise KitError("rhigh parameters or rmod_rhigh card not found in resistors_mod.lib")
+    params, card = params.group(1), card.group(1)
+
+    # The sums below hold for an unbent device without post-layout corrections only,
+    # so every law they rest on is checked in the kit's text first.
+    _law(params, r"^\+?\s*postsim\s*=\s*0\s*$", "postsim default")
+    _law(params, r"\bleff\s*=\s*\(b\+1\)\*l\+", "leff law")
+    _law(params, r"\brz\s*=\s*rzspec/w\b", "rz law")
+    _law(params, r"\ba0\s*=\s*0\.5\*\(leff\+lhead\)\*w\b", "end area law")
+    _law(params, r"\bp0\s*=\s*leff\+lhead\+w\b", "end perimeter law")
+    _law(body, r"^NR1\s+1\s+bn\s+2\s+dt\s+rmod_rhigh\s+L=leff\s+W=weff\b", "NR1 instance")
+    _law(body, r"^\+\s*a1=a\s+a2=a\s*$", "end areas")
+    _law(body, r"^\+\s*p1=p\s+p2=p\s*$", "end perimeters")
+    _law(body, r"^\+\s*c1=1\s+c2=1\s*$", "contact counts")
+    _law(card, r"^\+\s*rsh\s*=\s*rsh_rhigh\s*$", "rsh of the card")
+    _law(card, r"^\+\s*rc\s*=\s*rz\s*$", "rc of the card")
+    _law(card, r"^\+\s*ca\s*=\s*cax\s*$", "ca of the card")
+    _law(card, r"^\+\s*cp\s*=\s*cpx\s*$", "cp of the card")
+    weff = _law(params, r"\bweff\s*=\s*w\s*([-+])\s*(\S+)\s*$", "weff law")
+    offset = _value(weff.group(2), "rhigh weff")
+    return Rhigh(
+        res=res,
+        rsh=_expression_param(corner, "rsh_rhigh", f"cornerRES.lib {res}"),
+        dw_subckt=-offset if weff.group(1) == "-" else offset,
+        dw_model=_expression_param(card, "xw", "rmod_rhigh") * 1e-6,
+        rzspec=_expression_param(params, "rzspec", "rhigh"),
+        lhead=_expression_param(params, "lhead", "rhigh"),
+        cax=_expression_param(params, "cax", "rhigh"),
+        cpx=_expression_param(params, "cpx", "rhigh"),
+        tc1=_expression_param(card, "tc1", "rmod_rhigh"),
+        tc2=_expression_param(card, "tc2", "rmod_rhigh"),
+        tc1_ends=_expression_param(card, "tc1rc", "rmod_rhigh"),
+        tc2_ends=_expression_param(card, "tc2rc", "rmod_rhigh"),
+    )
+
+
+def _rhigh_width(kit, w_um):
+    return w_um * 1e-6 + kit.dw_subckt + kit.dw_model
+
+
+def rhigh_resistance(w_um, l_um, res="res_typ", temp=TNOM):
+    """Resistance of an unbent rhigh, body plus both ends."""
+    kit = rhigh_model(res)
+    width = _rhigh_width(kit, w_um)
+    if width <= 0:
+        raise KitError(f"a {w_um} um rhigh has no effective width")
+    rise = temp - TNOM
+    body = kit.rsh * l_um * 1e-6 / width * (1 + kit.tc1 * rise + kit.tc2 * rise ** 2)
+    ends = 2 * kit.rzspec / (w_um * 1e-6) * (1 + kit.tc1_ends * rise + kit.tc2_ends * rise ** 2)
+    return body + ends
+
+
+def rhigh_length(r_ohm, w_um):
+    """Body length in um of an rhigh of r_ohm at res_typ and 27 C."""
+    kit = rhigh_model()
+    body = r_ohm - 2 * kit.rzspec / (w_um * 1e-6)
+    if body <= 0:
+        raise KitError(f"{r_ohm} ohm is below the end resistance of a {w_um} um rhigh")
+    width = _rhigh_width(kit, w_um)
+    if width <= 0:
+        raise KitError(f"a {w_um} um rhigh has no effective width")
+    return snap(body * width / kit.rsh * 1e6)
+
+
+def rhigh_factor(res, temp):
+    """A long rhigh at a corner and temperature over its value at res_typ and 27 C."""
+    kit = rhigh_model(res)
+    rise = temp - TNOM
+    return kit.rsh / rhigh_model().rsh * (1 + kit.tc1 * rise + kit.tc2 * rise ** 2)
+
+
+def rhigh_end_capacitance(w_um, l_um):
+    """Substrate capacitance at each end of an unbent rhigh in F (postsim=0)."""
+    kit = rhigh_model()
+    head = kit.lhead * 1e6
+    area = 0.5 * (l_um + head) * w_um
+    perimeter = l_um + head + w_um
+    return kit.cax * area + kit.cpx * perimeter
+
+
+def rhigh_limits():
+    """Least and greatest drawn (width, length) of an rhigh in um."""
+    return ((rule_um("rhigh_minW"), rule_um("rhigh_minL")),
+            (rule_um("rhigh_maxW"), rule_um("rhigh_maxL")))
+
+
+def rhigh_check_size(w_um, l_um):
+    (min_w, min_l), (max_w, max_l) = rhigh_limits()
+    if not (min_w <= w_um <= max_w and min_l <= l_um <= max_l):
+        raise KitError(f"rhigh w={w_um:g} l={l_um:g} um lies outside the kit's "
+                       f"w {min_w:g} to {max_w:g} um and l {min_l:g} to {max_l:g} um")
+
+
+def cmim_temperature(temp=TNOM):
+    """A cmim at temp over the same cmim at 27 C."""
+    kit = passives()
+    rise = temp - TNOM
+    return 1 + kit.cmim_tc1 * rise + kit.cmim_tc2 * rise ** 2
+
+
+def cmim_capacitance(w_um, l_um, cap="cap_typ", temp=TNOM):
     """Capacitance in fF. The kit scales w and l to plain numbers of um."""
     kit = passives(cap=cap)
-    return (kit.cmim_area * w_um * l_um + kit.cmim_perimeter * 2 * (w_um + l_um)) * 1e15
+    plate = kit.cmim_area * w_um * l_um + kit.cmim_perimeter * 2 * (w_um + l_um)
+    return plate * cmim_temperature(temp) * 1e15
 
 
 def cmim_side(c_ff):

@@ -1,10 +1,19 @@
 from pathlib import Path
 
 from . import compiler
+from .primitives import rhigh
+
+# library devices that no cell kind places
+PRIMITIVES = (rhigh,)
+
+
+def device_forms():
+    """Netlist parameters of every device a cell kind places and of the library's own primitives."""
+    return compiler.device_parameters(compiler.KINDS + PRIMITIVES)
 
 
 def device_line(device, forms=None):
-    form = (forms or compiler.device_parameters()).get(device.model)
+    form = (forms or device_forms()).get(device.model)
     if form is None:
         raise ValueError(f"{device.name}: no netlist form for model {device.model}")
     unknown = set(device.params) - set(form)
@@ -18,7 +27,7 @@ def device_line(device, forms=None):
 
 
 def subcircuit(circuit):
-    forms = compiler.device_parameters()
+    forms = device_forms()
     lines = [f".subckt {circuit.name} {' '.join(circuit.ports)}"]
     lines += [device_line(device, forms) for device in circuit.devices]
     lines.append(f".ends {circuit.name}")
