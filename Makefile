@@ -4,11 +4,11 @@ DESIGN ?= designs/dqdc.yaml
 BUILD ?= build
 export PDK_ROOT
 
-SOURCES := $(shell find sonnet_quad -name '*.py') $(DESIGN)
+SOURCES := $(shell find sonnet_quad -name '*.py' -o -name '*.json') $(DESIGN)
 
 .PHONY: all cells extract test check-cells note signoff mc corners clean
 
-all: cells $(BUILD)/doc/budget.rst
+all: cells $(BUILD)/doc/budget.rst $(BUILD)/doc/floorplan.rst
 
 cells: $(BUILD)/cells/.stamp
 
@@ -31,12 +31,17 @@ check-cells:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_cells.py
 
 # the budget note is generated; signoff holds the committed copy in doc/ equal to the built one
-$(BUILD)/doc/budget.rst: $(SOURCES) signoff/dqdc.limits.toml
+$(BUILD)/doc/budget.rst: $(SOURCES) signoff/dqdc.limits.toml signoff/dqdc_full.limits.toml
 	mkdir -p $(dir $@)
 	$(PYTHON) -m sonnet_quad.analysis.note $(DESIGN) $@
 
-note: $(BUILD)/doc/budget.rst
-	cp $< doc/budget.rst
+# the floorplan note reads the built cells; its picture is committed beside it
+$(BUILD)/doc/floorplan.rst: $(BUILD)/cells/.stamp $(SOURCES)
+	mkdir -p $(dir $@)
+	$(PYTHON) -m sonnet_quad.analysis.floorplan $(DESIGN) $(BUILD) $@ --png $(BUILD)/doc/floorplan.png
+
+note: $(BUILD)/doc/budget.rst $(BUILD)/doc/floorplan.rst
+	cp $(BUILD)/doc/budget.rst $(BUILD)/doc/floorplan.rst $(BUILD)/doc/floorplan.png doc/
 
 signoff: cells
 	signoff run signoff/dqdc.toml

@@ -4,7 +4,7 @@ Down-converter design notes
 Polyphase cells
 ---------------
 
-``qgen`` and ``irpf`` are compiled by one cell kind from their sections of the description. The kind builds each cell's circuit, and the layout is drawn from that circuit alone: the half-arm lengths, the unit counts of every stage, the dummy count and the sense (which neighbour each group's top plate reaches) are read from its devices. Every arm of a stage is two rppd devices in series, one for each half, 3 µm wide and as long as the half-arm needs (5.52 µm for 500 Ω up to 22.9 µm for 2 kΩ), and a group of cmim units in parallel (8.11 µm or 12.6 µm square, 99.96 fF or 240.2 fF). The description's ``unit_r_ohm`` sets the arm value in whole units and the length of the dummies. The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
+``qgen`` and ``irpf`` are compiled by one cell kind from their sections of the description. The kind builds each cell's circuit, and the layout is drawn from that circuit alone: the half-arm lengths, the unit counts of every stage, the dummy count and the sense (which neighbour each group's top plate reaches) are read from its devices. Every arm of a stage is two rppd devices in series, one for each half, 3 µm wide and as long as the half-arm needs (5.52 µm for 500 Ω up to 22.9 µm for 2 kΩ), and a group of cmim units in parallel (8.11 µm square for the 99.96 fF units of ``qgen``, 8.89 µm for the 120 fF units of ``irpf``). The description's ``unit_r_ohm`` sets the arm value in whole units and the length of the dummies. The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
 
 The floorplan has four-fold rotational symmetry about the cell centre, so a quarter turn maps phase k onto phase k + 1 together with all its wiring.
 
@@ -39,11 +39,14 @@ Tests in ``tests/test_polyphase.py`` hold the quarter-turn symmetry of the drawi
 Rules for the parts not built yet
 ---------------------------------
 
-These rules bind the later cells. They come from the second and third rounds of the design review (S1 to S3 and F1 to F5) and from the buffer finding H2 of the same table, and they agree with the plan's Layout, Verification and Views sections except where the first rule says otherwise.
+These rules bind the later cells. They come from the second to fourth rounds of the design review (S1 to S3, F1 to F5 and A1 to A5), from the buffer finding H2 and from the level study (L1 to L6) of the same table, and they agree with the plan's Layout, Verification, Views and Budgets sections except where the first and the bias rules say otherwise.
 
 - The ``rfbuf`` collector loads are fed through an sg13_hv_pmos header that is held off until a detector sees the bases up, and the vce bench ramps ``vddbuf`` in 10 ns as well as in 1 µs (S1, F1). The detector watches a copy of the base feed (the same RC, loading neither) and not the replica base node, which is stiff and rises with the rail (H2). The plan still names the replica base node. In the *vddbuf ramp studies* at fast_cold, a detector on the replica base node let Vce reach 1.98 V in a 100 ns ramp, and a detector on the copy held it to 1.31 V at a 0.1 ns step and 1.39 V at 5 ps. The margin to 1.5 V must therefore be shown on the drawn cell. The header dropped 43 mV at slow_hot in the same studies, with the tail node at 0.22 V and the base-collector junction 0.17 V reverse-biased.
 - ``dqmix`` keeps its 16 switches together as four common-centroid quads. Every switch's RF, LO and IF path is equal to the others under the quad symmetry, and the LO tree has equal length to each gate. Four switch groups at the ``irpf`` corners were dropped, because a path that differs at one corner only costs tens of dB of image rejection while the phase totals stay equal (F2). Inside ``dqmix`` the phase-symmetry check compares switch against switch.
 - The first conv run on the extracted ``dqdc`` top cell is timed with ``parasitics = "rc"``, which is kept if it fits the CI budget (F5). Otherwise the top is simulated with "c", and the phase-symmetry check on an "rc" extraction of the top bounds every four-phase net between cells, to 0.3 Ω of series resistance and 1 fF to ``vss`` on the IF nets (S2). The hand analysis sets the RF and LO tolerances the same way. The polyphase cells keep "rc" in their own extraction either way, and the choice and its timing are entered in the design review table. The four IF routes from ``dqmix`` to the ``irpf`` corners have equal length, width, via count and neighbours, with a ``vss`` shield on each side.
-- A nodal solve of the irpf fed from 550 Ω into 0.25 pF gives 68.5 dB of image rejection for 1 Ω more on both Q inputs, 58.5 dB for 3 Ω and 38.5 dB for 30 Ω. ``tests/test_analysis.py`` checks the first two and puts 30 Ω below 40 dB, and *Down-converter hand analysis* (Wiring into the irpf) prints all three.
-- The planted ``irpf`` fault mis-sizes one whole arm of the first stage in both views (F3). The hand analysis puts IRR below 35 dB at all three CI corners, whichever arm carries the error, beyond −28.6% or +38.7%, while ±20% still leaves 37.0 to 39.9 dB. The fault is −50%, one 250 Ω unit per half instead of two, which leaves 28.0 to 29.0 dB (``tests/test_mismatch.py``). The irr row catches it, and its patch waits for the conv bench.
-- The Verilog-A model builds its polyphase parts from the extracted R and C of ``qgen`` and ``irpf``, and only the mixer's gain and I/Q imbalance are fitted, once, at tt and 200 MHz (S3, F4). The 1 dB agreement is tested without refitting at IF 40 and 48 MHz, on one mismatch sample and on the planted-fault copy with the model rebuilt from that copy's extracted values. The image sits about 88 dB below the wanted tone, and the comparison bench sets its tolerances to resolve it within 0.25 dB. A model set from the description alone cannot follow the block, because 2% more capacitance in every middle-stage arm moves the ideal irpf's rejection at 44 MHz from 90.1 to 77.9 dB (``tests/test_analysis.py``).
+- ``irpf`` sits at impedance level k = 2 (arms of 2, 3 and 4 kΩ, 120 fF units) and Cac at 2 pF, as the level study of *Down-converter hand analysis* chose. A nodal solve of the first ``irpf`` (k = 1) fed from 550 Ω into 0.25 pF gives 68.5 dB of image rejection for 1 Ω more on both Q inputs, 58.5 dB for 3 Ω and 38.5 dB for 30 Ω (``tests/test_analysis.py``). At k = 2 the note prints 73.0, 62.9 and 42.6 dB from 550 Ω (Wiring into the irpf), and from the mixer's own source 1 Ω costs less and 1 fF more than at k = 1 (Impedance level of the irpf).
+- The planted ``irpf`` fault mis-sizes one whole arm of the first stage in both views (F3). On the first ``irpf`` from 550 Ω the hand analysis puts IRR below 35 dB at all three CI corners, whichever arm carries the error, beyond −28.6% or +38.7% (``tests/test_mismatch.py``). At k = 2 from the mixer's source the boundaries are −18.8% and +23.6%. The fault is −50%, half the units of each half-arm, which leaves at most 24.7 dB at k = 2 (Impedance level of the irpf, ``tests/test_level.py``). The irr row catches it, and its patch waits for the conv bench.
+- The input bias (replica node to each RF pin), the mixer bias (each mixer RF node) and the replica feed are rhigh, 1 µm wide. rhigh spans 0.596 to 1.454 times its tt value over the full corner set, and at slow_cold the MIM adds 10%, so sizing a time constant at 1.45 times its tt value alone leaves it 10% long there. Each value is sized for the longest RC over the full set to stay within 85 ns: 10.6 kΩ with 5 pF of Cin and 26.5 kΩ with 2 pF of Cac (84.7 ns at slow_cold). The header's detector senses through a copy of the same rhigh and MIM network.
+- The replica's base is fed through 56.4 kΩ of rhigh, which carries the base current of one device and copies the drop that two transistors' base current makes across the input bias and one across the ``qgen`` path. Without it the tail node falls to 0.134 V at slow_hot, 66 mV under its window, and with it the node sits at 0.232 V (Bias resistors in rhigh). The rfbuf bench must show the tail's Vds at slow_hot with this network drawn.
+- The block is placed as *Down-converter floorplan* gives it, with each port on the side that note names and the four IF routes drawn to one length.
+- The Verilog-A model builds its polyphase parts from the extracted R and C of ``qgen`` and ``irpf``, and only the mixer's gain and I/Q imbalance are fitted, once, at tt and 200 MHz (S3, F4). The 1 dB agreement is tested without refitting at IF 40 and 48 MHz, on one mismatch sample and on the planted-fault copy with the model rebuilt from that copy's extracted values. The image sits about 88 dB below the wanted tone, and the comparison bench sets its tolerances to resolve it within 0.25 dB. A model set from the description alone cannot follow the block, because 2% more capacitance in every middle-stage arm moves the ideal first irpf's rejection at 44 MHz from 90.1 to 77.9 dB (``tests/test_analysis.py``).

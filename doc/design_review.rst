@@ -11,6 +11,9 @@ This table lists every finding on the down-converter plan with its severity, its
 - G1 to G7 by reading the repair and running short cases on it.
 - C1 to C5 by reading the compiler of the polyphase cells, running the build on descriptions the tests did not cover, and a probe of 14 single-line changes to the product code (seed 20261220).
 - K1 to K18 by a separate review of the registry change, which read the change against the plan, ran the build on 57 descriptions of its own, registered a second kind in a copy, and probed 14 single-line changes (seed 20261221). DRC and LVS were not part of that review.
+- A1 to A5 by a separate review of the plan's area budget, which worked its cases with short calculations and a small nodal solve. Each is now held by the level study, the bias analysis or the floorplan note.
+- L1 to L7 by the impedance-level study and its second simulations in ngspice (``tests/test_level_spice.py``, ``tests/test_parasitics.py``).
+- V1 to V6 by a separate review of the level change, which read it against the plan and worked its cases with the project's own modules, nodal solves and two ngspice runs. The rhigh drawing, the loader cases, the replica loop's stability and the simulation cost of the new irpf were not part of that review.
 
 .. list-table::
    :header-rows: 1
@@ -224,8 +227,8 @@ This table lists every finding on the down-converter plan with its severity, its
      - ``analysis.budget`` with the extracted node and ``vss`` capacitance of both cells added gives −6.73 dB of gain at slow_hot, 1.27 dB from the −8 dB row, and IIP3 +7.16 dBm, against −4.49 dB and +5.29 dBm on drawn values.
      - major
      - The budget should read each cell's network from the extraction when it exists and say which view it used.
-     - Not built yet. The run was a scratch solve outside the project.
-     - Open.
+     - The budget and the level study now take the first extraction's per-node table (``sonnet_quad/analysis/parasitics.py``) and say so. The 1.27 dB came from the capacitance to ``vss`` alone (L1).
+     - Fixed, with L1 and L2.
    * - G5
      - With KLU the extracted cells take 162 CPU-s per 300 ns together, 83 CPU-s with every ``vss`` node merged, and 46 CPU-s with wiring resistors under 0.5 Ω shorted and capacitors under 0.01 fF dropped as well, which keeps the nulls within 0.04% and the rejection within 0.4 dB. Merging ``vss`` alone does not reach 40 CPU-s.
      - blocking for the CI budget
@@ -382,3 +385,111 @@ This table lists every finding on the down-converter plan with its severity, its
      - A test counts the shields of every band. The head pads are left to DRC, LVS and the extracted benches.
      - ``tests/test_polyphase.py`` (the shields).
      - Open for the head pads.
+   * - A1
+     - Signoff measures a fourfold-rotated polyphase cell as (a + 2d)², so cutting empty strip ends saves nothing. At k = 1 the irpf array is 209 µm wide, and a 55,000 µm² budget would need d ≤ 12.9 µm.
+     - major
+     - The budget is stated through a and d, k = 2 is the level, and the irpf budget is 65,000 µm² with d ≤ 47 µm, the qgen budget 30,000 µm² with d ≤ 34 µm.
+     - The level study (*Down-converter hand analysis*, Impedance level of the irpf): at k = 2, a = 156.9 µm gives 62,931 µm² at d = 47 µm and 97,319 µm² as drawn today with d = 77.5 µm. ``tests/test_level.py`` (area through the strip, the choice just past each condition). *Down-converter floorplan* and signoff's area figures. Not built yet: the compact strips (compact polyphase issue).
+     - The level is chosen and in the description. The cells are not yet drawn to their budgets.
+   * - A2
+     - At k = 2 with 30 µm² per arm the worst of 500 mismatch samples falls to about 55.6 dB, and one arm at ±20% to 34.6 and 36.4 dB.
+     - major
+     - The arms keep the 3 µm rppd width and grow in length with k, which doubles their area.
+     - The level study: worst of 500 nodal samples 58.87 dB at k = 2 from the mixer's source (seed 1), fault boundaries −18.8% and +23.6%, and −50% at most 24.7 dB. ``tests/test_level_spice.py`` puts 40 seeded ngspice samples with the kit's mismatch sections against 40 nodal ones (a listed miss, L6). Not built yet: irr_mc on the block.
+     - Fixed in the description.
+   * - A3
+     - Each input bias resistor carries the base current of two transistors. In rhigh at slow_hot that is 3.0 µA per transistor and 78 mV at a base, which takes the tail node to 0.144 V, 56 mV under its 0.2 V window, when the replica's base sits on the bias node.
+     - major
+     - The replica's base is fed through 51.2 kΩ of matched rhigh, which carries one device's base current and copies the drop. The tail node then sits at 0.233 V at slow_hot, and at 0.218 V or more at every corner of the full set (*Down-converter hand analysis*, Full corner set).
+     - ``tests/test_bias.py`` (the drop by hand, the tail node under the window without the feed and over it with the feed, the feed against its hand value). *Down-converter hand analysis*, Bias resistors in rhigh. Not built yet: the rfbuf bench's tail Vds (buffer issue).
+     - Fixed in the description and the analysis. Bench not built yet.
+   * - A4
+     - rhigh spans about −40% to +45% over the full corner set, not ±25%, so an input bias sized for 85 ns on +25% gives 99 ns at slow cold.
+     - medium
+     - Every rhigh time constant is sized at the longest RC of its whole node over the full set, which at slow_cold is 1.454 for the rhigh times 1.10 for the MIM (L5, V3). The detector that releases the header senses through a copy of the same rhigh and MIM network.
+     - ``tests/test_rhigh.py`` (the rhigh against ngspice at all 13 corners of the full set, the least and greatest factor by hand). ``tests/test_bias.py`` (the shipped values settle within 85 ns, one 100 Ω step more does not). Not built yet: the vce bench's 10 ns ramp and the detector (buffer issue).
+     - Fixed in the description. Bench not built yet.
+   * - A5
+     - The irpf inputs sit on four sides of the rotated cell and ``dqmix`` faces one, so three IF routes wrap a cell about 230 µm wide, and their area was not in the budget.
+     - medium
+     - The budget has a row for the four matched routes, and the floorplan note gives each port's side and the route that meets it.
+     - *Down-converter floorplan* (generated by ``sonnet_quad/analysis/floorplan.py``, held equal to the built copy by signoff) and ``tests/test_floorplan.py``. Not built yet: the top cell's phase-symmetry check on the IF nets (assembled-block issue).
+     - Fixed in the floorplan note. Routes not drawn yet.
+   * - L1
+     - The 1.27 dB of gain margin at slow_hot (G4) counted the extracted capacitance to ``vss`` only. With the capacitance between nodes as well, which a nodal solve needs to reproduce the extracted ``qgen``'s passed gain (−6.15 dB in ngspice on the extracted netlist), the first description keeps 0.94 dB (−7.06 dB against −6.67 dB with ``vss`` only).
+     - major
+     - The per-node table keeps both, and the level study measures the margin with it. At k = 2 the margin is 1.76 dB scaled and 1.56 dB with the first table unscaled, both above the 1.27 dB the plan asked the level to keep.
+     - ``tests/test_parasitics.py`` (the summary of each built extraction against ngspice within 0.05 dB), ``tests/test_level.py`` (the first description at slow_hot, with the whole table and with ``vss`` only).
+     - Fixed.
+   * - L2
+     - The level study scales the first irpf's table by the capacitor array width. The irpf built at k = 2 keeps the first irpf's strips and extracts to −3.09 dB of passed gain at 44 MHz, against −2.83 dB from the scaled table.
+     - medium
+     - The compact redraw must shrink its tracks with the array. The study prints the gain with the table unscaled beside the scaled one.
+     - ``tests/test_parasitics.py`` (a listed miss until the compact redraw).
+     - Open.
+   * - L3
+     - The hand analysis took the cmim at its 27 °C value, while the kit's card has TC1 3.6e-6 and TC2 2e-9. At 125 °C that moves the 44.2 MHz null enough to change the irpf's image rejection by 0.23 dB against ngspice.
+     - minor
+     - ``kit.cmim_capacitance`` and the MIM corner factor take the temperature.
+     - ``tests/test_level_spice.py`` (the slow_hot ``.ac`` within 0.05 dB, and a solve without the coefficient is caught).
+     - Fixed.
+   * - L4
+     - ``set rndseed`` in the start-up file does not fix this ngspice's mismatch draws, so the unit-draw test of the kit's cards was not repeatable. ``.option seed`` in the netlist does.
+     - minor
+     - The decks set ``.option seed``.
+     - ``tests/test_mismatch.py``, ``tests/test_level_spice.py``.
+     - Fixed.
+   * - L5
+     - Sizing every rhigh time constant at 1.45 times its tt value covers the resistor alone. At slow_cold the MIM adds 10%, so the plan's 11.7 kΩ input bias would reach 93.8 ns with Cin alone and 106 ns at its node (V3), against 85 ns.
+     - medium
+     - Values are sized at the longest RC of the node over the full set: 9.3 kΩ at an RF pin (5.66 pF) and 20.6 kΩ at a mixer RF node (2.57 pF) reach 84.2 and 84.8 ns.
+     - ``tests/test_bias.py``.
+     - Fixed.
+   * - L6
+     - The median of 40 seeded ngspice mismatch samples lies 2.69 dB from the median of 40 nodal ones, past the 2 dB asked for. The arm errors push ε along one line, so one sample scatters by about 8 dB and two 40-sample medians differ by 2.1 dB rms. 400 ngspice samples give 72.60 ± 0.56 dB against 71.64 ± 0.15 dB from 4000 nodal ones.
+     - minor
+     - None. The per-device sigmas agree within sampling error, and the seeds and the tolerance stay as they were set.
+     - ``tests/test_level_spice.py`` (a listed miss).
+     - Open.
+   * - L7
+     - The double-sideband noise figure estimate at tt is 23.9 dB at k = 2 and 23.4 dB at k = 1, against the 20 dB stretch row (with V4's convention). The ``qgen`` and input bias resistors give 49% of the added noise and the ``irpf`` resistors 35%, so the level costs 0.5 dB of noise figure.
+     - medium, for a stretch row
+     - None in this change. The levers are the ``qgen`` impedance (its noise against the front end's loss) and the buffer's gain ahead of the ``irpf``. The noise bench, which the stretch row needs, will measure it.
+     - *Down-converter hand analysis* (Noise). ``tests/test_noise.py`` (the IF side against 4kT Re(Z) at the output port, the transistor density by hand), ``tests/test_level_spice.py`` (the ``irpf`` and source parts against ngspice ``.noise`` within 3%).
+     - Open.
+   * - V1
+     - The routes between cells are not in the gain figure. The floorplan's qgen-to-rfbuf routes load the buffer bases behind the 4 kΩ arms. In the review's nodal solve, at about 0.20 fF/µm of shielded Metal3, they take the gain at slow_hot from −6.21 dB to −7.40 dB at the budget's lengths and to −8.02 dB at the lengths around today's cells, and the qgen-to-rfbuf routes alone cost 1.06 dB. The qgen outputs, like the irpf inputs, sit on four sides of a rotated cell.
+     - major
+     - Not in this change, because the routes are not drawn. The level choice does not depend on them, because the RF-side routes load every level alike. The buffer and top issues place the rfbuf bases at the qgen output sides and count every route's capacitance in the budget, and if a loss remains the degeneration moves it from IIP3 to gain.
+     - Not built yet: the budget with the floorplan's route table, and the conv gain row on the extracted top (assembled-block issue). *Down-converter floorplan* gives the route lengths.
+     - Open.
+   * - V2
+     - The level rule and the budget read only the CI corners. Over the full set gain plus IIP3 is least at slow_cold (+0.38 dB) and the IIP3 row keeps 0.98 dB there, and the gain row is tightest at slow_passives_fast (1.53 dB). In the review's solve with half of the qgen wiring, as the compact redraw may leave it, IIP3 at slow_cold falls to about +4.9 dBm.
+     - medium
+     - The note prints the budget at every corner of the full set. The split between gain and IIP3 (the degeneration) is set after the compact redraw and the routes, at the full set's corners.
+     - *Down-converter hand analysis* (Full corner set). Not built yet: iip3 in the full set (``make corners``).
+     - Open for the degeneration.
+   * - V3
+     - The rhigh time constants counted Cin or Cac alone. Every qgen node reaches the pins through its arms, so an RF pin carries 0.66 pF more, and a mixer RF node meets a quarter of the IF side's 2.3 pF. At slow_cold the earlier 10.6 kΩ and 26.5 kΩ reached 94 and 110 ns against 85 ns, and the header detector's copy of the input network ran about 11% ahead of the bases.
+     - medium
+     - Each value is sized from its node's capacitance: 9.3 kΩ, 20.6 kΩ and a 51.2 kΩ replica feed. The detector's copy must carry the qgen's share of the pin's capacitance as well. The switches are not drawn yet and are left out of the mixer node.
+     - ``tests/test_bias.py`` (the node capacitance by parts, Cin alone passing a value the node fails, one step more missing). Not built yet: the vce bench's 10 ns ramp (buffer issue).
+     - Fixed in the description. Detector not built yet.
+   * - V4
+     - The noise estimate took the double-sideband figure as the single-sideband one less 3 dB, which holds only when both sidebands convert alike. This block rejects the image by about 79 dB, so a bench that drives noise in both sidebands reads nearly the single-sideband figure, 23.9 dB and not 20.9 dB.
+     - medium
+     - The double-sideband figure divides the output noise by the source noise of both sidebands, each at its own conversion gain.
+     - ``tests/test_noise.py`` (equal sidebands give 3 dB under the single-sideband figure, a rejected image gives the same figure, a noiseless block with equal sidebands 0 dB). Not built yet: the noise bench.
+     - Fixed.
+   * - V5
+     - The 55 dB mismatch guard was checked at tt only. At fast_cold, where the clean irpf rejects least (about 60 dB), the worst of 500 samples is 53.7 to 53.8 dB at every level, under the irr_mc stretch row of the full set.
+     - medium
+     - The study prints the worst of 500 at the CI corner where the clean cell rejects least. The lever is the irpf's spread over the passive corners, not k, and the expected miss stands on the stretch row.
+     - *Down-converter hand analysis* (Impedance level of the irpf). Not built yet: irr_mc_stretch in the full set (``make mc``).
+     - Open.
+   * - V6
+     - ``signoff/pending`` quoted +5.29 dBm of IIP3 at slow_hot and 183,181 µm² for the two polyphase cells, both out of date.
+     - minor
+     - The rows give the figures of this change and name the notes that hold them.
+     - ``signoff/pending``.
+     - Fixed.

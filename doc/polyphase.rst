@@ -1,7 +1,7 @@
 Polyphase cells after extraction
 ================================
 
-The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 460 CPU-s per 300 ns transient with KLU. The cells were redrawn as the design notes (Polyphase cells) describe: one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. This note gives the extracted figures of the redrawn cells. Every figure below was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that added this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table names the commit it was run at.
+The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 460 CPU-s per 300 ns transient with KLU. The cells were redrawn as the design notes (Polyphase cells) describe: one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. This note gives the extracted figures of the redrawn cells. Every figure below was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that added this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table names the commit it was run at. The ``irpf`` has since moved to impedance level k = 2 (*Down-converter hand analysis*, Impedance level of the irpf), so the ``irpf`` figures below are those of the first ``irpf``. The listed misses in ``tests/misses.txt`` give the extracted figures of the ``irpf`` at k = 2, and *Down-converter floorplan* its area.
 
 Nulls and image rejection
 -------------------------

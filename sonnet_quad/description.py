@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import yaml
 
 from . import compiler
-from .schema import DescriptionError, Field, shown, value
+from .schema import DescriptionError, Field, Resistor, shown, value
 
 
 @dataclass(frozen=True)
@@ -28,14 +28,15 @@ class Buffer:
     replica_tail_ohm: float
     header_w_um: float
     header_l_um: float
+    replica_feed: Resistor
 
 
 @dataclass(frozen=True)
 class Coupling:
     input_pf: float
     buffer_pf: float
-    input_bias_ohm: float
-    mixer_bias_ohm: float
+    input_bias: Resistor
+    mixer_bias: Resistor
 
 
 @dataclass(frozen=True)
@@ -80,13 +81,14 @@ BUFFER_FIELDS = {
     "replica_tail_ohm": Field("number"),
     "header_w_um": Field("number"),
     "header_l_um": Field("number"),
+    "replica_feed": Field("resistor"),
 }
 
 COUPLING_FIELDS = {
     "input_pf": Field("number"),
     "buffer_pf": Field("number"),
-    "input_bias_ohm": Field("number"),
-    "mixer_bias_ohm": Field("number"),
+    "input_bias": Field("resistor"),
+    "mixer_bias": Field("resistor"),
 }
 
 

@@ -9,7 +9,7 @@ class DescriptionError(ValueError):
 
 @dataclass(frozen=True)
 class Field:
-    kind: str                   # count, number, numbers or choice
+    kind: str                   # count, number, numbers, choice or resistor
     per: str = ""               # count key setting the length
     noun: str = ""              # plural for length messages
     choices: tuple[str, ...] = ()
@@ -22,6 +22,16 @@ _SHORT = reprlib.Repr()
 _SHORT.maxlevel = 2
 _SHORT.maxlist = _SHORT.maxtuple = _SHORT.maxdict = _SHORT.maxset = 4
 _SHORT.maxstring = _SHORT.maxother = _SHORT.maxlong = 40
+
+
+RESISTOR_DEVICES = ("rhigh", "rppd")
+RESISTOR_KEYS = ("device", "ohm")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    device: str                 # kit resistor
+    ohm: float                  # at the typical corner
 
 
 def shown(value) -> str:
@@ -67,5 +77,20 @@ def value(raw, field: Field, where: str, section: dict):
             allowed = " or ".join(field.choices)
             raise DescriptionError(f"{where}: must be {allowed}, got {shown(raw)}")
         return raw
+
+    if field.kind == "resistor":
+        if not isinstance(raw, dict):
+            raise DescriptionError(f"{where}: must be a mapping of device and ohm, got {shown(raw)}")
+        for key in raw:
+            if key not in RESISTOR_KEYS:
+                named = key if isinstance(key, str) else shown(key)
+                raise DescriptionError(f"{where}.{named}: unknown key (expected {', '.join(RESISTOR_KEYS)})")
+        for key in RESISTOR_KEYS:
+            if key not in raw:
+                raise DescriptionError(f"{where}.{key}: missing key")
+        if raw["device"] not in RESISTOR_DEVICES:
+            allowed = " or ".join(RESISTOR_DEVICES)
+            raise DescriptionError(f"{where}.device: must be {allowed}, got {shown(raw['device'])}")
+        return Resistor(raw["device"], positive(raw["ohm"], f"{where}.ohm"))
 
     raise AssertionError(f"unknown field kind {field.kind!r}")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sonnet_quad import description
-from sonnet_quad.analysis import chain, commutator, imagerej, polyphase, power
+from sonnet_quad.analysis import chain, commutator, imagerej, level, polyphase, power
 from sonnet_quad.analysis.network import Network, series_rc
 from sonnet_quad.compiler import polyphase as compiler
 
@@ -21,6 +21,13 @@ def design():
 @pytest.fixture(scope="module")
 def cells(design):
     return compiler.circuit(design.qgen), compiler.circuit(design.irpf)
+
+
+# The design review's wiring and capacitance cases (S2, S3) were worked on the first irpf, at level
+# k = 1, and these tests keep to it. The level study gives the same figures at the chosen level.
+@pytest.fixture(scope="module")
+def first_irpf(design):
+    return compiler.circuit(level.irpf_section(design, level.LEVELS[0]))
 
 
 @pytest.fixture(scope="module")
@@ -142,9 +149,9 @@ def test_epsilon_round_trip():
 
 
 @pytest.mark.parametrize("error", [0.01, -0.01, 0.003])
-def test_equation_3_against_the_nodal_irpf(cells, error):
+def test_equation_3_against_the_nodal_irpf(first_irpf, error):
     # A Q gain error ahead of a perfect irpf leaks the image by error / 2.
-    _, irpf = cells
+    irpf = first_irpf
     results = {}
     for kind in ("lag", "lead"):
         volts = polyphase.sequence(kind)
@@ -215,14 +222,14 @@ def test_qgen_of_the_wrong_sense_loses_the_wanted_tone(ideal, design):
 
 # REVIEW CASES S2 AND S3
 @pytest.mark.parametrize("ohm, expected", [(1.0, 68.5), (3.0, 58.5)])
-def test_extra_resistance_on_both_q_inputs(cells, ohm, expected):
-    _, irpf = cells
+def test_extra_resistance_on_both_q_inputs(first_irpf, ohm, expected):
+    irpf = first_irpf
     errors = polyphase.Errors(series_ohm={"in1": ohm, "in3": ohm})
     assert polyphase.irr_db(irpf, 44e6, IRPF_DRIVE, errors=errors) == pytest.approx(expected, abs=0.2)
 
 
-def test_thirty_ohm_on_the_q_wires_leaves_about_40_db(cells):
-    _, irpf = cells
+def test_thirty_ohm_on_the_q_wires_leaves_about_40_db(first_irpf):
+    irpf = first_irpf
     clean = polyphase.irr_db(irpf, 44e6, IRPF_DRIVE)
     errors = polyphase.Errors(series_ohm={"in1": 30.0, "in3": 30.0})
     wired = polyphase.irr_db(irpf, 44e6, IRPF_DRIVE, errors=errors)
@@ -230,8 +237,8 @@ def test_thirty_ohm_on_the_q_wires_leaves_about_40_db(cells):
     assert wired < 40
 
 
-def test_two_percent_more_capacitance_in_the_middle_stage_moves_rejection_by_10_db(cells):
-    _, irpf = cells
+def test_two_percent_more_capacitance_in_the_middle_stage_moves_rejection_by_10_db(first_irpf):
+    irpf = first_irpf
     clean = polyphase.rejection(irpf, 44e6)
     errors = polyphase.Errors(capacitance={(k, 2): 0.02 for k in range(4)})
     shifted = polyphase.rejection(irpf, 44e6, errors=errors)

@@ -165,7 +165,7 @@ def test_front_end_agrees_with_an_ngspice_ac_run(tmp_path, design, corners, foun
     deck = tmp_path / "front.sp"
     deck.write_text(FRONT_DECK.format(
         pin=budget.PIN_OHM, cin=f"{buffer.mim(design.coupling.input_pf * 1e-12, at):.6g}",
-        bias=f"{buffer.rppd(design.coupling.input_bias_ohm, at):.6g}",
+        bias=f"{buffer.resistor(design.coupling.input_bias, at):.6g}",
         loads="\n".join(loads), lets="\n".join(lets), names=" ".join(names)))
     qgen = netlist.subcircuit(compiler.circuit(design.qgen))
     figures = spice.run(deck, names, tmp_path / "runs", files={"qgen.spice": qgen}).figures
@@ -268,6 +268,8 @@ def model_copy(tmp_path, monkeypatch):
     models = kit.model_dir()
     folder = tmp_path / kit.KIT / "libs.tech" / "ngspice" / "models"
     shutil.copytree(models, folder)
+    # the drawing of the polyphase cells, which the budget command measures, needs the PCells
+    (tmp_path / kit.KIT / "libs.tech" / "klayout").symlink_to(kit.pdk_root() / "libs.tech" / "klayout")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     kit.hbt_model.cache_clear()
     yield folder
@@ -323,11 +325,11 @@ def test_slow_hot_windows_are_met(found):
 
 # each window, inside and past
 PAST = [
-    ("slow_hot", "tail Vds", "replica_tail_ohm", 530, 520),
+    ("slow_hot", "tail Vds", "replica_tail_ohm", 540, 530),
     ("slow_hot", "Vbc at DC", "load_ohm", 590, 610),
-    ("slow_hot", "Vbc at the -10 dBm peak", "load_ohm", 550, 570),
+    ("slow_hot", "Vbc at the -10 dBm peak", "load_ohm", 530, 540),
     ("fast_cold", "Vbc at DC", "replica_tail_ohm", 600, 620),
-    ("fast_cold", "Vce at the -10 dBm peak", "replica_tail_ohm", 300, 290),
+    ("fast_cold", "Vce at the -10 dBm peak", "replica_tail_ohm", 320, 310),
     ("fast_cold", "Vce with no collector current", "replica_tail_ohm", 350, 330),
 ]
 

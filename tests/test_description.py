@@ -49,7 +49,7 @@ def test_shipped_description_loads():
     assert qgen.r_units == (4, 8, 16)
     assert qgen.c_units == (3, 3, 3)
     assert (irpf.name, irpf.stages, irpf.sense) == ("irpf", 3, "lag")
-    assert irpf.r_units == (4, 6, 8)
+    assert irpf.r_units == (8, 12, 16)
     assert irpf.c_units == (12, 10, 10)
 
 
@@ -61,7 +61,9 @@ def test_shipped_chain_sections_load():
     assert isinstance(mixer.fingers, int)
     assert (buffer.current_ma, buffer.load_ohm, buffer.degeneration_ohm) == (1.0, 450.0, 110.0)
     assert isinstance(buffer.mirror_ratio, int)
-    assert (coupling.input_pf, coupling.buffer_pf) == (5.0, 4.0)
+    assert (coupling.input_pf, coupling.buffer_pf) == (5.0, 2.0)
+    assert (coupling.input_bias.device, coupling.input_bias.ohm) == ("rhigh", 9300.0)
+    assert (coupling.mixer_bias.device, buffer.replica_feed.device) == ("rhigh", "rhigh")
     with pytest.raises(dataclasses.FrozenInstanceError):
         buffer.load_ohm = 500
 
@@ -127,6 +129,13 @@ def test_pole_just_inside_two_percent_loads(case):
     assert qgen.c_units[0] == 3
 
 
+def test_level_two_capacitor_just_inside_two_percent_loads():
+    irpf = load(CASES / "irpf_level_two_cap_inside.yaml").irpf
+    error = relative_error(realized(irpf)[0], irpf.poles_mhz[0])
+    assert 0.015 < abs(error) <= 0.02
+    assert irpf.c_units == (12, 10, 10)
+
+
 def test_impedance_just_inside_whole_tolerance_loads():
     qgen = load(CASES / "whole_inside.yaml").qgen
     assert qgen.r_units == (4, 8, 16)
@@ -181,6 +190,14 @@ REJECTED = [
     ("chain_missing_section.yaml", "coupling", "missing section"),
     ("chain_section_not_mapping.yaml", "buffer", "must be a mapping"),
     ("chain_garbled.yaml", "", "parse error"),
+    ("chain_bias_not_mapping.yaml", "coupling.input_bias", "must be a mapping of device and ohm"),
+    ("chain_bias_unknown_device.yaml", "coupling.input_bias.device", "must be rhigh or rppd"),
+    ("chain_bias_missing_ohm.yaml", "coupling.mixer_bias.ohm", "missing key"),
+    ("chain_bias_zero_ohm.yaml", "buffer.replica_feed.ohm", "greater than zero"),
+    ("chain_bias_unknown_key.yaml", "coupling.input_bias.w_um", "unknown key"),
+    ("chain_bias_old_key.yaml", "coupling.input_bias_ohm", "unknown key"),
+    ("irpf_level_two_odd.yaml", "irpf.impedance_ohm[1]", "13 units of 250 ohm, an odd count"),
+    ("irpf_level_two_cap_off.yaml", "irpf.poles_mhz[0]", "(-2.03%), outside 2%"),
     ("one_unit_arm.yaml", "qgen.impedance_ohm[0]", "is 1 unit of 250 ohm, an odd count"),
     ("unit_r_tiny.yaml", "qgen.unit_r_ohm", "shorter than the kit's 0.5 um"),
     ("unit_r_twenty.yaml", "qgen.unit_r_ohm", "shorter than the kit's 0.5 um"),

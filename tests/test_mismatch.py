@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sonnet_quad import kit
-from sonnet_quad.analysis import mismatch, polyphase
+from sonnet_quad import description, kit
+from sonnet_quad.analysis import level, mismatch, polyphase
+from sonnet_quad.compiler import polyphase as compiler
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
 MODEL_FILES = ("resistors_mod.lib", "resistors_mod_mismatch.lib", "capacitors_mod_mismatch.lib")
@@ -21,14 +22,22 @@ def circuit():
     return mismatch.irpf_circuit()
 
 
+# The design review's mismatch and fault figures (R8, R9, F3) were worked on the first irpf, at
+# level k = 1 from 550 ohm, and these tests keep to it. The level study gives them at the chosen level.
+@pytest.fixture(scope="module")
+def first(circuit):
+    design = description.load(mismatch.DESIGN)
+    return compiler.circuit(level.irpf_section(design, level.LEVELS[0]))
+
+
 @pytest.fixture(scope="module")
 def corners():
     return mismatch.ci_corners()
 
 
 @pytest.fixture(scope="module")
-def boundaries(circuit, corners):
-    return {sign: mismatch.fault_boundary(circuit, sign, corners) for sign in (-1, 1)}
+def boundaries(first, corners):
+    return {sign: mismatch.fault_boundary(first, sign, corners) for sign in (-1, 1)}
 
 
 def irr_over(circuit, corners, error, phases=(0,), stage=mismatch.FAULT_STAGE):
@@ -55,9 +64,9 @@ def test_unit_sigmas_by_hand():
     assert mismatch.cmim_sigma(12.6, 12.6) == pytest.approx(0.01 / 12.6, rel=1e-12)
 
 
-def test_arm_sigmas_fall_with_the_square_root_of_the_device_count(circuit):
+def test_arm_sigmas_fall_with_the_square_root_of_the_device_count(first):
     unit_c = mismatch.cmim_sigma(12.6, 12.6)
-    sigmas = mismatch.arm_sigmas(circuit)
+    sigmas = mismatch.arm_sigmas(first)
     assert len(sigmas) == 12
     for (phase, stage), (r, c) in sigmas.items():
         half_l, units_c = {1: (5.52, 12), 2: (8.42, 10), 3: (11.315, 10)}[stage]
@@ -78,7 +87,7 @@ def run_unit_draws(tmp_path, count=400):
         deck = deck.replace(f"* {marker}\n", "\n".join(lines) + "\n")
     (tmp_path / "unit_draws.sp").write_text(deck)
     init = (kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (tmp_path / ".spiceinit").write_text(init + "\nset num_threads=1\nset rndseed=7\n")
+    (tmp_path / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "unit_draws.sp"], cwd=tmp_path, env=env,
                          capture_output=True, text=True, timeout=120)
@@ -209,24 +218,24 @@ def test_epsilon_reads_an_input_q_error_back(circuit):
     assert mismatch.equivalent_epsilon(circuit, passed_out, image_out) == pytest.approx(error, rel=1e-6)
 
 
-def test_ideal_irpf_rejects_the_image_by_90_db(circuit):
-    assert mismatch.image_rejection(circuit)[0] == pytest.approx(90.1, abs=0.2)
+def test_ideal_irpf_rejects_the_image_by_90_db(first):
+    assert mismatch.image_rejection(first)[0] == pytest.approx(90.1, abs=0.2)
 
 
 @pytest.fixture(scope="module")
-def short_run(circuit):
-    return mismatch.monte_carlo(circuit, 150)
+def short_run(first):
+    return mismatch.monte_carlo(first, 150)
 
 
-def test_monte_carlo_repeats_with_its_seed(circuit, short_run):
-    again = mismatch.monte_carlo(circuit, 20)
+def test_monte_carlo_repeats_with_its_seed(first, short_run):
+    again = mismatch.monte_carlo(first, 20)
     assert np.array_equal(again.irr_db, short_run.irr_db[:20])
-    other = mismatch.monte_carlo(circuit, 20, seed=mismatch.SEED + 1)
+    other = mismatch.monte_carlo(first, 20, seed=mismatch.SEED + 1)
     assert not np.array_equal(other.irr_db, again.irr_db)
 
 
-def test_monte_carlo_sigmas_match_the_linear_prediction(circuit, short_run):
-    predicted = mismatch.predicted_covariance(circuit)
+def test_monte_carlo_sigmas_match_the_linear_prediction(first, short_run):
+    predicted = mismatch.predicted_covariance(first)
     assert short_run.sigma_gain == pytest.approx(math.sqrt(predicted[0, 0]), rel=0.2)
     assert short_run.sigma_phase == pytest.approx(math.sqrt(predicted[1, 1]), rel=0.2)
     # The arm errors all push epsilon along one line, so the parts are far from independent.
@@ -234,8 +243,17 @@ def test_monte_carlo_sigmas_match_the_linear_prediction(circuit, short_run):
     assert predicted[0, 1] / math.sqrt(predicted[0, 0] * predicted[1, 1]) > 0.8
 
 
-def test_monte_carlo_worst_sits_in_the_predicted_spread(circuit, short_run):
-    major, minor = mismatch.principal_sigmas(mismatch.predicted_covariance(circuit))
+def test_shipped_level_sigmas_match_the_linear_prediction(circuit):
+    run = mismatch.monte_carlo(circuit, 150)
+    predicted = mismatch.predicted_covariance(circuit)
+    assert run.sigma_gain == pytest.approx(math.sqrt(predicted[0, 0]), rel=0.2)
+    assert run.sigma_phase == pytest.approx(math.sqrt(predicted[1, 1]), rel=0.2)
+    linear = predicted[0, 1] / math.sqrt(predicted[0, 0] * predicted[1, 1])
+    assert run.correlation == pytest.approx(linear, abs=0.1)
+
+
+def test_monte_carlo_worst_sits_in_the_predicted_spread(first, short_run):
+    major, minor = mismatch.principal_sigmas(mismatch.predicted_covariance(first))
     low = mismatch.worst_irr_axes(major, minor, 150, 0.975)
     high = mismatch.worst_irr_axes(major, minor, 150, 0.025)
     assert low < short_run.worst < high
@@ -277,25 +295,25 @@ def test_bad_corner_tables_fail(name, message):
 
 
 # PLANTED FAULT
-def test_twenty_percent_leaves_37_4_to_39_6_db(circuit, corners):
-    values = irr_over(circuit, corners, -0.2) + irr_over(circuit, corners, 0.2)
+def test_twenty_percent_leaves_37_4_to_39_6_db(first, corners):
+    values = irr_over(first, corners, -0.2) + irr_over(first, corners, 0.2)
     assert min(values) == pytest.approx(37.4, abs=0.1)
     assert max(values) == pytest.approx(39.56, abs=0.1)
     assert max(values) < 40
 
 
-def test_one_unit_at_twenty_percent_leaves_50_7_db(circuit, corners):
-    assert mismatch.fault_irr(circuit, 0.05, corners[0].corner) == pytest.approx(50.7, abs=0.1)
-    assert min(irr_over(circuit, corners, 0.05, phases=range(4))) > 40
+def test_one_unit_at_twenty_percent_leaves_50_7_db(first, corners):
+    assert mismatch.fault_irr(first, 0.05, corners[0].corner) == pytest.approx(50.7, abs=0.1)
+    assert min(irr_over(first, corners, 0.05, phases=range(4))) > 40
 
 
-def test_thirty_down_or_forty_five_up_is_enough(circuit, corners):
+def test_thirty_down_or_forty_five_up_is_enough(first, corners):
     for error in (-0.3, 0.45):
-        assert max(irr_over(circuit, corners, error, phases=range(4))) < 35
+        assert max(irr_over(first, corners, error, phases=range(4))) < 35
 
 
-def test_last_stage_at_twice_its_size_is_never_caught(circuit, corners):
-    values = irr_over(circuit, corners, 1.0, phases=range(4), stage=3)
+def test_last_stage_at_twice_its_size_is_never_caught(first, corners):
+    values = irr_over(first, corners, 1.0, phases=range(4), stage=3)
     assert max(values) >= 48.5
     assert min(values) > 40
 
@@ -309,31 +327,31 @@ def test_boundaries(boundaries):
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
-def test_just_short_of_each_boundary_one_corner_stays_above_35_db(circuit, corners, boundaries, sign):
+def test_just_short_of_each_boundary_one_corner_stays_above_35_db(first, corners, boundaries, sign):
     boundary = boundaries[sign]
     by_name = {named.name: named.corner for named in corners}
     short = boundary.error - sign * 0.002
-    assert mismatch.fault_irr(circuit, short, by_name[boundary.corner], boundary.phase) >= 35
-    assert max(irr_over(circuit, corners, boundary.error, phases=range(4))) < 35
+    assert mismatch.fault_irr(first, short, by_name[boundary.corner], boundary.phase) >= 35
+    assert max(irr_over(first, corners, boundary.error, phases=range(4))) < 35
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
-def test_boundary_does_not_depend_on_the_corner_order(circuit, corners, boundaries, sign):
-    reversed_order = mismatch.fault_boundary(circuit, sign, corners[::-1])
+def test_boundary_does_not_depend_on_the_corner_order(first, corners, boundaries, sign):
+    reversed_order = mismatch.fault_boundary(first, sign, corners[::-1])
     assert reversed_order.error == boundaries[sign].error
     assert (reversed_order.corner, reversed_order.phase) == (boundaries[sign].corner, boundaries[sign].phase)
     assert reversed_order.per_corner == boundaries[sign].per_corner
 
 
-def test_fault_error_clears_the_boundary_with_margin(circuit, corners, boundaries):
+def test_fault_error_clears_the_boundary_with_margin(first, corners, boundaries):
     error = mismatch.fault_error()
     boundary = boundaries[1 if error > 0 else -1]
     assert abs(error) > 1.5 * abs(boundary.error)
-    assert max(irr_over(circuit, corners, error, phases=range(4))) < mismatch.FAULT_LIMIT_DB - 5
+    assert max(irr_over(first, corners, error, phases=range(4))) < mismatch.FAULT_LIMIT_DB - 5
     # whole units per half
     assert (4 * (1 + error)) % 2 == 0
 
 
-def test_a_fault_that_never_crosses_fails(circuit, corners):
+def test_a_fault_that_never_crosses_fails(first, corners):
     with pytest.raises(ValueError, match="no positive error"):
-        mismatch.fault_boundary(circuit, 1, corners[:1], limit=0.0, phases=(0,))
+        mismatch.fault_boundary(first, 1, corners[:1], limit=0.0, phases=(0,))

@@ -91,7 +91,7 @@ def test_netlist_line_puts_the_top_plate_first(design):
     text = netlist.subcircuit(cell)
     assert text.startswith(".subckt irpf in0 in1 in2 in3 out0 out1 out2 out3 vss\n")
     line = next(l for l in text.splitlines() if l.startswith("XC0_1_1 "))
-    assert re.fullmatch(r"XC0_1_1 n3_1 in0 cap_cmim w=12\.6u l=12\.6u m=1", line)
+    assert re.fullmatch(r"XC0_1_1 n3_1 in0 cap_cmim w=8\.89u l=8\.89u m=1", line)
 
 
 def test_netlist_refuses_an_unknown_model():
@@ -257,9 +257,11 @@ def test_no_live_head_sits_on_vss(built, name):
 
 
 def test_four_stage_irpf_keeps_its_nodes_off_vss(tmp_path):
-    # A fourth stage once packed the lanes so tightly that a vss patch touched a landing.
+    # A fourth stage on the first irpf's units once packed the lanes so tightly that a vss patch
+    # touched a landing.
     data = yaml.safe_load(DESIGN.read_text())
-    data["irpf"].update(stages=4, poles_mhz=[55.3, 44.2, 33.2, 33.2], impedance_ohm=[1000, 1500, 2000, 2000])
+    data["irpf"].update(stages=4, poles_mhz=[55.3, 44.2, 33.2, 33.2], impedance_ohm=[1000, 1500, 2000, 2000],
+                        unit_c_ff=240)
     path = tmp_path / "irpf4.yaml"
     path.write_text(yaml.safe_dump(data))
     build_all(path, tmp_path / "build")

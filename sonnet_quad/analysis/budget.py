@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import description, kit
 from ..compiler import polyphase as compiler
-from . import buffer, chain, commutator, polyphase, power
+from . import buffer, chain, commutator, parasitics, polyphase, power
 from .network import GROUND, series_rc
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -64,11 +64,15 @@ def _circuit(section):
     return compiler.circuit(section)
 
 
-def front_end(design, at, point=None, freq=RF_HZ, source=True, coupling=True, base_load=True):
-    """Source, Cin, base bias resistors, qgen and the buffer inputs, real input on in0=in1=+ and in2=in3=-."""
+def front_end_network(design, at, point=None, freq=RF_HZ, source=True, coupling=True, base_load=True,
+                      parasitics=None):
+    """The front end's nodal network, its two driven nodes and its thermal resistors (a, b, ohm).
+
+    The buffer inputs load the qgen outputs as a conductance and a capacitance, which carry no
+    thermal noise of their own."""
     coupling_section = design.chain()[2]
     qgen = _circuit(design.qgen)
-    net = polyphase.network(qgen, at.passives, rename=PINS)
+    net = polyphase.network(qgen, at.passives, rename=PINS, parasitics=parasitics)
 
     if coupling:
         cin = buffer.mim(coupling_section.input_pf * 1e-12, at)
@@ -81,19 +85,26 @@ def front_end(design, at, point=None, freq=RF_HZ, source=True, coupling=True, ba
         net.sources[node] = series_rc(PIN_OHM if source else 0.0)
 
     if base_load:
-        bias = buffer.rppd(coupling_section.input_bias_ohm, at)
+        bias = buffer.resistor(coupling_section.input_bias, at)
         for pin in ("p", "n"):
             net.resistor(f"pin_{pin}", GROUND, bias)
+    thermal = list(net.resistors)
+    if base_load:
         if point is None:
             raise BudgetError("the buffer input load needs an operating point")
         admittance = buffer.input_admittance(point, freq, buffer.gain(point).gain)
         for node in polyphase.outputs():
             net.resistor(node, GROUND, 1 / admittance.real)
             net.capacitor(node, GROUND, admittance.imag / (2 * math.pi * freq))
+    return net, driven, thermal
 
+
+def front_end(design, at, point=None, freq=RF_HZ, source=True, coupling=True, base_load=True, parasitics=None):
+    """Source, Cin, base bias resistors, qgen and the buffer inputs, real input on in0=in1=+ and in2=in3=-."""
+    net, driven, _ = front_end_network(design, at, point, freq, source, coupling, base_load, parasitics)
     volts = net.solve(freq, {driven[0]: 0.5, driven[1]: -0.5})
     outputs = [volts[node] for node in polyphase.outputs()]
-    passed = polyphase.components(outputs)[polyphase.passed(qgen)]
+    passed = polyphase.components(outputs)[polyphase.passed(_circuit(design.qgen))]
     return FrontEnd(2 * passed, largest_amplitude(outputs))
 
 
@@ -157,10 +168,10 @@ class BackEnd:
     rf_right: complex       # into switch and bias resistor
 
 
-def irpf_solve(design, at, source):
+def irpf_solve(design, at, source, parasitics=None):
     """Passed-sequence input impedance and node-to-node gain of irpf fed through source into the IF load."""
     cell = _circuit(design.irpf)
-    net = polyphase.network(cell, at.passives)
+    net = polyphase.network(cell, at.passives, parasitics=parasitics)
     for node in polyphase.inputs():
         net.sources[node] = lambda freq, z=source: z
     for node in polyphase.outputs():
@@ -172,7 +183,7 @@ def irpf_solve(design, at, source):
     return source * into / (1 - into), out / into
 
 
-def back_end(design, at, point, ron):
+def back_end(design, at, point, ron, parasitics=None):
     """Loaded buffer, Cac, switches and irpf, with the commutator taken as a linear link.
 
     Each RF node meets one irpf input through Ron, and each side sees the other's impedance at
@@ -182,13 +193,13 @@ def back_end(design, at, point, ron):
     omega = 2 * math.pi * RF_HZ
     cac = 1 / (1j * omega * buffer.mim(coupling_section.buffer_pf * 1e-12, at))
     collector = 1 / (1 / point.load_ohm + 1j * omega * buffer.collector_capacitance(point))
-    bias = buffer.rppd(coupling_section.mixer_bias_ohm, at)
+    bias = buffer.resistor(coupling_section.mixer_bias, at)
 
     def parallel(a, b):
         return a * b / (a + b)
 
     source = ron + parallel(cac + collector, bias)
-    irpf_input, irpf_gain = irpf_solve(design, at, source)
+    irpf_input, irpf_gain = irpf_solve(design, at, source, parasitics)
     right = parallel(bias, ron + irpf_input)
     load = parallel(collector, cac + right)
     stage = buffer.gain(point)
@@ -292,20 +303,22 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
-def corner_budget(design, at):
+def corner_budget(design, at, parasitics=None):
+    """The budget at one corner; parasitics maps a polyphase cell's name to its wiring capacitance."""
+    parasitics = parasitics or {}
     mixer_section = design.chain()[0]
     point = buffer.operating_point(at, design)
     stage = buffer.gain(point)
     ron = switch(at, mixer_section)
-    back = back_end(design, at, point, ron.ohm)
-    front = front_end(design, at, point)
+    back = back_end(design, at, point, ron.ohm, parasitics.get("irpf"))
+    front = front_end(design, at, point, parasitics=parasitics.get("qgen"))
     base_peak = front.base_peak * power.dbm_to_voc(buffer.DRIVE_DBM)
     peak = buffer.swing(point, base_peak, abs(stage.transconductance * back.collector))
     return Budget(at, point, stage, front, back, ron, buffer.windows(point, peak), peak)
 
 
-def budgets(design, corner_list=None):
-    return [corner_budget(design, at) for at in (corner_list or buffer.corners())]
+def budgets(design, corner_list=None, parasitics=None):
+    return [corner_budget(design, at, parasitics) for at in (corner_list or buffer.corners())]
 
 
 # PRINTOUT
@@ -322,13 +335,23 @@ def verdict(met):
     return "closes" if met else "DOES NOT CLOSE"
 
 
-def report(design, found, bounds):
+def view_line(used):
+    """How the polyphase cells' wiring capacitance entered the budget, from {cell: scale or None}."""
+    parts = [f"{name} drawn values only" if scale is None
+             else f"{name} with the first extraction's per-node capacitance times {scale:.3f}"
+             for name, scale in used.items()]
+    return "Polyphase wiring: " + ", ".join(parts) + "."
+
+
+def report(design, found, bounds, used=None):
     names = [b.corner.name for b in found]
     out = [
         f"Hand analysis of {design.path}. npn13G2 figures come from the kit's VBIC card, the hv and lv",
         "MOS figures (reference, tails, header, switches) from one-device ngspice operating points.",
-        "",
     ]
+    if used:
+        out.append(view_line(used))
+    out.append("")
 
     out.append("Corners")
     out.append(table(["corner", "MOS", "res", "cap", "HBT", "temp C", "vdd V", "vddbuf V"],
@@ -467,10 +490,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sonnet_quad.analysis.budget")
     parser.add_argument("description", nargs="?", default=str(DESIGN))
     args = parser.parse_args(argv)
+    from .level import wiring
+
     try:
         design = description.load(args.description)
-        text, closed = report(design, budgets(design), limits())
-    except (description.DescriptionError, buffer.AnalysisError, BudgetError, kit.KitError) as error:
+        extracted, used = wiring(design)
+        text, closed = report(design, budgets(design, parasitics=extracted), limits(), used)
+    except (description.DescriptionError, buffer.AnalysisError, BudgetError, kit.KitError,
+            parasitics.ParasiticsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(text)

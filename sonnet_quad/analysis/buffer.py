@@ -16,7 +16,8 @@ RUNS = Path(tempfile.gettempdir()) / "sonnet_quad_buffer"
 
 BOLTZMANN_Q = 1.380662e-23 / 1.602189e-19      # V/K, as ngspice's VBIC code
 KELVIN = 273.15
-RES_WIDTH_UM = 3.0          # bias, load and degeneration rppd
+RES_WIDTH_UM = 3.0          # load, degeneration and reference rppd
+RHIGH_WIDTH_UM = 1.0        # bias rhigh
 DEVICES = 2                 # npn13G2 devices per transistor
 PAIRS = 2                   # I and Q
 OFF_AMPERE = 1e-6           # per device, "no collector current"
@@ -118,9 +119,25 @@ def rppd(ohm, at):
     return kit.rppd_resistance(RES_WIDTH_UM, length, res=f"res_{at.res}", temp=at.temp)
 
 
+def rhigh(ohm, at):
+    """An rhigh drawn for ohm at the typical corner, at corner at."""
+    length = kit.rhigh_length(ohm, RHIGH_WIDTH_UM)
+    return kit.rhigh_resistance(RHIGH_WIDTH_UM, length, res=f"res_{at.res}", temp=at.temp)
+
+
+def resistor(spec, at):
+    """A described resistor (device and value at the typical corner) at corner at."""
+    if spec.device == "rppd":
+        return rppd(spec.ohm, at)
+    if spec.device == "rhigh":
+        return rhigh(spec.ohm, at)
+    raise AnalysisError(f"no model for a {spec.device} resistor")
+
+
 def mim(farad, at):
     """A cmim drawn for farad at the typical corner, at corner at (area term only)."""
-    return farad * kit.passives(cap=f"cap_{at.cap}").cmim_area / kit.passives().cmim_area
+    area = kit.passives(cap=f"cap_{at.cap}").cmim_area / kit.passives().cmim_area
+    return farad * area * kit.cmim_temperature(at.temp)
 
 
 # NPN13G2 FROM THE MODEL CARD
@@ -377,23 +394,24 @@ def qgen_path_ohm(qgen, at):
     return sum(qgen.r_units) * kit.rppd_resistance(unit.res_w, unit.res_l, res=f"res_{at.res}", temp=at.temp)
 
 
-def operating_point(at, design):
+def operating_point(at, design, compensated=True):
     """DC point of rfbuf at corner at.
 
     The reference is an rppd from vddbuf into a diode-connected hv nMOS, mirrored mirror_ratio
     times to each pair's tail and once, through a pMOS mirror taken as exact, into the replica
     node at a quarter of one tail, so the replica device runs at the density of a pair device.
     The replica is one npn13G2 whose collector is the bias node, with its base fed from that node
-    through a resistor that copies the base-current drop of the pair bases, two degeneration
-    resistors in series and replica_tail_ohm below its emitter."""
+    through replica_feed, which copies the base-current drop of the pair bases, two degeneration
+    resistors in series and replica_tail_ohm below its emitter. compensated=False ties the replica
+    base to the node, which leaves the drop across the input bias resistors uncancelled."""
     _, buffer, coupling = design.chain()
     card = kit.hbt_model(at.hbt_corner)
     load = rppd(buffer.load_ohm, at)
     degeneration = rppd(buffer.degeneration_ohm, at)
     replica_tail = rppd(buffer.replica_tail_ohm, at)
-    bias = rppd(coupling.input_bias_ohm, at)
+    bias = resistor(coupling.input_bias, at)
     path = qgen_path_ohm(design.qgen, at)
-    compensation = DEVICES * (2 * bias + path)
+    compensation = resistor(buffer.replica_feed, at) if compensated else 0.0
 
     tail_v = 0.25
     vce = 1.0

@@ -166,7 +166,7 @@ def arm_sigmas(circuit, corner=polyphase.TYPICAL, terms=None):
             sigma = rppd_sigma(w, l, corner.res, corner.temp, terms)
             slot = 0
         elif device.model == "cap_cmim":
-            value = kit.cmim_capacitance(w, l, cap=corner.cap)
+            value = kit.cmim_capacitance(w, l, cap=corner.cap, temp=corner.temp)
             sigma = cmim_sigma(w, l, terms)
             slot = 1
         else:
@@ -187,9 +187,9 @@ def i_output(volts):
     return volts[0] - volts[2]
 
 
-def image_rejection(circuit, corner=polyphase.TYPICAL, errors=None, drive=DRIVE, freq=IF_HZ):
+def image_rejection(circuit, corner=polyphase.TYPICAL, errors=None, drive=DRIVE, freq=IF_HZ, parasitics=None):
     """Wanted over image at V(out0) - V(out2) in dB, the wanted tone on the passed sequence."""
-    passed_out, image_out = polyphase.image_outputs(circuit, freq, drive, corner, errors)
+    passed_out, image_out = polyphase.image_outputs(circuit, freq, drive, corner, errors, parasitics)
     return polyphase.db(i_output(passed_out) / i_output(image_out)), passed_out, image_out
 
 
@@ -316,7 +316,8 @@ class MonteCarlo:
         return math.sqrt((self.sigma_gain ** 2 + self.sigma_phase ** 2) / 2)
 
 
-def monte_carlo(circuit, samples, seed=SEED, corner=polyphase.TYPICAL, drive=DRIVE, freq=IF_HZ, sigmas=None):
+def monte_carlo(circuit, samples, seed=SEED, corner=polyphase.TYPICAL, drive=DRIVE, freq=IF_HZ, sigmas=None,
+                parasitics=None):
     """Every arm's R and C drawn on its own from the kit's sigma, image rejection per sample."""
     _count(samples)
     sigmas = sigmas or arm_sigmas(circuit, corner)
@@ -327,7 +328,7 @@ def monte_carlo(circuit, samples, seed=SEED, corner=polyphase.TYPICAL, drive=DRI
         errors = polyphase.Errors(
             resistance={arm: sigmas[arm][0] * row[i, 0] for i, arm in enumerate(arms)},
             capacitance={arm: sigmas[arm][1] * row[i, 1] for i, arm in enumerate(arms)})
-        value, passed_out, image_out = image_rejection(circuit, corner, errors, drive, freq)
+        value, passed_out, image_out = image_rejection(circuit, corner, errors, drive, freq, parasitics)
         irr.append(value)
         epsilon.append(equivalent_epsilon(circuit, passed_out, image_out))
     return MonteCarlo(seed, np.array(irr), np.array(epsilon))
@@ -392,8 +393,8 @@ def fault_errors(error, phase, stage=FAULT_STAGE):
     return polyphase.Errors(resistance={(phase, stage): error})
 
 
-def fault_irr(circuit, error, corner, phase=0, stage=FAULT_STAGE, drive=DRIVE):
-    return image_rejection(circuit, corner, fault_errors(error, phase, stage), drive)[0]
+def fault_irr(circuit, error, corner, phase=0, stage=FAULT_STAGE, drive=DRIVE, parasitics=None):
+    return image_rejection(circuit, corner, fault_errors(error, phase, stage), drive, parasitics=parasitics)[0]
 
 
 @dataclass(frozen=True)
@@ -404,9 +405,9 @@ class Boundary:
     per_corner: dict        # boundary of each corner alone
 
 
-def _crossing(circuit, sign, corner, phase, limit, stage, step=0.05, reach=3.0):
+def _crossing(circuit, sign, corner, phase, limit, stage, step=0.05, reach=3.0, drive=DRIVE, parasitics=None):
     def below(magnitude):
-        return fault_irr(circuit, sign * magnitude, corner, phase, stage) < limit
+        return fault_irr(circuit, sign * magnitude, corner, phase, stage, drive, parasitics) < limit
 
     low, high = 0.0, step
     while not below(high):
@@ -420,9 +421,10 @@ def _crossing(circuit, sign, corner, phase, limit, stage, step=0.05, reach=3.0):
     return high
 
 
-def fault_boundary(circuit, sign, corners, limit=FAULT_LIMIT_DB, stage=FAULT_STAGE, phases=range(compiler.PHASES)):
+def fault_boundary(circuit, sign, corners, limit=FAULT_LIMIT_DB, stage=FAULT_STAGE, phases=range(compiler.PHASES),
+                   drives=None, parasitics=None):
     """Smallest error of one arm, in the direction of sign, that leaves IRR below limit at every corner
-    whichever phase's arm carries it."""
+    whichever phase's arm carries it. drives gives each corner's source by name, 550 ohm where it gives none."""
     if sign not in (-1, 1):
         raise ValueError(f"sign must be -1 or 1, got {sign!r}")
     if not corners:
@@ -431,7 +433,8 @@ def fault_boundary(circuit, sign, corners, limit=FAULT_LIMIT_DB, stage=FAULT_STA
     per_corner = {}
     for named in corners:
         for phase in phases:
-            magnitude = _crossing(circuit, sign, named.corner, phase, limit, stage)
+            drive = (drives or {}).get(named.name, DRIVE)
+            magnitude = _crossing(circuit, sign, named.corner, phase, limit, stage, drive=drive, parasitics=parasitics)
             per_corner[named.name] = max(per_corner.get(named.name, 0.0), magnitude)
             if worst is None or magnitude > worst[0]:
                 worst = (magnitude, named.name, phase)
@@ -439,11 +442,11 @@ def fault_boundary(circuit, sign, corners, limit=FAULT_LIMIT_DB, stage=FAULT_STA
 
 
 def fault_error():
-    """Planted irpf fault: one first-stage arm at half its size, one 250 ohm unit per half instead of two.
+    """Planted irpf fault: one first-stage arm at half its size, half its units in each half-arm.
 
-    Both views draw it from identical units, and it sits well past the boundary (about -29%) and
-    about 6 dB under the 35 dB line at every CI corner, whichever arm carries it. +50% is the other
-    unit-step choice but leaves less than 2 dB under the line at slow_hot."""
+    Both views draw it from identical units. It sits well past the boundary of the first irpf
+    (about -29% from 550 ohm) and of the irpf at level 2 (about -19% from the mixer's source), and
+    under the 35 dB line at every CI corner whichever arm carries it."""
     return -0.5
 
 

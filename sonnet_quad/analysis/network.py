@@ -32,8 +32,9 @@ class Network:
         names.discard(GROUND)
         return sorted(names)
 
-    def solve(self, freq, drive):
-        """Node voltages at freq for drive {node: complex volt}, each through its source impedance.
+    def solve(self, freq, drive, injected=None):
+        """Node voltages at freq for drive {node: complex volt}, each through its source impedance,
+        and injected {node: complex ampere} flowing into a node from vss.
 
         A source of zero impedance fixes its node."""
         for node in drive:
@@ -67,6 +68,10 @@ class Network:
                 continue
             matrix[index[node], index[node]] += 1 / z
             current[index[node]] += drive.get(node, 0) / z
+        for node, ampere in (injected or {}).items():
+            if node not in index:
+                raise KeyError(f"no free node {node} to inject into")
+            current[index[node]] += ampere
 
         volts = dict(fixed)
         if size:

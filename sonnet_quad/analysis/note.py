@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import description
 from ..compiler import polyphase as compiler
-from . import budget, chain, commutator, imagerej, mismatch, polyphase
+from . import bias, budget, buffer, chain, commutator, imagerej, level, mismatch, noise, polyphase
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "make note"
@@ -137,11 +137,13 @@ def equation_section(qgen, irpf):
     lines += _table(["errors", "equations", "IRR (dB)", "stated or simulated"], rows)
     lines += [
         "",
-        "- The double-quadrature statement holds to within 2.2 dB. At 2.4° and 3% in both RF and LO, "
-        "equation 6 gives 57.8 dB, not 60 dB, and the single-quadrature mixer at the same errors gives 31.7 dB.",
-        "- At the one point simulated, the time-domain chain with a late Q LO rejects the image about 15 dB "
-        "better than equation 6 predicts. A likely reason is that each IF node of the 25% mixer is loaded by "
-        "``irpf`` and holds its charge through a gap, so a late edge moves the boundary between two phases "
+        f"- The double-quadrature statement holds to within {60 - double:.1f} dB. At 2.4° and 3% in both RF "
+        f"and LO, equation 6 gives {double:.1f} dB, not 60 dB, and the single-quadrature mixer at the same "
+        f"errors gives {single_wide:.1f} dB.",
+        "- At the one point simulated, the time-domain chain with a late Q LO rejects the image "
+        f"{simulated - predicted:.0f} dB better than equation 6 predicts. A likely reason is that each IF node "
+        "of the 25% mixer is loaded by ``irpf`` and holds its charge through a gap, so a late edge moves the "
+        "boundary between two phases "
         "rather than adding a sequence error. We do not rely on this margin, and the LO skew tolerance will "
         "be set from the extracted ``lochain`` and ``dqmix``.",
         "",
@@ -172,13 +174,211 @@ def wiring_section(irpf):
     return lines + [""]
 
 
+def level_section(design, found):
+    chosen = level.choose(found)
+    rows = []
+    for figures in found:
+        irpf = figures.design.irpf
+        rows.append([
+            f"{figures.level.k:g}",
+            ", ".join(f"{ohm / 1000:g}" for ohm in irpf.impedance_ohm),
+            f"{irpf.unit_r_ohm:g} Ω, {irpf.unit_c_ff:g} fF",
+            f"{figures.design.coupling.buffer_pf:.3g}",
+            f"{figures.gain_db:+.2f} ({figures.gain_margin_db:+.2f})",
+            f"{figures.unscaled_db:+.2f}",
+            f"{figures.irr_db:.1f} ({figures.irr_corner})",
+            f"{figures.worst_db:.2f}",
+            f"{figures.worst_corner_db:.2f}",
+            f"{figures.wiring_ohm_db:.1f}",
+            f"{figures.wiring_farad_db:.1f}",
+            f"{figures.irpf_nv:.1f}",
+            f"{figures.nf_dsb_db:.1f}",
+            f"{figures.fault_minus:+.1%}, {figures.fault_plus:+.1%}",
+            f"{figures.fault_irr_db:.1f}",
+            f"{figures.array_um:.1f}, {figures.strip_um:.1f}",
+            f"{figures.drawn_area_um2:,.0f}",
+            f"{figures.budget_area_um2:,.0f}",
+        ])
+    if chosen is None:
+        verdict = "No level meets all three conditions, so none is chosen."
+    else:
+        verdict = (f"Level k = {chosen.level.k:g} is the lowest that meets all three, and the description takes it "
+                   f"with {chosen.design.coupling.buffer_pf:g} pF of Cac.")
+    lines = [
+        "Impedance level of the irpf",
+        "---------------------------",
+        "",
+        "Each level k multiplies every arm of the first ``irpf`` (1, 1.5 and 2 kΩ) by k and divides every "
+        "capacitor by k, so the poles stay. The arms keep the 3 µm rppd width and grow in length, and Cac "
+        f"follows the mixer's RF-side impedance at {level.FIRST_CAC_PF:g} pF over k, with the mixer bias "
+        "sized for it by the rule of the bias section below. The wiring capacitance is the first extraction's "
+        "per-node table (``sonnet_quad/analysis/extracted``, summarised from ``signoff extract`` of both cells "
+        "as drawn at ec27843), with every ``irpf`` node's capacitance to ``vss`` and to every other node "
+        "multiplied by the ratio of the level's capacitor array width to the first one's, because the shielded "
+        "tracks, the patches and the plate edges all run along the array. ``qgen`` keeps its table unscaled. "
+        "With the whole table the solve reproduces the extracted cells' passed gains (−6.15 dB for ``qgen`` "
+        "at 200 MHz, −2.10 dB for the first ``irpf`` at 44 MHz, against −6.15 and −2.13 dB from ngspice on "
+        "the extracted netlists), so the capacitance between nodes counts as well as the capacitance to "
+        "``vss``.",
+        "",
+        "The gain is the budget's at slow_hot, with its margin over the row in brackets, and beside it the same "
+        "gain with the first ``irpf``'s table unscaled. The ``irpf`` at k = 2 as the compiler draws it today, in "
+        "the strips of the first one, extracts to more capacitance than that (``tests/test_parasitics.py``), so "
+        "the scaled figure holds only for a cell whose tracks shrink with its array. The image rejection "
+        "is that of the clean cell at the I output, fed at each CI corner from the mixer's own source "
+        "impedance (switch resistance and the collector through Cac), and the least corner is named. "
+        f"The worst of {level.SAMPLES} is the nodal Monte Carlo at tt (seed {level.SEED}) from the tt source, and "
+        "again at the CI corner where the clean cell rejects least, from that corner's source. "
+        "The wiring columns are the image rejection with {level.WIRING_OHM:g} Ω or "
+        f"{level.WIRING_FARAD * 1e15:g} fF more on both Q inputs. The noise is that of the ``irpf`` resistors "
+        "at tt referred to the RF source's open-circuit voltage, and the noise figure the double-sideband "
+        "estimate of the noise section. The fault columns give the smallest first-stage arm errors that "
+        f"take the rejection under {mismatch.FAULT_LIMIT_DB:g} dB at every CI corner and arm, and the "
+        f"rejection at the planted {level.FAULT_ERROR:+.0%}. The area is (a + 2d)², with a the capacitor "
+        f"array's width and d the strip depth, as the compiler draws the cell today and with the {level.STRIP_BUDGET_UM:g} µm "
+        "strip of the floorplan note.",
+        "",
+    ]
+    lines += _table(["k", "arms (kΩ)", "units", "Cac (pF)", "gain at slow_hot (dB)", "gain, table unscaled (dB)",
+                     "IRR, mixer source (dB)",
+                     f"worst of {level.SAMPLES} at tt (dB)", "the same where IRR is least (dB)",
+                     f"IRR, {level.WIRING_OHM:g} Ω on Q (dB)",
+                     f"IRR, {level.WIRING_FARAD * 1e15:g} fF on Q (dB)", "irpf noise (nV/√Hz)",
+                     "NF DSB (dB)", "fault boundary", f"IRR at {level.FAULT_ERROR:+.0%} (dB)", "a, d today (µm)",
+                     "area today (µm²)", f"area at d = {level.STRIP_BUDGET_UM:g} µm (µm²)"], rows)
+    lines += [
+        "",
+        f"A level is chosen where the area at the budget strip is at most {level.AREA_BUDGET_UM2:,.0f} µm², "
+        f"the gain row keeps at least {level.GAIN_KEPT_DB:g} dB at slow_hot and the worst sample at tt stays "
+        f"at {level.WORST_FLOOR_DB:g} dB or more. {verdict}",
+        "",
+        "- The area column takes one strip depth for every level, while the resistor band deepens with k. At "
+        "k = 1.5 the budget would need d of at most "
+        f"{(level.AREA_BUDGET_UM2 ** 0.5 - found[1].array_um) / 2:.1f} µm, so the choice between 1.5 and 2 "
+        "rests on a strip that is not drawn yet.",
+        "- Where the clean cell rejects least, the worst sample falls under the 55 dB of the stretch row at "
+        "every level, because the passive corner moves all three poles alike. The level is not the lever "
+        "there.",
+        "",
+    ]
+    return lines
+
+
+def full_set_section(design, wiring):
+    found = budget.budgets(design, buffer.corners(bias.FULL_LIMITS), parasitics=wiring)
+    bounds = budget.limits()
+    rows = [[b.corner.name, f"{b.gain_db:+.2f}", f"{b.iip3_dbm:+.2f}", f"{b.gain_db + b.iip3_dbm:+.2f}",
+             f"{b.current_ma:.2f}", f"{b.point.tail_v:.3f}"] for b in found]
+    gain = min(found, key=lambda b: b.gain_db)
+    iip3 = min(found, key=lambda b: b.iip3_dbm)
+    total = min(found, key=lambda b: b.gain_db + b.iip3_dbm)
+    lines = [
+        "Full corner set",
+        "---------------",
+        "",
+        "The same budget at every corner of the full set, with the wiring capacitance of the budget above. "
+        "The CI corners do not hold the least of every figure.",
+        "",
+    ]
+    lines += _table(["corner", "gain (dB)", "IIP3 (dBm)", "gain plus IIP3 (dB)", "current (mA)", "tail node (V)"],
+                    rows)
+    lines += [
+        "",
+        f"The gain row keeps {gain.gain_db - bounds['gain']:.2f} dB at {gain.corner.name}, the IIP3 row "
+        f"{iip3.iip3_dbm - bounds['iip3']:.2f} dB at {iip3.corner.name}, and gain plus IIP3 is least at "
+        f"{total.corner.name} ({total.gain_db + total.iip3_dbm:+.2f} dB against {budget.SUM_MIN_DB:g} dB).",
+        "",
+    ]
+    return lines
+
+
+def noise_section(design, found, wiring):
+    typical = next(b for b in found if b.corner.name == "tt")
+    estimate = noise.estimate(design, typical, wiring)
+    rows = [[part.name, f"{part.nv:.2f}", f"{100 * part.density / estimate.added:.0f}"]
+            for part in estimate.contributions]
+    rows.append(["source, 100 Ω at 290 K", f"{noise.source_density() ** 0.5 * 1e9:.2f}", ""])
+    lines = [
+        "Noise",
+        "-----",
+        "",
+        "The estimate refers every source at tt to the RF source's open-circuit voltage at 44 MHz out. The "
+        "``qgen`` and input bias resistors and the base shot noise count at 200 MHz on the passed sequence and "
+        "at 288 MHz on the other one, because both land on the wanted IF sequence. Each transistor adds its "
+        "base resistance, emitter resistance and degeneration and its collector shot noise at the base. The "
+        "mixer's source impedance is taken as thermal at its real part, and the ``irpf`` resistors are solved "
+        "node by node into the I output. Noise folded from the LO harmonics is left out.",
+        "",
+    ]
+    lines += _table(["source", "density (nV/√Hz)", "share of the added (%)"], rows)
+    lines += [
+        "",
+        f"The single-sideband figure is {estimate.nf_ssb_db:.1f} dB. The double-sideband figure counts the "
+        "source noise that both sidebands convert, and the block converts its image sideband "
+        f"{-10 * math.log10(estimate.image_ratio):.0f} dB below the wanted one, so it is "
+        f"{estimate.nf_dsb_db:.1f} dB, against the stretch row's 20 dB.",
+        "",
+    ]
+    return lines
+
+
+def bias_section(design, wiring, point):
+    full = bias.full_corners()
+    factors = {at.name: bias.resistor_factor("rhigh", at) for at in full}
+    low = min(factors, key=factors.get)
+    high = max(factors, key=factors.get)
+    farads = bias.node_farads(design, wiring, point)
+    rows = [[t.name, f"{t.device} {t.ohm:,.0f} Ω", f"{t.farad * 1e12:.2f} pF", f"{t.typical_s * 1e9:.1f}",
+             f"{t.longest_s * 1e9:.1f} ({t.spread.corner})", "met" if t.met else "MISSED"]
+            for t in bias.time_constants(design, full, farads)]
+    feed = design.buffer.replica_feed
+    drops = [bias.base_current_drop(design, at) for at in buffer.corners()]
+    drop_rows = [[d.corner, f"{d.bias_ohm:,.0f}", f"{d.base_a * 1e6:.2f}", f"{d.drop_v * 1e3:.0f}",
+                  f"{d.tail_bare_v:.3f} ({d.margin_bare:+.3f})", f"{d.tail_fed_v:.3f} ({d.margin_fed:+.3f})"]
+                 for d in drops]
+    lines = [
+        "Bias resistors in rhigh",
+        "-----------------------",
+        "",
+        "The input bias, the mixer bias and the replica feed are rhigh, whose value only sets a bias point or a "
+        "settling time. Over the full corner set an rhigh ranges from "
+        f"{factors[low]:.3f} ({low}) to {factors[high]:.3f} ({high}) times its tt value, and a MIM from "
+        f"{min(bias.capacitor_factor(at) for at in full):.2f} to {max(bias.capacitor_factor(at) for at in full):.2f}. "
+        "Sizing each time constant at 1.45 times its tt value covers the resistor alone, and the MIM's "
+        "corner adds to it at slow_cold, so every value is sized for the longest RC over the full set to stay "
+        f"within {bias.SETTLE_S * 1e9:g} ns, the settling a 1 µs supply ramp allows. The capacitance is the "
+        "whole node's at tt. An RF pin carries Cin and half of the ``qgen`` cell's capacitance to ``vss`` with "
+        "its wiring and the bases' collector junctions, because every ``qgen`` node reaches the pins through "
+        "its arms. A mixer RF node carries Cac and a quarter of the IF side (the ``irpf`` cell's capacitance "
+        "to ``vss`` and the four 0.25 pF loads), which it meets a quarter of the time. The switches are not "
+        "drawn yet and are left out.",
+        "",
+    ]
+    lines += _table(["time constant", "resistor", "node capacitance", "tt (ns)", "longest (ns)", "within 85 ns"],
+                    rows)
+    lines += [
+        "",
+        "Each input bias resistor carries the base current of two transistors, and each ``qgen`` path that of "
+        f"one. The replica's base is fed through {feed.device} {feed.ohm:,.0f} Ω, which carries the base current "
+        "of one device and copies that drop, against "
+        f"{bias.replica_feed_ohm(design):,.0f} Ω from the input bias and the ``qgen`` path at tt. The table gives "
+        "the tail node (the tail's Vds) with the replica base on the bias node and through the feed, against "
+        f"the {bias.TAIL_WINDOW_V:g} V window that binds at slow_hot.",
+        "",
+    ]
+    lines += _table(["corner", "input bias (Ω)", "base current (µA)", "drop at a base (mV)",
+                     "tail node, no feed (V)", "tail node, with feed (V)"], drop_rows)
+    return lines + [""]
+
+
 def render(design_path):
     design = description.load(design_path)
     qgen = compiler.circuit(design.qgen)
     irpf = compiler.circuit(design.irpf)
     corners = mismatch.ci_corners()
-    found = budget.budgets(design)
-    budget_text, closed = budget.report(design, found, budget.limits())
+    wiring, used = level.wiring(design)
+    found = budget.budgets(design, parasitics=wiring)
+    budget_text, closed = budget.report(design, found, budget.limits(), used)
     name = Path(design_path).name
 
     lines = [
@@ -206,6 +406,11 @@ def render(design_path):
         "",
     ]
     lines += _literal(budget_text)
+    typical = next(b for b in found if b.corner.name == "tt")
+    lines += bias_section(design, wiring, typical.point)
+    lines += full_set_section(design, wiring)
+    lines += level_section(design, level.study(design))
+    lines += noise_section(design, found, wiring)
     lines += [
         "Mismatch and the planted fault",
         "------------------------------",

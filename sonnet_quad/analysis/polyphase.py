@@ -48,10 +48,12 @@ class Errors:
     resistance: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     series_ohm: dict = field(default_factory=dict)   # extra series ohm per net
+    shunt_farad: dict = field(default_factory=dict)  # extra capacitance to vss per net
 
 
-def network(circuit, corner=TYPICAL, errors=None, rename=None):
-    """Nodal network of a polyphase cell from its circuit's live devices, with rppd substrate capacitance."""
+def network(circuit, corner=TYPICAL, errors=None, rename=None, parasitics=None):
+    """Nodal network of a polyphase cell from its circuit's live devices, with rppd substrate capacitance
+    and, where given, the wiring capacitance of an extraction."""
     errors = errors or Errors()
     rename = rename or {}
     net = Network()
@@ -74,10 +76,16 @@ def network(circuit, corner=TYPICAL, errors=None, rename=None):
             net.capacitor(b, GROUND, end)
         elif device.model == "cap_cmim":
             top, bottom = (name(n) for n in device.nets)
-            farad = kit.cmim_capacitance(device.params["w"], device.params["l"], cap=corner.cap) * 1e-15
+            farad = kit.cmim_capacitance(device.params["w"], device.params["l"], cap=corner.cap,
+                                         temp=corner.temp) * 1e-15
             net.capacitor(top, bottom, farad * (1 + errors.capacitance.get(key, 0.0)))
         else:
             raise ValueError(f"{device.name}: no model for {device.model} in the polyphase analysis")
+
+    if parasitics is not None:
+        parasitics.add_to(net, rename)
+    for node, farad in errors.shunt_farad.items():
+        net.capacitor(name(node), GROUND, farad)
 
     for node, ohm in errors.series_ohm.items():
         inner = f"{node}__series"
@@ -102,9 +110,9 @@ class Drive:
     load_farad: float = 0.0
 
 
-def solve(circuit, freq, volts, drive=Drive(), corner=TYPICAL, errors=None):
+def solve(circuit, freq, volts, drive=Drive(), corner=TYPICAL, errors=None, parasitics=None):
     """Output phase voltages for input phase voltages volts."""
-    net = network(circuit, corner, errors)
+    net = network(circuit, corner, errors, parasitics=parasitics)
     for node in inputs():
         net.sources[node] = series_rc(drive.source_ohm)
     for node in outputs():
@@ -113,11 +121,11 @@ def solve(circuit, freq, volts, drive=Drive(), corner=TYPICAL, errors=None):
     return [result[node] for node in outputs()]
 
 
-def sequence_gains(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
+def sequence_gains(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None, parasitics=None):
     """{sequence: complex gain} of each sequence onto itself."""
     gains = {}
     for kind in SEQUENCES:
-        out = solve(circuit, freq, sequence(kind), drive, corner, errors)
+        out = solve(circuit, freq, sequence(kind), drive, corner, errors, parasitics)
         gains[kind] = components(out)[kind]
     return gains
 
@@ -126,9 +134,9 @@ def passed(circuit):
     return compiler.sense_of(circuit)
 
 
-def rejection(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
+def rejection(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None, parasitics=None):
     """Rejected over passed sequence gain, in dB."""
-    gains = sequence_gains(circuit, freq, drive, corner, errors)
+    gains = sequence_gains(circuit, freq, drive, corner, errors, parasitics)
     sense = passed(circuit)
     return 20 * math.log10(abs(gains[other(sense)]) / abs(gains[sense]))
 
@@ -137,15 +145,15 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
-def image_outputs(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
+def image_outputs(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None, parasitics=None):
     """Output phase voltages for the wanted tone on the passed sequence and the image on the other."""
     sense = passed(circuit)
-    wanted = solve(circuit, freq, sequence(sense), drive, corner, errors)
-    image = solve(circuit, freq, sequence(other(sense)), drive, corner, errors)
+    wanted = solve(circuit, freq, sequence(sense), drive, corner, errors, parasitics)
+    image = solve(circuit, freq, sequence(other(sense)), drive, corner, errors, parasitics)
     return wanted, image
 
 
-def irr_db(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None):
+def irr_db(circuit, freq, drive=Drive(), corner=TYPICAL, errors=None, parasitics=None):
     """Image rejection at the I output V(out0) - V(out2): the passed sequence over the rejected one."""
-    wanted, image = image_outputs(circuit, freq, drive, corner, errors)
+    wanted, image = image_outputs(circuit, freq, drive, corner, errors, parasitics)
     return 20 * math.log10(abs(wanted[0] - wanted[2]) / abs(image[0] - image[2]))

@@ -35,5 +35,5 @@ buffer:
 coupling:
   input_pf: 5
   buffer_pf: 4
-  input_bias_ohm: 12000
-  mixer_bias_ohm: 20000
+  input_bias: {device: rhigh, ohm: 9300}
+  mixer_bias: {device: rhigh, ohm: 20600}

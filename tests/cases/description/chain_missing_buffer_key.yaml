@@ -30,9 +30,10 @@ buffer:
   replica_tail_ohm: 600
   header_w_um: 1000
   header_l_um: 0.45
+  replica_feed: {device: rhigh, ohm: 51200}
 
 coupling:
   input_pf: 5
   buffer_pf: 4
-  input_bias_ohm: 12000
-  mixer_bias_ohm: 20000
+  input_bias: {device: rhigh, ohm: 9300}
+  mixer_bias: {device: rhigh, ohm: 20600}

@@ -31,4 +31,5 @@ buffer:
   replica_tail_ohm: 600
   header_w_um: 1000
   header_l_um: 0.45
+  replica_feed: {device: rhigh, ohm: 51200}
 

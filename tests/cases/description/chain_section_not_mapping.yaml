@@ -25,5 +25,5 @@ buffer: 1.0
 coupling:
   input_pf: 5
   buffer_pf: 4
-  input_bias_ohm: 12000
-  mixer_bias_ohm: 20000
+  input_bias: {device: rhigh, ohm: 9300}
+  mixer_bias: {device: rhigh, ohm: 20600}

@@ -19,7 +19,7 @@ make          # every netlist and layout from designs/dqdc.yaml, into build/
 make test     # the tests
 ```
 
-`make` also writes the hand-analysis note into `build/doc/budget.rst`, and `make note` copies it to `doc/budget.rst`, which signoff holds equal to the built one. `make test` first runs `signoff extract` on the polyphase cells, because the phase-symmetry check and the ac bench read the extracted netlists. `make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `make check-cells` runs the tests that hold each built cell's record and sense against its own netlist, which the planted faults `record_asked_poles` and `sense_swapped` must break. `.ci/run` does all of this with its own Python environment and prints `signoff/pending`.
+`make` also writes the hand-analysis note into `build/doc/budget.rst` and the block floorplan into `build/doc/floorplan.rst`, and `make note` copies both to `doc/`, where signoff holds them equal to the built ones. `make test` first runs `signoff extract` on the polyphase cells, because the phase-symmetry check and the ac bench read the extracted netlists. `make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `make check-cells` runs the tests that hold each built cell's record and sense against its own netlist, which the planted faults `record_asked_poles` and `sense_swapped` must break. `.ci/run` does all of this with its own Python environment and prints `signoff/pending`.
 
 Tests that fail today stay in the suite and are listed with their reasons in `tests/misses.txt`. pytest reports them at the end of its run, and they do not fail CI.
 
@@ -50,9 +50,9 @@ qgen:
 irpf:
   stages: 3
   poles_mhz: [55.3, 44.2, 33.2]
-  impedance_ohm: [1000, 1500, 2000]
+  impedance_ohm: [2000, 3000, 4000]
   unit_r_ohm: 250
-  unit_c_ff: 240
+  unit_c_ff: 120
   sense: lag
 
 mixer:
@@ -72,19 +72,20 @@ buffer:
   replica_tail_ohm: 600
   header_w_um: 1000
   header_l_um: 0.45
+  replica_feed: {device: rhigh, ohm: 51200}
 
 coupling:
   input_pf: 5
-  buffer_pf: 4
-  input_bias_ohm: 12000
-  mixer_bias_ohm: 20000
+  buffer_pf: 2
+  input_bias: {device: rhigh, ohm: 9300}
+  mixer_bias: {device: rhigh, ohm: 20600}
 ```
 
 Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized within 2% by whole unit capacitors and the drawn half-arms. Each half-arm is drawn as one rppd of the needed length, and `unit_r_ohm` also sets the length of the resistor dummies, so one unit must give an rppd body of at least the kit's 0.5 µm. A unit capacitor must be a cmim between 2.32 and 75 µm square (the smallest that holds one tap cut on each plate), a quadrant holds at most 4096 of them, and each stage needs a column of the quadrant for its tap. A load that fails names the file and the key, and nothing is written. Numbers are plain decimals, so YAML 1.1's `4:10`, `0xFA` and `2_50` are refused and `0250` is 250. YAML aliases are read, but a message quotes only the first levels of a value.
 
 `make` writes each cell's record into `build/cells/CELL.json`: the asked and realized poles, the unit counts, the drawn arm values and the ports, each with its name, layer, box in nm in the cell's frame and the width of the route that meets it.
 
-The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A description of the polyphase cells alone may leave all three out, but one of them calls for the other two, and the hand analysis of the chain needs them. Every value is a positive number, and `fingers` and `mirror_ratio` are whole numbers.
+The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A description of the polyphase cells alone may leave all three out, but one of them calls for the other two, and the hand analysis of the chain needs them. Every value is a positive number, and `fingers` and `mirror_ratio` are whole numbers. A bias resistor names its kit device (`rhigh` or `rppd`) and its value at the typical corner, as `{device: rhigh, ohm: 9300}`.
 
 | key | meaning |
 |---|---|
@@ -96,9 +97,10 @@ The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A 
 | buffer.mirror_ratio, mirror_w_um, mirror_l_um | tail over reference current, and the reference diode |
 | buffer.replica_tail_ohm | resistor below the replica's emitter, which sets the tail node |
 | buffer.header_w_um, header_l_um | hv pMOS header that feeds the collector loads |
+| buffer.replica_feed | resistor from the replica node into the replica's base, which copies the drop that the pair bases' current makes across the input bias and the qgen path |
 | coupling.input_pf, buffer_pf | Cin per RF pin and Cac per phase |
-| coupling.input_bias_ohm | replica node to each RF pin (with Cin it must settle within 85 ns) |
-| coupling.mixer_bias_ohm | each mixer RF node to its bias |
+| coupling.input_bias | replica node to each RF pin (with Cin it must settle within 85 ns at every corner of the full set) |
+| coupling.mixer_bias | each mixer RF node to its bias (with Cac, the same 85 ns) |
 
 `python3 -m sonnet_quad.analysis.budget [designs/dqdc.yaml]` prints the gain, IIP3, current and headroom budgets of the chain at the CI corners and says which of them close.
 
@@ -106,9 +108,9 @@ The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A 
 
 - `sonnet_quad/description.py` loads the description, and each section is checked by the cell kind that owns it.
 - `sonnet_quad/compiler/` holds one module per cell kind and the registry (`compiler/__init__.py`) that the loader, the build, the netlister and the edge-dummy check iterate. A kind gives its sections' keys and checks, its circuit, a layout drawn from that circuit with its ports, and its record, so a new cell is one module and one registry line. `compiler/polyphase.py` is the kind of `qgen` and `irpf`.
-- `sonnet_quad/primitives/` holds the rppd array and the cmim array.
+- `sonnet_quad/primitives/` holds the rppd array, the cmim array and the rhigh resistor, which the netlister writes too.
 - `sonnet_quad/checks/edge_dummies.py` checks that every R and C array has tied dummies on its edges (`python3 -m sonnet_quad.checks.edge_dummies build/gds/irpf.gds`).
-- `sonnet_quad/analysis/` holds the hand analysis: the nodal solve of the polyphase cells from their circuit, the time-domain chain with the commutator, the image-rejection equations, the buffer and budget analysis, and the mismatch Monte Carlo.
+- `sonnet_quad/analysis/` holds the hand analysis: the nodal solve of the polyphase cells from their circuit, the time-domain chain with the commutator, the image-rejection equations, the buffer and budget analysis, the mismatch Monte Carlo, the rhigh bias network (`bias.py`), the noise estimate (`noise.py`), the irpf impedance-level study (`level.py`) and the block floorplan (`floorplan.py`). `parasitics.py` summarises an extracted polyphase cell into a per-node capacitance table, and `analysis/extracted/` holds the tables of the first extraction of both cells, which the budget scales to the drawn array (`python3 -m sonnet_quad.analysis.parasitics build/extracted/irpf.spice build/spice/irpf.spice OUT.json --array-um A --source TEXT` writes one).
 - `sonnet_quad/checks/phase_symmetry.py` compares the four phases of an extracted polyphase cell under the ring's rotation (`python3 -m sonnet_quad.checks.phase_symmetry build/extracted/irpf.spice --order 0 3 2 1`).
 - `benches/ppf_ac.sp` is the ac bench of the polyphase cells. `benches/ppf_sweep.sp` sweeps them for their nulls and their image rejection (`python3 -m sonnet_quad.sweep irpf --view extracted`), and `benches/ppf_tran.sp` times their transients (`python3 -m sonnet_quad.timing OUT.rst`). `benches/studies/` holds the buffer ramp studies of the design review.
 - `doc/` holds the design notes, the design review table, the extracted figures of the polyphase cells (`doc/polyphase.rst`) and the generated hand-analysis note.
