@@ -233,7 +233,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - With KLU the extracted cells take 162 CPU-s per 300 ns together, 83 CPU-s with every ``vss`` node merged, and 46 CPU-s with wiring resistors under 0.5 Ω shorted and capacitors under 0.01 fF dropped as well, which keeps the nulls within 0.04% and the rejection within 0.4 dB. Merging ``vss`` alone does not reach 40 CPU-s.
      - blocking for the CI budget
      - The layout must yield fewer pieces, ``vss`` as a few wide plates with few ties and fewer small pieces of signal wire, because signoff's extraction is not post-processed.
-     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost).
+     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost). With the ``irpf`` at k = 2 the two extracted cells take 69.5 CPU-s with KLU (third table there).
      - Open.
    * - G6
      - Magic's 0.014 to 0.019 Ω difference on irpf phase 0 (P6) is above the 0.01 Ω tolerance, so the phase-symmetry check cannot pass the clean irpf and its mutation cases there stand as misses. The turned copies of the GDS are identical layer by layer. The ``--order`` help implied that the direction round the ring mattered, but both directions compare the same pairs.

@@ -73,6 +73,11 @@ The tables are written by ``python3 -m sonnet_quad.timing``, which runs ``benche
 .. include:: timing.rst
    :start-line: 3
 
+The third table is the ``irpf`` at level k = 2, as drawn today, with the unchanged ``qgen``, run with KLU only on another kind of processor. Its figures compare with one another and not with the tables above. The ``irpf`` at k = 2 costs 37.3 CPU-s extracted, and both cells together still miss the 40 CPU-s target.
+
+.. include:: timing_level2.rst
+   :start-line: 3
+
 Both extracted cells together take 89.3 CPU-s with KLU, more than twice the 40 CPU-s the repair asked for. The first table was run while another job loaded the machine, so its figures run high; the issue that asked for the repair measured the same extracted cells at 181 and 279 CPU-s. The 456 dummies are gone from the simulation and each arm is two rppd devices, so the schematic of irpf costs 9 CPU-s instead of 55 to 70. What remains is the extracted RC network, 413 resistors in the signal nets and 716 in ``vss`` for irpf, 158 and 604 for qgen. A run with every ``vss`` node of the extraction merged into one took 52 CPU-s for irpf and 32 CPU-s for qgen on the layout before the shields, so the ``vss`` network is the next thing to cut. ``tests/test_timing.py`` compares KLU with the default solver on 10 ns of the extracted qgen, and their outputs differ by about 1e-11 V where the test allows 1e-5 of the largest output.
 
 Cell areas
