@@ -401,13 +401,13 @@ This table lists every finding on the down-converter plan with its severity, its
      - Each input bias resistor carries the base current of two transistors. In rhigh at slow_hot that is 3.0 µA per transistor and 78 mV at a base, which takes the tail node to 0.144 V, 56 mV under its 0.2 V window, when the replica's base sits on the bias node.
      - major
      - The replica's base is fed through 51.2 kΩ of matched rhigh, which carries one device's base current and copies the drop. The tail node then sits at 0.233 V at slow_hot, and at 0.218 V or more at every corner of the full set (*Down-converter hand analysis*, Full corner set).
-     - ``tests/test_bias.py`` (the drop by hand, the tail node under the window without the feed and over it with the feed, the feed against its hand value). *Down-converter hand analysis*, Bias resistors in rhigh. Not built yet: the rfbuf bench's tail Vds (buffer issue).
+     - ``tests/test_bias.py`` (the drop against its formula, the tail node under the window without the feed and over it with the feed, the feed against its formula). *Down-converter hand analysis*, Bias resistors in rhigh. Not built yet: the rfbuf bench's tail Vds (buffer issue).
      - Fixed in the description and the analysis. Bench not built yet.
    * - A4
      - rhigh spans about −40% to +45% over the full corner set, not ±25%, so an input bias sized for 85 ns on +25% gives 99 ns at slow cold.
      - medium
      - Every rhigh time constant is sized at the longest RC of its whole node over the full set, which at slow_cold is 1.454 for the rhigh times 1.10 for the MIM (L5, V3). The detector that releases the header senses through a copy of the same rhigh and MIM network.
-     - ``tests/test_rhigh.py`` (the rhigh against ngspice at all 13 corners of the full set, the least and greatest factor by hand). ``tests/test_bias.py`` (the shipped values settle within 85 ns, one 100 Ω step more does not). Not built yet: the vce bench's 10 ns ramp and the detector (buffer issue).
+     - ``tests/test_rhigh.py`` (the rhigh against ngspice at all 13 corners of the full set, the least and greatest factor against the corner file written out). ``tests/test_bias.py`` (the shipped values settle within 85 ns, one 100 Ω step more does not). Not built yet: the vce bench's 10 ns ramp and the detector (buffer issue).
      - Fixed in the description. Bench not built yet.
    * - A5
      - The irpf inputs sit on four sides of the rotated cell and ``dqmix`` faces one, so three IF routes wrap a cell about 230 µm wide, and their area was not in the budget.
@@ -455,7 +455,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - The double-sideband noise figure estimate at tt is 23.9 dB at k = 2 and 23.4 dB at k = 1, against the 20 dB stretch row (with V4's convention). The ``qgen`` and input bias resistors give 49% of the added noise and the ``irpf`` resistors 35%, so the level costs 0.5 dB of noise figure.
      - medium, for a stretch row
      - None in this change. The levers are the ``qgen`` impedance (its noise against the front end's loss) and the buffer's gain ahead of the ``irpf``. The noise bench, which the stretch row needs, will measure it.
-     - *Down-converter hand analysis* (Noise). ``tests/test_noise.py`` (the IF side against 4kT Re(Z) at the output port, the transistor density by hand), ``tests/test_level_spice.py`` (the ``irpf`` and source parts against ngspice ``.noise`` within 3%).
+     - *Down-converter hand analysis* (Noise). ``tests/test_noise.py`` (the IF side against 4kT Re(Z) at the output port, the transistor density against its formula), ``tests/test_level_spice.py`` (the ``irpf`` and source parts against ngspice ``.noise`` within 3%).
      - Open.
    * - V1
      - The routes between cells are not in the gain figure. The floorplan's qgen-to-rfbuf routes load the buffer bases behind the 4 kΩ arms. In the review's nodal solve, at about 0.20 fF/µm of shielded Metal3, they take the gain at slow_hot from −6.21 dB to −7.40 dB at the budget's lengths and to −8.02 dB at the lengths around today's cells, and the qgen-to-rfbuf routes alone cost 1.06 dB. The qgen outputs, like the irpf inputs, sit on four sides of a rotated cell.

@@ -326,19 +326,23 @@ def rhigh_model(res="res_typ"):
 
     # The sums below hold for an unbent device without post-layout corrections only,
     # so every law they rest on is checked in the kit's text first.
-    _law(params, r"^\+?\s*postsim\s*=\s*0\s*$", "postsim default")
-    _law(params, r"\bleff\s*=\s*\(b\+1\)\*l\+", "leff law")
-    _law(params, r"\brz\s*=\s*rzspec/w\b", "rz law")
-    _law(params, r"\ba0\s*=\s*0\.5\*\(leff\+lhead\)\*w\b", "end area law")
-    _law(params, r"\bp0\s*=\s*leff\+lhead\+w\b", "end perimeter law")
-    _law(body, r"^NR1\s+1\s+bn\s+2\s+dt\s+rmod_rhigh\s+L=leff\s+W=weff\b", "NR1 instance")
-    _law(body, r"^\+\s*a1=a\s+a2=a\s*$", "end areas")
-    _law(body, r"^\+\s*p1=p\s+p2=p\s*$", "end perimeters")
-    _law(body, r"^\+\s*c1=1\s+c2=1\s*$", "contact counts")
-    _law(card, r"^\+\s*rsh\s*=\s*rsh_rhigh\s*$", "rsh of the card")
-    _law(card, r"^\+\s*rc\s*=\s*rz\s*$", "rc of the card")
-    _law(card, r"^\+\s*ca\s*=\s*cax\s*$", "ca of the card")
-    _law(card, r"^\+\s*cp\s*=\s*cpx\s*$", "cp of the card")
+    laws = (
+        (params, r"^\+?\s*postsim\s*=\s*0\s*$", "postsim default"),
+        (params, r"\bleff\s*=\s*\(b\+1\)\*l\+", "leff law"),
+        (params, r"\brz\s*=\s*rzspec/w\b", "rz law"),
+        (params, r"\ba0\s*=\s*0\.5\*\(leff\+lhead\)\*w\b", "end area law"),
+        (params, r"\bp0\s*=\s*leff\+lhead\+w\b", "end perimeter law"),
+        (body, r"^NR1\s+1\s+bn\s+2\s+dt\s+rmod_rhigh\s+L=leff\s+W=weff\b", "NR1 instance"),
+        (body, r"^\+\s*a1=a\s+a2=a\s*$", "end areas"),
+        (body, r"^\+\s*p1=p\s+p2=p\s*$", "end perimeters"),
+        (body, r"^\+\s*c1=1\s+c2=1\s*$", "contact counts"),
+        (card, r"^\+\s*rsh\s*=\s*rsh_rhigh\s*$", "rsh of the card"),
+        (card, r"^\+\s*rc\s*=\s*rz\s*$", "rc of the card"),
+        (card, r"^\+\s*ca\s*=\s*cax\s*$", "ca of the card"),
+        (card, r"^\+\s*cp\s*=\s*cpx\s*$", "cp of the card"),
+    )
+    for text, pattern, what in laws:
+        _law(text, pattern, what)
     weff = _law(params, r"\bweff\s*=\s*w\s*([-+])\s*(\S+)\s*$", "weff law")
     offset = _value(weff.group(2), "rhigh weff")
     return Rhigh(

@@ -556,18 +556,24 @@ def _segments(route):
             yield a, b
 
 
-def crossings(routes):
-    """Pairs of routes of different nets that cross, with the point."""
-    found = []
+def _segment_pairs(routes):
+    """Every pair of segments of two routes of different nets, with the routes."""
     for i, first in enumerate(routes):
         for second in routes[i + 1:]:
             if first.net == second.net:
                 continue
             for a, b in _segments(first):
                 for c, d in _segments(second):
-                    point = _cross(a, b, c, d) or _cross(c, d, a, b)
-                    if point:
-                        found.append((first.name, second.name, point))
+                    yield first, second, (a, b), (c, d)
+
+
+def crossings(routes):
+    """Pairs of routes of different nets that cross, with the point."""
+    found = []
+    for first, second, (a, b), (c, d) in _segment_pairs(routes):
+        point = _cross(a, b, c, d) or _cross(c, d, a, b)
+        if point:
+            found.append((first.name, second.name, point))
     return found
 
 
@@ -583,15 +589,8 @@ def _cross(a, b, c, d):
 
 def overlaps(routes):
     """Routes of different nets that run along one line over a common stretch."""
-    found = []
-    for i, first in enumerate(routes):
-        for second in routes[i + 1:]:
-            if first.net == second.net:
-                continue
-            for a, b in _segments(first):
-                for c, d in _segments(second):
-                    if _collinear(a, b, c, d):
-                        found.append((first.name, second.name))
+    found = [(first.name, second.name) for first, second, (a, b), (c, d) in _segment_pairs(routes)
+             if _collinear(a, b, c, d)]
     return sorted(set(found))
 
 

@@ -1,4 +1,4 @@
-* ring, extracted by hand for the capacitance summary tests
+* ring, an extraction written for the capacitance summary tests
 .subckt ring in0 in1 out0 out1 vss
 X0 in0__a1 net_5_5 vss__t1 rppd l=5u w=3u b=0 postsim=1
 X1 net_5_5__b2 out0__c3 vss__t2 rppd l=5u w=3u b=0 postsim=1
