@@ -71,9 +71,9 @@ def at_level(design, level, corners, extracted=None):
     scaled = description.Description(path=design.path, sections=sections)
 
     table = extracted["irpf"]
-    wiring = table.scaled(drawn_size(section)[0] / table.array_um) if table.fits(compiler.circuit(section)) else None
+    caps = table.scaled(drawn_size(section)[0] / table.array_um) if table.fits(compiler.circuit(section)) else None
     device = coupling.mixer_bias.device
-    ohm = bias.sized_ohm(bias.mixer_node_farad(scaled, wiring), device, corners)
+    ohm = bias.sized_ohm(bias.mixer_node_farad(scaled, caps), device, corners)
     sections["coupling"] = dataclasses.replace(coupling, buffer_pf=cac_pf, mixer_bias=Resistor(device, float(ohm)))
     return description.Description(path=design.path, sections=sections)
 
@@ -158,49 +158,48 @@ def evaluate(design, level, corners=None, samples=SAMPLES, seed=SEED, full=None,
     cell = budget._circuit(scaled_design.irpf)
 
     array_um, box_um = drawn_size(scaled_design.irpf)
-    wiring, used = globals()["wiring"](scaled_design, extracted)
-    if set(wiring) != {"qgen", "irpf"}:
+    caps, used = wiring(scaled_design, extracted)
+    if set(caps) != {"qgen", "irpf"}:
         raise LevelError(f"{design.path}: the first extraction's table does not fit "
                          f"{', '.join(name for name, scale in used.items() if scale is None)}")
-    scale = wiring["irpf"].scale
+    scale = caps["irpf"].scale
 
-    found = {at.name: budget.corner_budget(scaled_design, at, wiring) for at in corners}
+    found = {at.name: budget.corner_budget(scaled_design, at, caps) for at in corners}
     limits = budget.limits()
     slow = found.get("slow_hot")
-    if slow is not None:
-        unscaled = {"qgen": wiring["qgen"], "irpf": extracted["irpf"]}
-        unscaled_db = budget.corner_budget(scaled_design, slow.corner, unscaled).gain_db
     typical = found.get("tt")
     if slow is None or typical is None:
         raise LevelError("the level study needs the tt and slow_hot corners")
+    unscaled = {"qgen": caps["qgen"], "irpf": extracted["irpf"]}
+    unscaled_db = budget.corner_budget(scaled_design, slow.corner, unscaled).gain_db
 
     # image rejection from the mixer's source
     drives = {name: polyphase.Drive(b.back.irpf_source, chain.LOAD_FARAD) for name, b in found.items()}
     rejections = {name: polyphase.irr_db(cell, chain.IF_HZ, drives[name], found[name].corner.passives,
-                                         parasitics=wiring["irpf"]) for name in found}
+                                         parasitics=caps["irpf"]) for name in found}
     irr_corner = min(rejections, key=rejections.get)
 
     # mismatch at tt and where the clean cell rejects least
-    run = mismatch.monte_carlo(cell, samples, seed, polyphase.TYPICAL, drives["tt"], parasitics=wiring["irpf"])
+    run = mismatch.monte_carlo(cell, samples, seed, polyphase.TYPICAL, drives["tt"], parasitics=caps["irpf"])
     least = mismatch.monte_carlo(cell, samples, seed, found[irr_corner].corner.passives, drives[irr_corner],
-                                 parasitics=wiring["irpf"])
+                                 parasitics=caps["irpf"])
 
     # wiring on both Q inputs
     def with_errors(errors):
-        return polyphase.irr_db(cell, chain.IF_HZ, drives["tt"], polyphase.TYPICAL, errors, wiring["irpf"])
+        return polyphase.irr_db(cell, chain.IF_HZ, drives["tt"], polyphase.TYPICAL, errors, caps["irpf"])
 
     ohm_db = with_errors(polyphase.Errors(series_ohm={node: WIRING_OHM for node in Q_INPUTS}))
     farad_db = with_errors(polyphase.Errors(shunt_farad={node: WIRING_FARAD for node in Q_INPUTS}))
 
     # noise at tt
-    estimate = noise.estimate(scaled_design, typical, wiring, cell)
+    estimate = noise.estimate(scaled_design, typical, caps, cell)
 
     # planted fault
     named = [mismatch.NamedCorner(name, b.corner.passives) for name, b in found.items()]
-    edges = [mismatch.fault_boundary(cell, sign, named, drives=drives, parasitics=wiring["irpf"]).error
+    edges = [mismatch.fault_boundary(cell, sign, named, drives=drives, parasitics=caps["irpf"]).error
              for sign in (-1, 1)]
     fault_db = max(mismatch.fault_irr(cell, FAULT_ERROR, b.corner.passives, phase, drive=drives[name],
-                                      parasitics=wiring["irpf"])
+                                      parasitics=caps["irpf"])
                    for name, b in found.items() for phase in range(compiler.PHASES))
 
     return Figures(
