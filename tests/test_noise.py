@@ -4,8 +4,7 @@ from pathlib import Path
 import pytest
 
 from sonnet_quad import description
-from sonnet_quad.analysis import budget, buffer, chain, level, noise, polyphase
-from sonnet_quad.analysis.network import GROUND
+from sonnet_quad.analysis import budget, buffer, chain, level, noise
 from sonnet_quad.compiler import polyphase as compiler
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,11 +36,7 @@ def test_if_side_obeys_nyquist(design, typical):
     source = found.back.irpf_source
     resistors, sources = noise.irpf_output_densities(cell, at, source, wiring["irpf"])
 
-    net = polyphase.network(cell, at.passives, parasitics=wiring["irpf"])
-    for node in polyphase.inputs():
-        net.sources[node] = lambda freq, z=source: z
-    for node in polyphase.outputs():
-        net.capacitor(node, GROUND, chain.LOAD_FARAD)
+    net = budget.irpf_network(cell, at, source, wiring["irpf"])
     volts = net.solve(chain.IF_HZ, {}, {"out0": 1.0, "out2": -1.0})
     across = volts["out0"] - volts["out2"]
     assert resistors + sources == pytest.approx(noise.thermal(at.temp) * across.real, rel=1e-9)

@@ -168,14 +168,20 @@ class BackEnd:
     rf_right: complex       # into switch and bias resistor
 
 
-def irpf_solve(design, at, source, parasitics=None):
-    """Passed-sequence input impedance and node-to-node gain of irpf fed through source into the IF load."""
-    cell = _circuit(design.irpf)
+def irpf_network(cell, at, source, parasitics=None):
+    """The irpf's nodal network fed through source on every input into the IF load on every output."""
     net = polyphase.network(cell, at.passives, parasitics=parasitics)
     for node in polyphase.inputs():
         net.sources[node] = lambda freq, z=source: z
     for node in polyphase.outputs():
         net.capacitor(node, GROUND, IF_LOAD_FARAD)
+    return net
+
+
+def irpf_solve(design, at, source, parasitics=None):
+    """Passed-sequence input impedance and node-to-node gain of irpf fed through source into the IF load."""
+    cell = _circuit(design.irpf)
+    net = irpf_network(cell, at, source, parasitics)
     sense = polyphase.passed(cell)
     volts = net.solve(IF_HZ, dict(zip(polyphase.inputs(), polyphase.sequence(sense))))
     into = polyphase.components([volts[node] for node in polyphase.inputs()])[sense]

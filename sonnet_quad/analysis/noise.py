@@ -66,27 +66,27 @@ class Noise:
         raise KeyError(name)
 
 
+def _across(a, b):
+    """A unit current driven from b to a, as a resistor's noise current."""
+    return {a: 1.0} if b == GROUND else {a: 1.0, b: -1.0}
+
+
 # IF SIDE
 def irpf_output_densities(cell, at, source, parasitics=None):
     """(irpf resistors, mixer source) output densities at V(out0) - V(out2) in V^2/Hz.
 
     Each input sees the mixer's source impedance, whose real part is taken as thermal at the
     corner's temperature (switch, collector load, mixer bias)."""
-    net = polyphase.network(cell, at.passives, parasitics=parasitics)
-    thermal_resistors = list(net.resistors)
-    for node in polyphase.inputs():
-        net.sources[node] = lambda freq, z=source: z
-    for node in polyphase.outputs():
-        net.capacitor(node, GROUND, chain.LOAD_FARAD)
+    net = budget.irpf_network(cell, at, source, parasitics)
     four_kt = thermal(at.temp)
 
     def output(volts):
         return volts["out0"] - volts["out2"]
 
     resistors = 0.0
-    for a, b, ohm in thermal_resistors:
-        injected = {a: 1.0} if b == GROUND else {a: 1.0, b: -1.0}
-        resistors += four_kt / ohm * abs(output(net.solve(chain.IF_HZ, {}, injected))) ** 2
+    # the sources are impedances of the network, not resistors, so every resistor here is the irpf's
+    for a, b, ohm in net.resistors:
+        resistors += four_kt / ohm * abs(output(net.solve(chain.IF_HZ, {}, _across(a, b)))) ** 2
     sources = 0.0
     for node in polyphase.inputs():
         sources += four_kt * source.real * abs(output(net.solve(chain.IF_HZ, {node: 1.0}))) ** 2
@@ -111,8 +111,7 @@ def front_end_densities(design, at, point, parasitics=None):
     for freq, kind in ((chain.WANTED_HZ, sense), (IMAGE_HZ, polyphase.other(sense))):
         net, _, thermal_resistors = budget.front_end_network(design, at, point, freq, parasitics=parasitics)
         for a, b, ohm in thermal_resistors:
-            injected = {a: 1.0} if b == GROUND else {a: 1.0, b: -1.0}
-            part = _sequence_parts(net.solve(freq, {}, injected))[kind]
+            part = _sequence_parts(net.solve(freq, {}, _across(a, b)))[kind]
             resistors += four_kt / ohm * abs(part) ** 2
         for node in polyphase.outputs():
             part = _sequence_parts(net.solve(freq, {}, {node: 1.0}))[kind]
