@@ -5,8 +5,9 @@ BUILD ?= build
 export PDK_ROOT
 
 SOURCES := $(shell find sonnet_quad -name '*.py' -o -name '*.json') $(DESIGN)
+VARIANTS := $(basename $(notdir $(wildcard tests/cases/variants/*.yaml)))
 
-.PHONY: all cells extract test check-cells note signoff mc corners clean
+.PHONY: all cells extract test check-cells note signoff variants variants-signoff mc corners clean
 
 all: cells $(BUILD)/doc/budget.rst $(BUILD)/doc/floorplan.rst
 
@@ -45,6 +46,21 @@ note: $(BUILD)/doc/budget.rst $(BUILD)/doc/floorplan.rst
 
 signoff: cells
 	signoff run signoff/dqdc.toml
+
+# DESCRIPTION VARIANTS
+# A variant that cannot be drawn stops the target; make -k builds the others.
+variants: $(VARIANTS:%=$(BUILD)/variants/%/.stamp)
+
+$(BUILD)/variants/%/.stamp: tests/cases/variants/%.yaml $(SOURCES)
+	$(PYTHON) -m sonnet_quad.build $< $(@D)
+	touch $@
+
+# drc and lvs of each built variant, each reported in build/signoff/dqdc-NAME
+variants-signoff:
+	@failed=; for name in $(VARIANTS); do \
+	  if [ ! -f $(BUILD)/variants/$$name/.stamp ]; then echo "$$name: not built (make variants)"; failed="$$failed $$name"; continue; fi; \
+	  signoff run signoff/dqdc.toml -D build=$(BUILD)/variants/$$name -D variant=-$$name --only drc,lvs || failed="$$failed $$name"; \
+	done; if [ -n "$$failed" ]; then echo "variants-signoff: failed:$$failed" >&2; false; fi
 
 # the full corner set and 500 samples need the whole block, and their sign-off file comes with it
 mc corners:

@@ -201,19 +201,25 @@ def _section(raw, name: str, fields: dict, path: pathlib.Path) -> dict:
     if not isinstance(raw, dict):
         raise DescriptionError(f"{path}: {name}: must be a mapping of keys, got {shown(raw)}")
 
-    _same_keys(raw, fields, path, f"{name}.", "key")
+    defaults = tuple(key for key, field in fields.items() if field.default is not None)
+    _same_keys(raw, fields, path, f"{name}.", "key", optional=defaults)
 
     # Count keys go first because list lengths are checked against them.
     order = sorted(fields, key=lambda key: fields[key].kind != "count")
     values = {}
     for key in order:
+        if key not in raw:
+            values[key] = fields[key].default
+            continue
         values[key] = value(raw[key], fields[key], f"{path}: {name}.{key}", values)
     return values
 
 
 # LOAD
 
-def load(path) -> Description:
+def load(path, drawn=True) -> Description:
+    """The checked description. With drawn, every cell section must also fit its layout, which the analysis of
+    a description that is never built can leave out."""
     path = pathlib.Path(path)
     raw = _read(path)
 
@@ -237,4 +243,10 @@ def load(path) -> Description:
     for name, (fields, build) in schema.items():
         if name in raw:
             loaded[name] = build(name, _section(raw[name], name, fields, path), path)
+
+    # cells that fit their layout
+    if drawn:
+        for kind, name in compiler.cell_sections():
+            if name in loaded:
+                kind.check_drawable(loaded[name], path)
     return Description(path=path, sections=loaded)

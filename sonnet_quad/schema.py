@@ -13,6 +13,7 @@ class Field:
     per: str = ""               # count key setting the length
     noun: str = ""              # plural for length messages
     choices: tuple[str, ...] = ()
+    default: object = None      # taken when the key is left out; None makes the key required
 
 
 # A YAML alias can nest one list a billion times over while the loaded value stays small,

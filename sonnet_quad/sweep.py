@@ -8,11 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import description, spice
+from .analysis import chain
+from .compiler import polyphase as compiler
+from .schema import DescriptionError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ppf_sweep.sp"
 BUILD = ROOT / "build"
+DESIGN = ROOT / "designs" / "dqdc.yaml"
 DATA = "ppf_sweep.dat"                      # written by the deck
 COLUMNS = ("frequency", "passed_db", "rejected_db")
 VIEWS = {"schematic": "spice", "extracted": "extracted"}
@@ -20,17 +24,21 @@ VIEWS = {"schematic": "spice", "extracted": "extracted"}
 SOURCE_OHM = 550.0
 LOAD_FARAD = 0.25e-12                       # fixed in the deck
 
-# Each linear grid has 80 points or more in the window of its lowest pole, and the irpf grid
-# holds 44 MHz exactly.
-SWEEPS = {"irpf": (30e6, 60e6, 1201), "qgen": (120e6, 580e6, 1841)}   # start Hz, stop Hz, points
-
 WINDOW = 0.08                               # relative half width per pole
 MIN_POINTS = 20
+
+# GRID
+MIN_GRID_POINTS = 80                        # in the window of every pole
+MOST_POINTS = 4001
+STEP_MANTISSAS = (5.0, 2.5, 2.0, 1.0)       # coarsest first
+END_STEPS = 40                              # grid ends lie a whole number of 40 steps from the anchor
+EDGE = 1e-9                                 # relative, see window_points
+HELD = 1e-9                                 # relative, a grid point on the held frequency
 
 # LIMITS
 NULL_TOLERANCE = 0.01                       # relative, null from realized pole
 MIN_REJECTION_DB = 80.0                     # rejected below passed, dB
-REJECTION_HZ = {"irpf": 44e6}
+IF_POLE_TOLERANCE = 0.02                    # relative, an asked irpf pole from the chain's IF
 
 
 class SweepError(ValueError):
@@ -164,22 +172,143 @@ def rejection_meets(rejection_db):
     return rejection_db <= -MIN_REJECTION_DB
 
 
+# GRID
+def _frequencies(values, noun):
+    try:
+        found = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise SweepError(f"{noun}s {values!r} are not frequencies") from None
+    if not found or not all(math.isfinite(value) and value > 0 for value in found):
+        raise SweepError(f"{noun}s {values!r} are not frequencies")
+    return found
+
+
+def window_points(freq, pole):
+    """Grid points in the window of pole."""
+    # Leave out a point on a window edge, because ngspice's own sum of steps can put it either side.
+    low, high = pole * (1 - WINDOW) * (1 + EDGE), pole * (1 + WINDOW) * (1 - EDGE)
+    freq = np.asarray(freq, float)
+    return int(np.count_nonzero((freq >= low) & (freq <= high)))
+
+
+def _steps(largest):
+    exponent = math.floor(math.log10(largest))
+    while True:
+        for mantissa in STEP_MANTISSAS:
+            step = mantissa * 10.0 ** exponent
+            if step <= largest:
+                yield step
+        exponent -= 1
+
+
+def grid(poles, held=None, most=MOST_POINTS):
+    """(start Hz, stop Hz, points) of the linear sweep over every pole's window, holding held exactly.
+
+    The step is the coarsest round step that leaves MIN_GRID_POINTS in every window, and the ends
+    lie a whole number of END_STEPS steps from held, or from 0 Hz when nothing is held."""
+    poles = _frequencies(poles, "pole")
+    low, high, anchor = min(poles) * (1 - WINDOW), max(poles) * (1 + WINDOW), 0.0
+    if held is not None:
+        (held,) = _frequencies([held], "held frequency")
+        low, high, anchor = min(low, held), max(high, held), held
+
+    for step in _steps(2 * WINDOW * min(poles) / MIN_GRID_POINTS):
+        span = END_STEPS * step
+        first, last = math.floor((low - anchor) / span), math.ceil((high - anchor) / span)
+        points = (last - first) * END_STEPS + 1
+        if points > most:
+            raise SweepError(f"poles from {min(poles) / 1e6:.6g} to {max(poles) / 1e6:.6g} MHz need more than "
+                             f"{most} points on a linear grid with {MIN_GRID_POINTS} in every window")
+        start, stop = anchor + first * span, anchor + last * span
+        freq = np.linspace(start, stop, points)
+        if all(window_points(freq, pole) >= MIN_GRID_POINTS for pole in poles):
+            return start, stop, points
+
+
+def holds(freq, f):
+    return bool(np.any(np.abs(np.asarray(freq, float) - f) <= HELD * f))
+
+
+# REJECTION FREQUENCY
+def rejection_hz(cell, asked, if_hz=None):
+    """Frequency at which the rejection of cell is held to MIN_REJECTION_DB, or None for a cell without one.
+
+    For irpf it is the IF. The description has no IF, and the hand analysis takes the chain's 44 MHz
+    with the middle pole of irpf on it, so 44 MHz is taken when an asked pole lies within
+    IF_POLE_TOLERANCE of it. Any other irpf needs its IF given."""
+    if cell != "irpf":
+        if if_hz is not None:
+            raise SweepError(f"{cell} has no IF; only irpf takes one")
+        return None
+    if if_hz is not None:
+        return _frequencies([if_hz], "IF")[0]
+    asked = _frequencies(asked, "asked pole")
+    if not any(abs(pole - chain.IF_HZ) <= IF_POLE_TOLERANCE * chain.IF_HZ for pole in asked):
+        listed = ", ".join(f"{pole / 1e6:g}" for pole in asked)
+        raise SweepError(f"irpf poles {listed} MHz: none lies within {IF_POLE_TOLERANCE:.0%} of the chain's "
+                         f"{chain.IF_HZ / 1e6:g} MHz IF, and the description gives no IF (give --if-mhz)")
+    return chain.IF_HZ
+
+
 # BENCH
+@dataclass(frozen=True)
+class Record:
+    poles: list                 # realized, Hz
+    asked: list                 # Hz
+    sense: str
+
+
+def _listed(path, data, key):
+    listed = data.get(key)
+    if not (isinstance(listed, list) and listed
+            and all(isinstance(pole, (int, float)) and not isinstance(pole, bool)
+                    and math.isfinite(pole) and pole > 0 for pole in listed)):
+        raise SweepError(f"{path}: {key} is {listed!r}, not a list of frequencies")
+    return [float(pole) * 1e6 for pole in listed]
+
+
 def record(cell, build=BUILD):
     path = Path(build) / "cells" / f"{cell}.json"
     if not path.is_file():
         raise SweepError(f"{path}: no such file, run make cells")
     try:
         data = json.loads(path.read_text())
-        listed, sense = data["realized_poles_mhz"], data["sense"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise SweepError(f"{path}: no realized poles and sense ({error})") from None
-    if not (isinstance(listed, list) and listed and all(isinstance(pole, (int, float)) and pole > 0 for pole in listed)):
-        raise SweepError(f"{path}: realized_poles_mhz is {listed!r}, not a list of frequencies")
-    if sense not in ("lead", "lag"):
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise SweepError(f"{path}: not a record ({error})") from None
+    if not isinstance(data, dict):
+        raise SweepError(f"{path}: not a record")
+    poles = _listed(path, data, "realized_poles_mhz")
+    asked = _listed(path, data, "asked_poles_mhz")
+    if len(poles) != len(asked):
+        raise SweepError(f"{path}: {len(poles)} realized poles against {len(asked)} asked")
+    sense = data.get("sense")
+    if sense not in compiler.SENSES:
         raise SweepError(f"{path}: sense {sense!r}")
-    poles = [float(pole) * 1e6 for pole in listed]
-    return poles, sense
+    return Record(poles, asked, sense)
+
+
+def section(cell, design):
+    """The polyphase section named cell in the description at design."""
+    try:
+        found = getattr(description.load(design), cell, None)
+    except DescriptionError as error:
+        raise SweepError(str(error)) from None
+    if found is None:
+        raise SweepError(f"{design}: {cell}: no such section")
+    return found
+
+
+def check_built_from(made, cell, design, build=BUILD):
+    """Refuse a record that another description built."""
+    path = Path(build) / "cells" / f"{cell}.json"
+    wanted = section(cell, design)
+    asked = [pole * 1e6 for pole in wanted.poles_mhz]
+    if len(asked) != len(made.asked) or not all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(asked, made.asked)):
+        raise SweepError(f"{path}: asked poles {[round(pole / 1e6, 6) for pole in made.asked]} MHz, but {design} "
+                         f"asks {list(wanted.poles_mhz)} MHz for {cell}; the build is of another description")
+    if made.sense != wanted.sense:
+        raise SweepError(f"{path}: sense {made.sense}, but {design} gives {cell} {wanted.sense}")
+    return asked
 
 
 def netlist_path(cell, view, build=BUILD):
@@ -187,7 +316,13 @@ def netlist_path(cell, view, build=BUILD):
         raise SweepError(f"unknown view {view!r}")
     path = Path(build) / VIEWS[view] / f"{cell}.spice"
     if not path.is_file():
-        step = "make extract (signoff extract signoff/dqdc.toml irpf qgen)" if view == "extracted" else "make cells"
+        if view == "schematic":
+            step = "make cells"
+        elif Path(build).resolve() == BUILD:
+            step = "make extract (signoff extract signoff/dqdc.toml irpf qgen)"
+        else:
+            step = (f"signoff extract signoff/dqdc.toml -D build={build} -D variant=-NAME "
+                    f"--to {Path(build) / 'extracted'} {cell}")
         raise SweepError(f"{path} is missing: run {step}")
     return path
 
@@ -202,10 +337,9 @@ def cell_include(cell, netlist, sense, extracted, source_ohm, sweep):
         raise SweepError(str(error)) from None
 
 
-def run(cell, netlist, sense, parent, extracted, source_ohm=SOURCE_OHM, sweep=None):
+def run(cell, netlist, sense, parent, extracted, sweep, source_ohm=SOURCE_OHM):
     if not (math.isfinite(source_ohm) and source_ohm >= 0):
         raise SweepError(f"source resistance {source_ohm} ohm")
-    sweep = sweep or SWEEPS[cell]
     files = {"ppf_cell.inc": cell_include(cell, netlist, sense, extracted, source_ohm, sweep)}
     result = spice.run(DECK, [], parent, files)
     table = read(result.folder / DATA)
@@ -220,32 +354,40 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m sonnet_quad.sweep",
         description="Sweep a polyphase cell and compare its nulls with the realized poles.")
-    parser.add_argument("cell", choices=sorted(SWEEPS))
+    parser.add_argument("cell", choices=compiler.SECTIONS)
     parser.add_argument("--view", choices=list(VIEWS), default="extracted")
     parser.add_argument("--source-ohm", type=float, default=SOURCE_OHM)
     parser.add_argument("--build", default=str(BUILD), help="folder holding cells/, spice/ and extracted/")
+    parser.add_argument("--description", default=str(DESIGN), help="the description the build was made from")
+    parser.add_argument("--if-mhz", type=float, help="IF of an irpf with no asked pole near the chain's IF")
     parser.add_argument("--runs", metavar="DIR", help="parent of the run folder (a new folder in /tmp if left out)")
     args = parser.parse_args(argv)
 
     try:
-        poles, sense = record(args.cell, args.build)
+        made = record(args.cell, args.build)
+        asked = check_built_from(made, args.cell, args.description, args.build)
+        checked = rejection_hz(args.cell, asked, None if args.if_mhz is None else args.if_mhz * 1e6)
+        sweep = grid(made.poles, checked)
         netlist = netlist_path(args.cell, args.view, args.build)
         runs = args.runs or tempfile.mkdtemp(prefix="ppf_sweep-")
-        table = run(args.cell, netlist, sense, runs, args.view == "extracted", args.source_ohm)
-        found = nulls(table.freq, table.rejection_db, poles)
-        checked = REJECTION_HZ.get(args.cell)
-        rejection = rejection_at(table.freq, table.rejection_db, checked) if checked else None
+        table = run(args.cell, netlist, made.sense, runs, args.view == "extracted", sweep, args.source_ohm)
+        found = nulls(table.freq, table.rejection_db, made.poles)
+        rejection = None
+        if checked is not None:
+            if not holds(table.freq, checked):
+                raise SweepError(f"{table.folder / DATA}: no point at {checked / 1e6:.9g} MHz")
+            rejection = rejection_at(table.freq, table.rejection_db, checked)
     except (SweepError, spice.SpiceError) as error:
         print(error)
         print("sweep: FAIL (no result)")
         return 2
 
-    start, stop, points = SWEEPS[args.cell]
+    start, stop, points = sweep
     print(f"{args.cell} {args.view}, {args.source_ohm:g} ohm sources, {LOAD_FARAD * 1e12:g} pF loads, "
           f"{start / 1e6:g} to {stop / 1e6:g} MHz in {points} points ({table.folder})")
     print(f"{'stage':>5} {'pole MHz':>10} {'null MHz':>10} {'error %':>8} {'depth dB':>9}")
     passed = True
-    for stage, (pole, null) in enumerate(zip(poles, found), 1):
+    for stage, (pole, null) in enumerate(zip(made.poles, found), 1):
         good = null_meets(null.freq, pole)
         passed &= good
         print(f"{stage:>5} {pole / 1e6:>10.3f} {null.freq / 1e6:>10.3f} "

@@ -105,7 +105,7 @@ def test_irpf_nulls_sit_on_the_realized_poles(cells):
 
 
 def test_qgen_quadrature_across_the_band(cells):
-    # Real differential input. The figures match an earlier ngspice run of the schematic.
+    # Real differential input, 1 um arms. The gain at 200 MHz is the one the schematic deck prints (tests/test_ppf_ac.py).
     qgen, _ = cells
     worst = 0
     for step in range(0, 339, 6):
@@ -115,7 +115,7 @@ def test_qgen_quadrature_across_the_band(cells):
         worst = max(worst, abs(angle - 90))
     assert worst == pytest.approx(1.64, abs=0.05)
     out = polyphase.solve(qgen, 200e6, [0.5, 0.5, -0.5, -0.5], polyphase.Drive(0, 0.25e-12))
-    assert polyphase.db(out[0] - out[2]) == pytest.approx(-7.45, abs=0.05)
+    assert polyphase.db(out[0] - out[2]) == pytest.approx(-7.26, abs=0.05)
 
 
 # IMAGE-REJECTION EQUATIONS (dissertation, chapter II, section 2.2)

@@ -130,7 +130,8 @@ def test_one_step_more_misses_the_settling(tmp_path, full, farads, key):
 # REPLICA FEED AND THE BASE-CURRENT DROP
 def test_replica_feed_copies_two_bias_resistors_and_the_qgen_path(design):
     typical = bias.TYPICAL
-    path = kit.rppd_resistance(3.0, kit.rppd_length(250, 3.0)) * (4 + 8 + 16)
+    width = design.qgen.rppd_w_um
+    path = kit.rppd_resistance(width, kit.rppd_length(250, width)) * (4 + 8 + 16)
     expected = 2 * (2 * buffer.resistor(design.coupling.input_bias, typical) + path)
     assert bias.replica_feed_ohm(design) == pytest.approx(expected, rel=1e-9)
     assert design.buffer.replica_feed.ohm == pytest.approx(expected, rel=0.001)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import shutil
@@ -103,27 +104,32 @@ def test_gain_budget_starts_from_the_source_with_cin(design, corners, found):
     bare = budget.db(budget.front_end(design, corners["tt"], tt.point, source=False).gain)
     open_cin = budget.db(budget.front_end(design, corners["tt"], tt.point, coupling=False).gain)
     neither = budget.db(budget.front_end(design, corners["tt"], tt.point, source=False, coupling=False).gain)
-    assert full == pytest.approx(-5.86, abs=0.1)
+    assert full == pytest.approx(-5.69, abs=0.1)
     assert bare - full == pytest.approx(0.35, abs=0.1)
     assert open_cin - full == pytest.approx(1.56, abs=0.1)
     assert neither - full == pytest.approx(2.07, abs=0.1)
 
 
-def test_front_end_agrees_with_the_plan(design, corners, found):
-    # The plan's -6.3 dB takes 50 fF per base, and the same network with that load gives it.
-    qgen = compiler.circuit(design.qgen)
-    net = polyphase.network(qgen, rename=budget.PINS)
+def plan_network_db(qgen_section):
+    """Front end as the plan counts it, with 50 fF on every base."""
+    net = polyphase.network(compiler.circuit(qgen_section), rename=budget.PINS)
     for pin in ("p", "n"):
         net.capacitor(f"rf_{pin}", f"pin_{pin}", 5e-12)
         net.sources[f"rf_{pin}"] = lambda freq: budget.PIN_OHM
     for node in polyphase.outputs():
         net.capacitor(node, "vss", 50e-15)
     volts = net.solve(budget.RF_HZ, {"rf_p": 0.5, "rf_n": -0.5})
-    passed = polyphase.components([volts[node] for node in polyphase.outputs()])["lead"]
-    assert budget.db(2 * passed) == pytest.approx(-6.3, abs=0.1)
-    # The computed base load (about 113 kohm and 17 fF) and the 12 kohm bias resistors load the
-    # outputs less than 50 fF, which gains 0.44 dB.
-    assert found["tt"].rows()[0][1] == pytest.approx(-5.86, abs=0.1)
+    return budget.db(2 * polyphase.components([volts[node] for node in polyphase.outputs()])["lead"])
+
+
+def test_front_end_agrees_with_the_plan(design, corners, found):
+    # The plan's -6.3 dB takes 50 fF per base and 3 um arms, and the same network gives it. The 1 um
+    # arms that fit the qgen budget carry a ninth of the rppd substrate capacitance and lose 0.18 dB less.
+    assert plan_network_db(dataclasses.replace(design.qgen, rppd_w_um=3.0)) == pytest.approx(-6.3, abs=0.1)
+    assert plan_network_db(design.qgen) == pytest.approx(-6.12, abs=0.05)
+    # The computed base load (about 113 kohm and 17 fF) and the bias resistors load the
+    # outputs less than 50 fF, which gains 0.43 dB.
+    assert found["tt"].rows()[0][1] == pytest.approx(-5.69, abs=0.1)
     assert found["tt"].rows()[0][1] > -6.3
 
 
@@ -325,9 +331,9 @@ def test_slow_hot_windows_are_met(found):
 
 # each window, inside and past
 PAST = [
-    ("slow_hot", "tail Vds", "replica_tail_ohm", 540, 530),
+    ("slow_hot", "tail Vds", "replica_tail_ohm", 530, 520),
     ("slow_hot", "Vbc at DC", "load_ohm", 590, 610),
-    ("slow_hot", "Vbc at the -10 dBm peak", "load_ohm", 530, 540),
+    ("slow_hot", "Vbc at the -10 dBm peak", "load_ohm", 520, 530),
     ("fast_cold", "Vbc at DC", "replica_tail_ohm", 600, 620),
     ("fast_cold", "Vce at the -10 dBm peak", "replica_tail_ohm", 320, 310),
     ("fast_cold", "Vce with no collector current", "replica_tail_ohm", 350, 330),

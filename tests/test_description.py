@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 import os
 import pathlib
@@ -62,7 +63,7 @@ def test_shipped_chain_sections_load():
     assert (buffer.current_ma, buffer.load_ohm, buffer.degeneration_ohm) == (1.0, 450.0, 110.0)
     assert isinstance(buffer.mirror_ratio, int)
     assert (coupling.input_pf, coupling.buffer_pf) == (5.0, 2.0)
-    assert (coupling.input_bias.device, coupling.input_bias.ohm) == ("rhigh", 9300.0)
+    assert (coupling.input_bias.device, coupling.input_bias.ohm) == ("rhigh", 9400.0)
     assert (coupling.mixer_bias.device, buffer.replica_feed.device) == ("rhigh", "rhigh")
     with pytest.raises(dataclasses.FrozenInstanceError):
         buffer.load_ohm = 500
@@ -89,8 +90,8 @@ def test_realized_pole_follows_drawn_devices():
     qgen = load(SHIPPED).qgen
     side = kit.cmim_side(qgen.unit_c_ff)
     for stage in range(qgen.stages):
-        half = kit.rppd_length(qgen.r_units[stage] * qgen.unit_r_ohm / 2, compiler.RES_WIDTH_UM)
-        resistance = 2 * kit.rppd_resistance(compiler.RES_WIDTH_UM, half)
+        half = kit.rppd_length(qgen.r_units[stage] * qgen.unit_r_ohm / 2, qgen.rppd_w_um)
+        resistance = 2 * kit.rppd_resistance(qgen.rppd_w_um, half)
         capacitance = qgen.c_units[stage] * kit.cmim_capacitance(side, side) * 1e-15
         expected = 1 / (2 * math.pi * resistance * capacitance) / 1e6
         assert realized(qgen)[stage] == pytest.approx(expected, rel=1e-12)
@@ -116,9 +117,9 @@ def test_error_is_value_error():
 def test_one_stage_section_loads():
     qgen = load(CASES / "one_stage.yaml").qgen
     assert qgen.stages == 1
-    assert qgen.r_units == (2,)
-    assert qgen.c_units == (1,)
-    assert abs(relative_error(realized(qgen)[0], 3183.1)) <= 0.02
+    assert qgen.r_units == (4,)
+    assert qgen.c_units == (3,)
+    assert abs(relative_error(realized(qgen)[0], 530.5)) <= 0.02
 
 
 @pytest.mark.parametrize("case", ["pole_inside_below.yaml", "pole_inside_above.yaml"])
@@ -237,16 +238,25 @@ def test_rejected_case_builds_nothing(case, key, reason, tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("case, reason", [
-    ("draw_band_two_stages.yaml", "no place for the resistor band clear of the taps and landings"),
-    ("draw_lanes_four_stages.yaml", "no room for the top plate lanes below the taps"),
-])
-def test_description_the_drawing_cannot_fit_fails_in_one_line(case, reason, tmp_path, capsys):
-    # these load, and only the drawing finds that they do not fit, so the message names the cell, not a key
+def test_description_the_strip_cannot_hold_is_refused_in_one_line(tmp_path, capsys):
+    # two 3 um qgen stages leave the band too long for the strip beside the tracks, so the key is the width
+    case = CASES / "draw_band_two_stages.yaml"
     out = tmp_path / "out"
-    assert build.main([str(CASES / case), str(out)]) == 1
-    assert capsys.readouterr().err == f"error: {CASES / case}: qgen: cannot be drawn: {reason}\n"
+    assert build.main([str(case), str(out)]) == 1
+    assert capsys.readouterr().err == (
+        f"error: {case}: qgen.rppd_w_um: cannot be drawn: the resistor band beside the tracks ends 6.35 um "
+        f"past the strip of a 82.88 um array; narrower arms or a wider array make room\n")
     assert not out.exists()
+    with pytest.raises(DescriptionError, match=r"qgen\.rppd_w_um: cannot be drawn"):
+        load(case)
+    assert load(case, drawn=False).qgen.stages == 2
+
+
+def test_four_stage_qgen_gets_a_deeper_corridor_for_its_lanes(tmp_path):
+    # The first strips had no room for four lanes below the taps, and the corridor now deepens until they fit.
+    assert build.main([str(CASES / "draw_lanes_four_stages.yaml"), str(tmp_path / "out")]) == 0
+    record = json.loads((tmp_path / "out" / "cells" / "qgen.json").read_text())
+    assert record["layout"]["corridor_nm"] > compiler.TRACK_TOP
 
 
 def test_leading_zero_is_decimal():
@@ -275,7 +285,7 @@ def test_build_without_the_kit_fails_in_one_line(tmp_path):
 def qgen_case(**changes):
     """A description whose qgen section is the shipped one with some values replaced, as written text."""
     qgen = {"stages": "3", "poles_mhz": "[530.5, 265.3, 132.6]", "impedance_ohm": "[1000, 2000, 4000]",
-            "unit_r_ohm": "250", "unit_c_ff": "100", "sense": "lead", **changes}
+            "unit_r_ohm": "250", "unit_c_ff": "100", "sense": "lead", "rppd_w_um": "1.0", **changes}
     return ("qgen:\n" + "".join(f"  {key}: {value}\n" for key, value in qgen.items()) + "\n"
             + (CASES / "one_unit_arm.yaml").read_text().split("\n\n", 1)[1])
 
@@ -317,9 +327,9 @@ def test_unit_resistor_limit(step):
     least = kit.rppd_resistance(width, shortest - half_step)
     if step < 0:
         with pytest.raises(DescriptionError, match="shorter than"):
-            compiler._check_unit_resistor(least + step, "case.unit_r_ohm")
+            compiler._check_unit_resistor(least + step, width, "case.unit_r_ohm")
     else:
-        compiler._check_unit_resistor(least + step, "case.unit_r_ohm")
+        compiler._check_unit_resistor(least + step, width, "case.unit_r_ohm")
 
 
 @pytest.mark.parametrize("narrow, fails", [(True, True), (True, False), (False, True), (False, False)])

@@ -274,8 +274,19 @@ def test_polyphase_cells_at_budget_keep_their_array(study):
     for name, budget in (("irpf", 65_000), ("qgen", 30_000)):
         cell = study.budget_cells[name]
         assert cell.facts["cap_extent"] == study.cells[name].facts["cap_extent"]
-        # the side is snapped down to 10 nm, which loses less than two 10 nm strips
-        assert budget - 2 * math.sqrt(budget) * 0.01 < cell.um2 <= budget
+        assert cell.um2 <= budget
+        # a cell drawn inside its budget keeps its outline
+        assert cell is study.cells[name]
+
+
+def test_cell_over_its_budget_is_cut_to_it(study):
+    cell = study.cells["irpf"]
+    budget = 0.9 * cell.um2
+    cut = floorplan.at_budget(cell, budget)
+    assert cut.facts["cap_extent"] == cell.facts["cap_extent"]
+    # the side is snapped down to 10 nm, which loses less than two 10 nm strips
+    assert budget - 2 * math.sqrt(budget) * 0.01 < cut.um2 <= budget
+    assert floorplan.at_budget(cell, cell.um2) is cell
 
 
 def test_every_ring_route_set_is_clear_of_the_others(study):

@@ -114,7 +114,8 @@ def test_choice_takes_the_lowest_passing_level_in_either_order(found):
 @pytest.mark.parametrize("table, gain_db", [("whole", -7.06), ("vss only", -6.67)])
 def test_first_description_at_slow_hot(table, gain_db):
     # The earlier budget counted only the capacitance to vss and kept 1.27 dB; the whole table keeps less.
-    first = description.load(CASES / "level" / "first_description.yaml")
+    # its 3 um qgen no longer fits the compact strip, and only its analysis is wanted here
+    first = description.load(CASES / "level" / "first_description.yaml", drawn=False)
     wiring, _ = level.wiring(first)
     if table == "vss only":
         wiring = {name: parasitics.Parasitics(

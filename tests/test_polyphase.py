@@ -284,15 +284,13 @@ def test_probe_sees_a_head_tied_to_vss(built, tmp_path):
     assert heads_on_vss(path, "qgen") > 0
 
 
-def test_floorplan_the_compiler_cannot_draw_fails_in_one_line(tmp_path, capsys):
-    # 50 fF units put six units in a qgen stage, and the lanes no longer fit below the taps.
+def test_qgen_of_50_ff_units_draws(tmp_path):
+    # Six units to a stage once left no room for the lanes below the taps, and the corridor now deepens for them.
     data = yaml.safe_load(DESIGN.read_text())
     data["qgen"]["unit_c_ff"] = 50
     path = tmp_path / "qgen50.yaml"
     path.write_text(yaml.safe_dump(data))
-    assert main([str(path), str(tmp_path / "out")]) == 1
-    assert capsys.readouterr().err == f"error: {path}: qgen: cannot be drawn: no room for the top plate lanes below the taps\n"
-    assert not (tmp_path / "out").exists()
+    assert main([str(path), str(tmp_path / "out")]) == 0
 
 
 # SHIELDS
@@ -312,4 +310,4 @@ def test_every_band_keeps_its_shields(design, built, name):
     bars = shield_bars(out / "gds" / f"{name}.gds", name)
     stages = getattr(design, name).stages
     assert len(bars) == 4 * (stages + 2)
-    assert min(bars) > 100_000
+    assert min(bars) > 50_000

@@ -13,6 +13,7 @@ from sonnet_quad.compiler import polyphase as compiler
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dqdc.yaml"
 CASES = Path(__file__).resolve().parent / "cases" / "ppf_sweep"
+VARIANTS = Path(__file__).resolve().parent / "cases" / "variants"
 
 CELLS = ("irpf", "qgen")
 STAGES = (1, 2, 3)
@@ -35,7 +36,8 @@ def dips(freq, minima):
     return 10 * np.log10(power)
 
 
-IRPF_GRID = np.linspace(*sweep.SWEEPS["irpf"])
+IRPF_SWEEP = (30e6, 60e6, 1201)
+IRPF_GRID = np.linspace(*IRPF_SWEEP)
 MINIMA = [(55.24519e6, -95.0), (44.17213e6, -110.0), (33.13371e6, -70.0)]
 
 
@@ -159,6 +161,110 @@ def test_a_nan_fails_the_value():
         sweep.rejection_at(freq, np.array([-80.0, math.nan, -84.0]), 43.95e6)
 
 
+# GRID
+SHIPPED_POLES = {"qgen": [530.935e6, 265.36e6, 132.682e6], "irpf": [55.272e6, 44.225e6, 33.164e6]}
+VARIANT_POLES = [47.353e6, 36.81e6, 30.122e6, 26.509e6]
+
+
+def windows_hold_enough(grid, poles):
+    freq = np.linspace(*grid)
+    return all(sweep.window_points(freq, pole) >= sweep.MIN_GRID_POINTS for pole in poles)
+
+
+@pytest.mark.parametrize("cell, held, expected", [
+    ("qgen", None, (120e6, 580e6, 1841)),
+    ("irpf", 44e6, (30e6, 60e6, 601)),
+])
+def test_grids_of_the_shipped_cells(cell, held, expected):
+    assert sweep.grid(SHIPPED_POLES[cell], held) == expected
+
+
+def test_a_window_of_exactly_80_points_keeps_its_step():
+    pole = 25.0125e6
+    start, stop, points = sweep.grid([pole])
+    assert (stop - start) / (points - 1) == pytest.approx(50e3)
+    assert sweep.window_points(np.linspace(start, stop, points), pole) == sweep.MIN_GRID_POINTS
+
+
+def test_a_window_of_79_points_takes_the_next_finer_step():
+    pole = 25e6
+    assert sweep.window_points(np.linspace(22e6, 28e6, 121), pole) == sweep.MIN_GRID_POINTS - 1
+    start, stop, points = sweep.grid([pole])
+    assert (stop - start) / (points - 1) == pytest.approx(25e3)
+    assert sweep.window_points(np.linspace(start, stop, points), pole) >= sweep.MIN_GRID_POINTS
+
+
+def test_the_point_limit_holds_at_its_count():
+    points = sweep.grid(VARIANT_POLES, 36e6)[2]
+    assert sweep.grid(VARIANT_POLES, 36e6, most=points)[2] == points
+    with pytest.raises(sweep.SweepError, match=f"more than {points - 1} points"):
+        sweep.grid(VARIANT_POLES, 36e6, most=points - 1)
+
+
+def test_poles_too_far_apart_fail():
+    with pytest.raises(sweep.SweepError, match="more than"):
+        sweep.grid([1e9, 1e6])
+
+
+@pytest.mark.parametrize("held", [44e6, 36.1234567e6, 20e6, 70e6])
+def test_the_held_frequency_is_a_grid_point(held):
+    grid = sweep.grid(SHIPPED_POLES["irpf"], held)
+    freq = np.linspace(*grid)
+    assert np.min(np.abs(freq - held)) <= 1e-12 * held
+    assert windows_hold_enough(grid, SHIPPED_POLES["irpf"])
+
+
+@pytest.mark.parametrize("poles", [VARIANT_POLES, SHIPPED_POLES["qgen"]])
+def test_unequal_poles_give_one_grid_in_either_order(poles):
+    grid = sweep.grid(poles)
+    assert sweep.grid(poles[::-1]) == grid
+    assert windows_hold_enough(grid, poles)
+
+
+@pytest.mark.parametrize("poles", [[], [math.nan], [44e6, -1.0], [math.inf], ["44e6x"]])
+def test_poles_that_are_not_frequencies_fail(poles):
+    with pytest.raises(sweep.SweepError, match="not frequencies"):
+        sweep.grid(poles)
+
+
+def test_a_held_frequency_that_is_not_one_fails():
+    with pytest.raises(sweep.SweepError, match="not frequencies"):
+        sweep.grid(SHIPPED_POLES["irpf"], -44e6)
+
+
+# REJECTION FREQUENCY
+def test_irpf_is_held_at_the_chain_if():
+    assert sweep.rejection_hz("irpf", [55.3e6, 44.2e6, 33.2e6]) == 44e6
+
+
+def test_qgen_has_no_rejection_frequency():
+    assert sweep.rejection_hz("qgen", [530.5e6, 265.3e6, 132.6e6]) is None
+    with pytest.raises(sweep.SweepError, match="only irpf"):
+        sweep.rejection_hz("qgen", [530.5e6, 265.3e6, 132.6e6], 44e6)
+
+
+@pytest.mark.parametrize("offset, taken", [(0.0199, True), (-0.0199, True), (0.0201, False), (-0.0201, False)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_an_asked_pole_must_sit_on_the_if(offset, taken, reverse):
+    asked = [60e6, 44e6 * (1 + offset), 30e6]
+    asked = asked[::-1] if reverse else asked
+    if taken:
+        assert sweep.rejection_hz("irpf", asked) == 44e6
+    else:
+        with pytest.raises(sweep.SweepError, match="give --if-mhz"):
+            sweep.rejection_hz("irpf", asked)
+
+
+def test_a_given_if_is_taken():
+    assert sweep.rejection_hz("irpf", [47.3e6, 36.8e6, 30.1e6, 26.5e6], 36e6) == 36e6
+
+
+@pytest.mark.parametrize("given", [0.0, -36e6, math.nan])
+def test_a_given_if_that_is_not_a_frequency_fails(given):
+    with pytest.raises(sweep.SweepError, match="not frequencies"):
+        sweep.rejection_hz("irpf", [47.3e6, 36.8e6, 30.1e6, 26.5e6], given)
+
+
 # RULES
 @pytest.mark.parametrize("offset, meets", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
 def test_null_rule_at_one_percent(offset, meets):
@@ -174,7 +280,7 @@ def test_rejection_rule_at_80_db(rejection, meets):
 
 # BENCH INPUTS
 def test_a_missing_extracted_netlist_names_the_step(tmp_path):
-    with pytest.raises(sweep.SweepError, match="run make extract"):
+    with pytest.raises(sweep.SweepError, match=f"run signoff extract .* -D build={tmp_path} "):
         sweep.netlist_path("irpf", "extracted", tmp_path)
 
 
@@ -182,21 +288,76 @@ def test_a_netlist_with_other_port_order_is_refused(tmp_path):
     netlist = tmp_path / "irpf.spice"
     netlist.write_text(".subckt irpf in0 in1 in2 in3 out1 out0 out2 out3 vss\n.ends irpf\n")
     with pytest.raises(sweep.SweepError, match="no '.subckt irpf"):
-        sweep.cell_include("irpf", netlist, "lag", False, sweep.SOURCE_OHM, sweep.SWEEPS["irpf"])
+        sweep.cell_include("irpf", netlist, "lag", False, sweep.SOURCE_OHM, IRPF_SWEEP)
 
 
-@pytest.mark.parametrize("name, message", [(None, "no such file"), ("garbled_record.json", "not a list")])
-def test_a_bad_record_fails(tmp_path, name, message):
+def cells_folder(tmp_path, name):
     (tmp_path / "cells").mkdir()
     if name:
         shutil.copy(CASES / name, tmp_path / "cells" / "irpf.json")
+    return tmp_path
+
+
+def test_a_record_is_read(tmp_path):
+    made = sweep.record("irpf", cells_folder(tmp_path, "record.json"))
+    assert made.poles == pytest.approx([55.272e6, 44.225e6, 33.164e6])
+    assert made.asked == pytest.approx([55.3e6, 44.2e6, 33.2e6])
+    assert made.sense == "lag"
+
+
+@pytest.mark.parametrize("name, message", [
+    (None, "no such file"),
+    ("garbled_record.json", "realized_poles_mhz .* not a list"),
+    ("truncated_record.json", "not a record"),
+    ("record_list.json", "not a record"),
+    ("record_without_asked.json", "asked_poles_mhz is None"),
+    ("record_nan_pole.json", "realized_poles_mhz .* not a list"),
+    ("record_infinite_pole.json", "asked_poles_mhz .* not a list"),
+    ("record_true_pole.json", "realized_poles_mhz .* not a list"),
+    ("record_no_poles.json", "realized_poles_mhz .* not a list"),
+    ("record_short.json", "2 realized poles against 3 asked"),
+    ("record_bad_sense.json", "sense 'both'"),
+])
+def test_a_bad_record_fails(tmp_path, name, message):
     with pytest.raises(sweep.SweepError, match=message):
-        sweep.record("irpf", tmp_path)
+        sweep.record("irpf", cells_folder(tmp_path, name))
+
+
+def test_a_record_of_its_own_description_passes(tmp_path):
+    build = cells_folder(tmp_path, "record.json")
+    made = sweep.record("irpf", build)
+    assert sweep.check_built_from(made, "irpf", DESIGN, build) == pytest.approx([55.3e6, 44.2e6, 33.2e6])
+
+
+@pytest.mark.parametrize("name, design, message", [
+    ("record.json", VARIANTS / "irpf_4stage_240.yaml", "the build is of another description"),
+    ("record_lead.json", DESIGN, "sense lead, but .* gives irpf lag"),
+    ("record.json", CASES / "garbled_description.yaml", "YAML parse error"),
+    ("record.json", CASES / "absent.yaml", "cannot read"),
+])
+def test_a_record_of_another_description_fails(tmp_path, name, design, message):
+    build = cells_folder(tmp_path, name)
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep.check_built_from(sweep.record("irpf", build), "irpf", design, build)
+
+
+@pytest.mark.parametrize("name", ["truncated_record.json", "record_lead.json"])
+def test_command_line_on_a_bad_record_fails(tmp_path, capsys, name):
+    build = cells_folder(tmp_path, name)
+    assert sweep.main(["irpf", "--build", str(build), "--runs", str(tmp_path)]) == 2
+    assert "sweep: FAIL (no result)" in capsys.readouterr().out
+
+
+def test_command_line_on_an_irpf_off_the_chain_if_fails(tmp_path, capsys):
+    build = cells_folder(tmp_path, "record_36mhz.json")
+    variant = VARIANTS / "irpf_4stage_240.yaml"
+    assert sweep.main(["irpf", "--build", str(build), "--description", str(variant), "--runs", str(tmp_path)]) == 2
+    assert "give --if-mhz" in capsys.readouterr().out
 
 
 def test_a_negative_source_resistance_fails(tmp_path):
     with pytest.raises(sweep.SweepError, match="source resistance"):
-        sweep.run("irpf", tmp_path / "irpf.spice", "lag", tmp_path, False, source_ohm=-1.0)
+        sweep.run("irpf", tmp_path / "irpf.spice", "lag", tmp_path, False, IRPF_SWEEP, source_ohm=-1.0)
 
 
 # SIMULATION
@@ -220,7 +381,7 @@ def built(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def tables(built, tmp_path_factory):
+def tables(design, built, tmp_path_factory):
     """Sweep of (view, cell) with its realized poles, one run each."""
     runs = tmp_path_factory.mktemp("runs")
     done = {}
@@ -230,14 +391,16 @@ def tables(built, tmp_path_factory):
             if view == "extracted":
                 netlist = extracted_netlist(cell)
                 try:
-                    poles, sense = sweep.record(cell)
+                    made = sweep.record(cell)
                 except sweep.SweepError as error:
                     pytest.fail(str(error))
             else:
                 netlist = sweep.netlist_path(cell, view, built)
-                poles, sense = sweep.record(cell, built)
-            table = sweep.run(cell, netlist, sense, runs, view == "extracted")
-            done[(view, cell)] = (table, poles)
+                made = sweep.record(cell, built)
+            asked = [pole * 1e6 for pole in getattr(design, cell).poles_mhz]
+            grid = sweep.grid(made.poles, sweep.rejection_hz(cell, asked))
+            table = sweep.run(cell, netlist, made.sense, runs, view == "extracted", grid)
+            done[(view, cell)] = (table, made.poles)
         return done[(view, cell)]
     return result
 
@@ -297,7 +460,7 @@ def test_schematic_null_lies_on_its_realized_pole(tables, found, cell, stage):
 
 def test_sources_of_zero_ohm_match_the_hand_analysis(design, built, tmp_path):
     netlist = sweep.netlist_path("irpf", "schematic", built)
-    table = sweep.run("irpf", netlist, "lag", tmp_path, False, source_ohm=0.0, sweep=(43.9e6, 44.1e6, 3))
+    table = sweep.run("irpf", netlist, "lag", tmp_path, False, (43.9e6, 44.1e6, 3), source_ohm=0.0)
     simulated = sweep.rejection_at(table.freq, table.rejection_db, 44e6)
     hand = polyphase.rejection(compiler.circuit(design.irpf), 44e6, polyphase.Drive(0.0, sweep.LOAD_FARAD))
     assert abs(simulated - hand) <= HAND_REJECTION_DB, f"simulated {simulated:.2f} dB, hand {hand:.2f} dB"

@@ -209,6 +209,8 @@ def drawn(build, name):
 def at_budget(cell, budget_um2):
     """A polyphase cell redrawn to its budget: the same array, a shallower strip, pins at the same fraction of the side."""
     side = math.isqrt(int(budget_um2 * 1e6)) // 10 * 10
+    if cell.width <= side and cell.height <= side:
+        return cell
     if side < cell.facts["cap_extent"]:
         raise FloorplanError(f"{cell.name}: {budget_um2} µm² is smaller than its capacitor array")
     scale = side / cell.width
@@ -1235,11 +1237,16 @@ def render(study):
         "-------",
         "",
         f"As drawn, the box is {_box_size(drawn_plan.box)} µm, {_area(drawn_plan.um2)} µm², which is "
-        f"{_area(drawn_plan.um2 - TARGET_UM2)} µm² over the plan's {_area(TARGET_UM2)} µm² and "
-        f"{_area(drawn_plan.um2 - ROW_UM2)} µm² over the row. The lever is the compact redraw of the polyphase cells. "
-        f"``irpf`` at {_area(study.budget_cells['irpf'].um2)} µm² and ``qgen`` at "
-        f"{_area(study.budget_cells['qgen'].um2)} µm² take {_area(irpf_cut)} and {_area(qgen_cut)} µm² off the "
-        f"parts, and the box becomes {_box_size(budget_plan.box)} µm, {_area(budget_plan.um2)} µm².",
+        f"{_against(drawn_plan.um2, TARGET_UM2)} the plan's {_area(TARGET_UM2)} µm² and "
+        f"{_against(drawn_plan.um2, ROW_UM2)} the row. "
+        + (f"Both polyphase cells are drawn inside their budgets (``irpf`` {_area(study.cells['irpf'].um2)} against "
+           f"{_area(budgets_of(study)['irpf'])} µm², ``qgen`` {_area(study.cells['qgen'].um2)} against "
+           f"{_area(budgets_of(study)['qgen'])} µm²), so they keep their drawn outlines at budget."
+           if irpf_cut <= 0 and qgen_cut <= 0 else
+           f"The lever is the compact redraw of the polyphase cells. "
+           f"``irpf`` at {_area(study.budget_cells['irpf'].um2)} µm² and ``qgen`` at "
+           f"{_area(study.budget_cells['qgen'].um2)} µm² take {_area(irpf_cut)} and {_area(qgen_cut)} µm² off the "
+           f"parts, and the box becomes {_box_size(budget_plan.box)} µm, {_area(budget_plan.um2)} µm²."),
         "",
     ]
     if lever is None:
@@ -1266,6 +1273,15 @@ def render(study):
             "",
         ]
     return "\n".join(lines).rstrip() + "\n"
+
+
+def _against(um2, limit):
+    """How far an area lies over or inside a limit, in words."""
+    return f"{_area(um2 - limit)} µm² over" if um2 > limit else f"{_area(limit - um2)} µm² inside"
+
+
+def budgets_of(study):
+    return {name: next(item.um2 for item in PLAN if item.part == name) for name in ("irpf", "qgen")}
 
 
 # PICTURE

@@ -71,7 +71,7 @@ def at_level(design, level, corners, extracted=None):
     scaled = description.Description(path=design.path, sections=sections)
 
     table = extracted["irpf"]
-    caps = table.scaled(drawn_size(section)[0] / table.array_um) if table.fits(compiler.circuit(section)) else None
+    caps = table.scaled(compiler.array_extent_nm(section) / 1000 / table.array_um) if table.fits(compiler.circuit(section)) else None
     device = coupling.mixer_bias.device
     ohm = bias.sized_ohm(bias.mixer_node_farad(scaled, caps), device, corners)
     sections["coupling"] = dataclasses.replace(coupling, buffer_pf=cac_pf, mixer_bias=Resistor(device, float(ohm)))
@@ -144,8 +144,7 @@ def wiring(design, extracted=None):
         if not table.fits(compiler.circuit(section)):
             used[name] = None
             continue
-        array_um, _ = drawn_size(section)
-        found[name] = table.scaled(array_um / table.array_um)
+        found[name] = table.scaled(compiler.array_extent_nm(section) / 1000 / table.array_um)
         used[name] = found[name].scale
     return found, used
 

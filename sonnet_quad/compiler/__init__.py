@@ -4,7 +4,7 @@ from . import polyphase
 KINDS = (polyphase,)
 
 # what every kind module defines
-NAMES = ("SECTIONS", "OPTIONAL", "FIELDS", "DEVICES", "ARRAYS", "section", "circuit", "draw", "record")
+NAMES = ("SECTIONS", "OPTIONAL", "FIELDS", "DEVICES", "ARRAYS", "section", "check_drawable", "circuit", "draw", "record")
 
 
 def cell_sections(kinds=None):

@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass
 
@@ -9,10 +10,11 @@ from ..circuit import Circuit, Device
 from ..primitives import capacitor_array, resistor_array
 from ..schema import DescriptionError, Field
 
-RES_WIDTH_UM = 3.0          # every arm and dummy
+RES_WIDTH_UM = 3.0          # every arm and dummy unless the section names another
 PHASES = 4
 POLE_TOLERANCE = 0.02
 WHOLE_TOLERANCE = 1e-9
+MIN_WIDTH_UM = 1.0          # narrowest arm the band's lanes and pads are drawn for
 MOST_UNITS = 4096           # 64 by 64 per quadrant
 SENSES = ("lead", "lag")
 
@@ -24,14 +26,23 @@ PATCH_MARGIN = 1500         # patch beyond a crossing route
 TOP_PAD = 6000              # TopMetal2 pad for 3x3 TopVia2, smaller on a smaller plate
 TAP_INSET = 1000            # bottom plate tap inside the MIM edge
 LANDING_EXTRA = 2000        # room for two TopVia2 columns
-TRACK_TOP = 7000            # leaves room for the lanes
+TRACK_TOP = 7000            # least corridor under the array, which holds the lanes
+MOST_CORRIDOR = 30000       # deepest corridor tried for the lanes
 LANE_WIDTHS = (4000, 3500, 3000, 2500, 2000)   # TopMetal2 lanes, widest first
-LANE_SPACES = (8000, 6000, 4000, 3000)          # between lanes, widest first
+LANE_SPACES = (8000, 6000, 4000, 3500)          # between lanes, widest first; a landing reaches 1 um past its lane
 LANE_SPACE = LANE_SPACES[-1]  # a landing and the vss patch beside it need 2.8 um
 TAP_WIDTH = 3000            # Metal4 bottom plate taps
 FAN_WIDTH = 3000            # Metal2 fans to the tracks
 FAN_PITCH = 6000
-LINK_PITCH = 4000           # links between arm halves
+LINK_WIDTH = 1500           # links between arm halves
+LINK_PITCH = 2300
+ROUTE_WIDTH = 1500          # corridor routes from the rises to array a
+ROUTE_PITCH = 4000          # widest, which keeps the same-phase coupling between routes low
+ROUTE_SPACE = 800
+RISE_WIDTH = 1500           # Metal2 rises from the tracks
+RISE_PITCH = 2300
+JOG_WIDTH = 2000            # Metal3 jogs from the tracks into array b
+JOG_PITCH = 2800
 EDGE = 600                  # outline margin
 CLEARANCE = 1000            # between band routes and arrays
 SWITCH_PAD = 1500           # half height of layer-change pads
@@ -57,6 +68,7 @@ FIELDS = {
     "unit_r_ohm": Field("number"),
     "unit_c_ff": Field("number"),
     "sense": Field("choice", choices=SENSES),
+    "rppd_w_um": Field("number", default=RES_WIDTH_UM),
 }
 
 # netlist parameters in order, with the unit suffix each value takes
@@ -68,6 +80,14 @@ DEVICES = {
 ARRAYS = {resistor_array.PREFIX: "rppd", capacitor_array.PREFIX: "cmim"}
 
 
+class DrawError(ValueError):
+    """A checked section that the strip cannot hold, with the description key that would make room."""
+
+    def __init__(self, key, message):
+        super().__init__(message)
+        self.key = key
+
+
 @dataclass(frozen=True)
 class Polyphase:
     name: str
@@ -77,6 +97,7 @@ class Polyphase:
     unit_r_ohm: float
     unit_c_ff: float
     sense: str
+    rppd_w_um: float
     r_units: tuple[int, ...]
     c_units: tuple[int, ...]
 
@@ -97,32 +118,40 @@ def ports():
 @dataclass
 class Units:
     res_w: float
-    res_l: float                # dummy rppd, one unit
+    res_l: float                # one unit resistor
     cap_side: float
     r_ohm: float
     c_ff: float
 
 
 def units(section):
-    res_l = kit.rppd_length(section.unit_r_ohm, RES_WIDTH_UM)
+    width = section.rppd_w_um
+    res_l = kit.rppd_length(section.unit_r_ohm, width)
     side = kit.cmim_side(section.unit_c_ff)
-    return Units(RES_WIDTH_UM, res_l, side,
-                 kit.rppd_resistance(RES_WIDTH_UM, res_l), kit.cmim_capacitance(side, side))
+    return Units(width, res_l, side, kit.rppd_resistance(width, res_l), kit.cmim_capacitance(side, side))
 
 
 def half_lengths(section):
     """Body length in um of the one rppd that makes each half-arm, stage by stage."""
-    return [kit.rppd_length(count * section.unit_r_ohm / 2, RES_WIDTH_UM) for count in section.r_units]
+    return [kit.rppd_length(count * section.unit_r_ohm / 2, section.rppd_w_um) for count in section.r_units]
+
+
+def dummy_length():
+    """Body of the row-end dummies, the kit's shortest rppd, which keeps the vertical band shallow."""
+    return kit.rule_um("rppd_minL")
 
 
 # SECTION
 def section(name, values, path):
     """The checked section, whose whole even resistor counts and cap counts realize each pole and fit a floorplan."""
     where = f"{path}: {name}"
+    values = {**{key: field.default for key, field in FIELDS.items() if field.default is not None}, **values}
 
     # unit resistor and capacitor
     unit_r = values["unit_r_ohm"]
-    _check_unit_resistor(unit_r, f"{where}.unit_r_ohm")
+    width = values["rppd_w_um"]
+    _check_width(width, f"{where}.rppd_w_um")
+    _check_unit_resistor(unit_r, width, f"{where}.unit_r_ohm")
     _check_unit_capacitor(values["unit_c_ff"], f"{where}.unit_c_ff")
 
     # stage counts
@@ -140,7 +169,7 @@ def section(name, values, path):
                 f"unit{'s' if count > 1 else ''} of {unit_r:g} ohm, an odd count, and every arm is split into two halves")
         half = count * unit_r / 2
         longest = kit.rule_um("rppd_maxL")
-        if kit.rppd_length(half, RES_WIDTH_UM) > longest:
+        if kit.rppd_length(half, width) > longest:
             raise DescriptionError(
                 f"{where}.impedance_ohm[{stage}]: {impedance:g} ohm needs half-arms of {half:g} ohm, "
                 f"longer than the kit's {longest:g} um rppd")
@@ -173,17 +202,41 @@ def section(name, values, path):
     return checked
 
 
-def _check_unit_resistor(unit_r, where):
-    """One unit sets the dummies' length, so it must give an rppd of at least the kit's shortest body."""
+def check_drawable(checked, path):
+    """Refuses, naming the key, a checked section whose strip cannot be drawn."""
+    try:
+        _drawable(checked)
+    except DrawError as error:
+        raise DescriptionError(f"{path}: {checked.name}.{error.key}: cannot be drawn: {error}") from None
+
+
+@functools.lru_cache(maxsize=64)
+def _drawable(checked):
+    draw(circuit(checked), lay.new_layout())
+
+
+def _check_width(width, where):
+    """The arms' rppd width, between the kit's narrowest and the width the band was laid out for."""
+    narrowest = max(kit.rule_um("rppd_minW"), MIN_WIDTH_UM)
+    if not narrowest <= width <= RES_WIDTH_UM:
+        raise DescriptionError(
+            f"{where}: {width:g} um is outside the {narrowest:g} to {RES_WIDTH_UM:g} um the resistor band is drawn for")
+    grid = kit.grid_nm()
+    if round(width * 1000) % (2 * grid):
+        raise DescriptionError(f"{where}: {width:g} um is not a whole number of {2 * grid} nm steps")
+
+
+def _check_unit_resistor(unit_r, width, where):
+    """One unit must give an rppd of at least the kit's shortest body."""
     shortest = kit.rule_um("rppd_minL")
     try:
-        length = kit.rppd_length(unit_r, RES_WIDTH_UM)
+        length = kit.rppd_length(unit_r, width)
     except kit.KitError:
         length = 0.0
     if length < shortest:
-        ends = kit.rppd_resistance(RES_WIDTH_UM, 0.0)
+        ends = kit.rppd_resistance(width, 0.0)
         raise DescriptionError(
-            f"{where}: {unit_r:g} ohm leaves a {RES_WIDTH_UM:g} um rppd a body of {length:g} um, "
+            f"{where}: {unit_r:g} ohm leaves a {width:g} um rppd a body of {length:g} um, "
             f"shorter than the kit's {shortest:g} um (its two ends alone are {ends:.1f} ohm)")
 
 
@@ -343,7 +396,7 @@ def floorplan(c_units):
     used = set()
     for stage in range(1, stages + 1):
         own = [s for s, g in assignment.items() if g == stage]
-        columns = sorted({i for i, _ in own}, key=lambda i: (-sum(1 for s in own if s[0] == i), -i))
+        columns = sorted({i for i, _ in own}, key=lambda i: (-sum(1 for s in own if s[0] == i), i))
         column = next((i for i in columns if i not in used), None)
         if column is None:
             counts = ", ".join(str(count) for count in c_units)
@@ -389,7 +442,7 @@ def circuit(section):
         cell.add(Device(f"CD{i + 1}", "cap_cmim", ("vss", "vss"), dict(cap), dummy=True))
 
     # Resistor dummies are drawn on GatPoly and are not devices, so only their length is kept.
-    cell.notes["dummy_rppd_l_um"] = unit.res_l
+    cell.notes["dummy_rppd_l_um"] = dummy_length()
     return cell
 
 
@@ -446,6 +499,17 @@ def _check_phases(cell_circuit, c_units):
 
 
 # LAYOUT
+def array_extent_nm(section):
+    """Width of the capacitor array alone, which the strip cannot change."""
+    plan = floorplan(section.c_units)
+    groups = {(i, j): capacitor_array.DUMMY for i in range(plan.size) for j in range(plan.size)}
+    for quadrant in range(PHASES):
+        for site, stage in plan.assignment.items():
+            groups[rotate(site, plan.size, quadrant)] = (quadrant, stage)
+    layout = lay.new_layout()
+    return capacitor_array.draw(layout, f"{capacitor_array.PREFIX}{section.name}", units(section).cap_side, groups).extent
+
+
 def draw(cell_circuit, layout=None):
     """The cell's layout, drawn from its circuit alone."""
     layout = layout or lay.new_layout()
@@ -483,123 +547,36 @@ def draw(cell_circuit, layout=None):
 
     # TRACKS AND LANES
     edge = caps.extent // 2
-    track_y = [-edge - TRACK_TOP - TRACK_WIDTH // 2 - n * TRACK_PITCH for n in range(stages + 1)]
     ring_x = caps.centre(1, 0)[0] + caps.pitch // 2
-    lane_width, lane_y = _lanes(caps, taps, lanes, edge, ring_x)
+    corridor, lane_width, lane_y = _lanes(caps, taps, lanes, edge, ring_x)
+    track_y = [-edge - corridor - TRACK_WIDTH // 2 - n * TRACK_PITCH for n in range(stages + 1)]
 
     # SHIELDED TRACKS
-    # Every track runs between vss shields. Fans cross the tracks of other nodes on Metal1 over
-    # a Metal2 vss patch, taps cross them on Metal5 under a Metal4 vss patch, and both change
-    # layer only at the track of their own node, because even 1 fF from an input to an output
-    # fills the nulls.
+    # Every track runs between vss shields. Taps and landings cross the tracks of other nodes on
+    # Metal5 under a Metal4 vss patch and change layer only at the track of their own node,
+    # because even 1 fF from an input to an output fills the nulls.
     gap = (TRACK_PITCH - TRACK_WIDTH - SHIELD_WIDTH) // 2
     shield_y = [track_y[0] + TRACK_WIDTH // 2 + gap + SHIELD_WIDTH // 2]
     shield_y += [track_y[n] - TRACK_WIDTH // 2 - gap - SHIELD_WIDTH // 2 for n in range(stages + 1)]
     cage_top = shield_y[0] + SHIELD_WIDTH // 2
     cage_bottom = shield_y[-1] - SHIELD_WIDTH // 2
-
-    # RESISTOR BAND
-    # Array a is turned a quarter clockwise, so its current runs down from the entries on top.
-    # Array b sits to its right with its rows rising with the stage. Each link runs down from a,
-    # right under it and up the gap into b, the first stage outermost, so that no links cross.
-    a_out = array_a.outline
-    b_out = array_b.outline
-    half_lane = resistor_array.LANE // 2
-    a_top = cage_bottom - BAND_DROP
-    a_y = a_top + a_out[0]
-    a_bottom = a_y - a_out[2]
-    xs_a = list(array_a.lanes)
-    depth = [a_bottom - CLEARANCE - half_lane - (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
-    b_y = a_top - b_out[3]
-    b_bottom = b_y + b_out[1]
-    if b_y + array_b.lanes[0] - half_lane < depth[0] + half_lane + CLEARANCE:
-        raise ValueError("array b reaches below the links")
-    half_cell = -min(depth[0] - half_lane - CLEARANCE, b_bottom) + EDGE
-    left = -half_cell
-    a_width = a_out[3] - a_out[1]
-    gap = CLEARANCE + stages * LINK_PITCH
-    b_width = b_out[2] - b_out[0]
-    # fan offsets along the band
-    entries = [xs_a[r] - a_out[1] for r in range(stages)]
-    exits = [a_width + gap + b_width + CLEARANCE + FAN_WIDTH // 2 + (stages - r) * FAN_PITCH
-             for r in range(1, stages + 1)]
-    offsets = entries + exits
-    band = exits[0] + FAN_WIDTH // 2
-
-    # The band sits under the taps and landings it serves to keep the tracks short, and no fan
-    # may pass under a tap or landing of another node.
-    taps_x = [caps.centre(*site)[0] for site in taps.values()]
-    served = taps_x + list(lane_y.values())
-    keep_out = [(x, FAN_WIDTH) for x in taps_x] + [(y, lane_width + LANDING_EXTRA) for y in lane_y.values()]
-    wanted = (min(served) + max(served)) // 2 - band // 2
-    lowest, highest = left + EDGE, edge - band
-
-    def clear(start):
-        return all(abs(start + offset - x) >= (FAN_WIDTH + wide) // 2 + PATCH_MARGIN + CLEARANCE
-                   for offset in offsets for x, wide in keep_out)
-
-    candidates = sorted(range(lowest, highest + 1, PLACE_STEP), key=lambda start: abs(start - wanted))
-    start = next((c for c in candidates if clear(c)), None)
-    if start is None:
-        raise ValueError("no place for the resistor band clear of the taps and landings")
-    start = start // kit.grid_nm() * kit.grid_nm()
-    a_x = start - a_out[1]
-    a_right = a_x + a_out[3]
-    rises = [a_right + CLEARANCE + half_lane + (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
-    b_x = a_right + gap - b_out[0]
-    b_right = b_x + b_out[2]
-    fans = [start + offset for offset in exits]
-    switch_low = cage_bottom - FAN_SWITCH          # fans drop to Metal1
     switch_high = cage_top + TAP_SWITCH            # taps rise to Metal5
 
-    def track_box(x, n, width):
-        return (x - width // 2, track_y[n] - TRACK_WIDTH // 2, x + width // 2, track_y[n] + TRACK_WIDTH // 2)
+    taps_x = [caps.centre(*site)[0] for site in taps.values()]
+    cage_end = max(x for x in taps_x) + FAN_WIDTH // 2 + PATCH_MARGIN + CLEARANCE
+    cage_end = max(cage_end, max(lane_y.values()) + (lane_width + LANDING_EXTRA) // 2 + PATCH_MARGIN + CLEARANCE)
+    band = _band(array_a, array_b, stages, edge, corridor, caps.side, track_y, cage_end, cage_bottom)
+    half_cell = -min(cage_bottom, band.lowest) + EDGE
+    left = -half_cell
+
+    def track_box(x, n, wide):
+        return (x - wide // 2, track_y[n] - TRACK_WIDTH // 2, x + wide // 2, track_y[n] + TRACK_WIDTH // 2)
 
     for quadrant in range(PHASES):
         phase = phase_of(quadrant, sense)
         canvas = frame.moved(db.Trans(quadrant, False, 0, 0))
         reach = {n: [] for n in range(stages + 1)}
         crossings = []                       # (patch metal, x, width, track)
-        canvas.place(array_a.cell, a_x, a_y, rotation=270)
-        canvas.place(array_b.cell, b_x, b_y)
-
-        def fan(x, y_from, n):
-            """Metal2 and Metal3 up to the tracks, Metal1 under the tracks it passes, then up onto track n."""
-            half = FAN_WIDTH // 2
-            lay.strap(canvas, (x - half, y_from, x + half, switch_low - SWITCH_PAD),
-                      (x - half, y_from + 2 * JOINT, x + half, switch_low - SWITCH_PAD))
-            pad = (x - half, switch_low - SWITCH_PAD, x + half, switch_low + SWITCH_PAD)
-            canvas.box("Metal2", *pad)
-            canvas.box("Metal1", *pad)
-            lay.via_fill(canvas, "Via1", pad)
-            canvas.box("Metal1", x - half, switch_low - SWITCH_PAD, x + half, track_y[n] + TRACK_WIDTH // 2)
-            land = track_box(x, n, FAN_WIDTH)
-            canvas.box("Metal2", *land)
-            lay.via_fill(canvas, "Via1", land)
-            lay.via_fill(canvas, "Via2", land)
-            crossings.extend(("Metal2", x, FAN_WIDTH, m) for m in range(n + 1, stages + 1))
-            reach[n].append(x)
-
-        for r in range(1, stages + 1):
-            x = a_x + xs_a[r - 1]
-            half = resistor_array.LANE // 2
-
-            # entry to the previous track
-            fan(x, a_top - 10, r - 1)
-
-            # link from a to b
-            y = b_y + array_b.lanes[r - 1]
-            low, rise = depth[r - 1], rises[r - 1]
-            lay.strap(canvas, (x - half, low - half, x + half, a_bottom), (x - half, low + half + JOINT, x + half, a_bottom))
-            lay.strap(canvas, (x - half, low - half, rise + half, low + half))
-            lay.strap(canvas, (rise - half, low - half, rise + half, y + half),
-                      (rise - half, low + half + JOINT, rise + half, y - half - JOINT))
-            lay.strap(canvas, (rise - half, y - half, b_x + b_out[0] + 10, y + half))
-
-            # exit to the next track
-            lay.strap(canvas, (b_right - 10, y - half, fans[r - 1] + FAN_WIDTH // 2, y + half),
-                      (b_right + 2 * JOINT, y - half, fans[r - 1] - FAN_WIDTH // 2 - JOINT, y + half))
-            fan(fans[r - 1], y - half, r)
 
         for stage, (i, j) in taps.items():
             x, y = caps.centre(i, j)
@@ -624,7 +601,7 @@ def draw(cell_circuit, layout=None):
 
             # top plate onto its lane
             ly = lane_y[stage]
-            land = edge + TRACK_TOP + TRACK_WIDTH // 2 + (stage) * TRACK_PITCH
+            land = edge + corridor + TRACK_WIDTH // 2 + (stage) * TRACK_PITCH
             pad_side = min(TOP_PAD, caps.side)
             top_pad = (x - pad_side // 2, y - pad_side // 2, x + pad_side // 2, y + pad_side // 2)
             lay.via_fill(canvas, "TopVia2", top_pad)
@@ -642,13 +619,11 @@ def draw(cell_circuit, layout=None):
             reach[stage].append(lane_y[stage])
 
         # tracks, shields, patches and pins
-        spans = [(left if n in (0, stages) else min(reach[n]) - TRACK_OVERHANG, max(reach[n]) + TRACK_OVERHANG)
-                 for n in range(stages + 1)]
-        for n, (x1, x2) in enumerate(spans):
-            canvas.box("Metal3", x1, track_y[n] - TRACK_WIDTH // 2, x2, track_y[n] + TRACK_WIDTH // 2)
-        right = max(x2 for _, x2 in spans) + CLEARANCE
+        for n in range(stages + 1):
+            start = left if n in (0, stages) else min(reach[n]) - TRACK_OVERHANG
+            canvas.box("Metal3", start, track_y[n] - TRACK_WIDTH // 2, band.track_end[n], track_y[n] + TRACK_WIDTH // 2)
         for y in shield_y:
-            canvas.box("Metal3", left, y - SHIELD_WIDTH // 2, right, y + SHIELD_WIDTH // 2)
+            canvas.box("Metal3", left, y - SHIELD_WIDTH // 2, cage_end, y + SHIELD_WIDTH // 2)
             lay.via_fill(canvas, "Via3", (ring_x - VSS_WIDTH // 2, y - SHIELD_WIDTH // 2, ring_x + VSS_WIDTH // 2, y + SHIELD_WIDTH // 2))
         for metal, x, wide, m in crossings:
             x1, x2 = x - wide // 2 - PATCH_MARGIN, x + wide // 2 + PATCH_MARGIN
@@ -662,23 +637,146 @@ def draw(cell_circuit, layout=None):
             box = (left, y - TRACK_WIDTH // 2, left + PIN_LENGTH, y + TRACK_WIDTH // 2)
             ports.append(canvas.pin("Metal3", pin, box, width=TRACK_WIDTH))
 
+        # resistor band
+        _draw_band(canvas, band, array_a, array_b, stages, track_y)
+
         # vss from ring to frames
         ring_y = caps.centre(1, 0)[1]
-        tie_x, tie_y = a_x + a_out[1] + TIE_INSET, a_top - TIE_INSET
-        below = a_top - TIE_INSET - VSS_WIDTH // 2
+        tie_x, tie_y = band.tie
         lay.via_array(canvas, "Via4", ring_x, ring_y, 2, 2)
-        canvas.wire("Metal4", ring_x, ring_y, ring_x, below, VSS_WIDTH)
-        canvas.wire("Metal4", ring_x, below, tie_x, below, VSS_WIDTH)
-        canvas.wire("Metal4", tie_x, below, tie_x, tie_y, VSS_WIDTH)
+        canvas.wire("Metal4", ring_x, ring_y, ring_x, band.vss_y, VSS_WIDTH)
+        canvas.wire("Metal4", ring_x, band.vss_y, tie_x, band.vss_y, VSS_WIDTH)
+        canvas.wire("Metal4", tie_x, band.vss_y, tie_x, tie_y, VSS_WIDTH)
         pad = lay.stack(canvas, tie_x, tie_y, "Metal1", "Metal4")
-        bar = resistor_array.FRAME
-        canvas.box("Metal1", a_right - bar, a_top - bar, b_x + b_out[0] + bar, a_top)
         ports.append(canvas.pin("Metal1", "vss", (tie_x - pad // 2, tie_y - pad // 2, tie_x + pad // 2, tie_y + pad // 2)))
 
     layout.cleanup()
     facts = {"half_size_nm": half_cell, "cap_extent_nm": caps.extent, "cap_pitch_nm": caps.pitch,
-             "quadrant_side": side, "array_size": size}
+             "quadrant_side": side, "array_size": size, "strip_depth_nm": half_cell - edge, "corridor_nm": corridor}
     return lay.Drawn(top, ports, facts)
+
+
+# RESISTOR BAND
+@dataclass
+class Band:
+    """Places of the resistor band beside the tracks, in the lead frame of quadrant 0."""
+    b_at: tuple                     # array b turned a half, its row 1 on top
+    a_at: tuple                     # array a turned and mirrored, current along y, row 1 on the right
+    b_lanes: list                   # array b's lane heights, row by row
+    a_lanes: list                   # array a's lane abscissas, row by row
+    b_box: tuple
+    a_box: tuple
+    top: int                        # band top, under the corridor routes
+    rises: list                     # x of the rise from track n to its corridor route, n < stages
+    routes: list                    # y of the corridor route of node n, n < stages
+    jogs: dict                      # x of the jog from track n into array b, n >= 1
+    links: list                     # (depth, x of the rise) of each stage's link under array a
+    track_end: list                 # right end of each track
+    lowest: int
+    vss_y: int                      # vss line under the tracks
+    tie: tuple                      # vss tie in array b's frame
+
+
+def _band(array_a, array_b, stages, edge, corridor, ring_unit, track_y, cage_end, cage_bottom):
+    """Where the band goes: rises, jogs, array b, the links' gap, array a, all right of the cage.
+
+    Track 0 rises to the highest corridor route and each later node to a lower one, so the
+    routes reach array a's entries, row 1 rightmost, without crossing. Tracks 1 to S jog into
+    array b's exits, the deeper ones further left. Each rise crosses the tracks of the earlier
+    nodes on Metal2, and each link into array b crosses the rises of the earlier links on
+    Metal2, so the only couplings are between inner nodes of one phase."""
+    a_out, b_out = array_a.outline, array_b.outline
+
+    # corridor routes, node 0 highest
+    # They may reach halfway up the dummy ring, which keeps them clear of the live units.
+    grid = 2 * kit.grid_nm()
+    lowest_route = -edge - corridor + ROUTE_WIDTH // 2
+    pitch = min(ROUTE_PITCH, (corridor + ring_unit // 2 - ROUTE_WIDTH) // max(1, stages - 1) // grid * grid)
+    if pitch < ROUTE_WIDTH + ROUTE_SPACE:
+        raise DrawError("stages", f"no room for {stages} corridor routes under the dummy ring")
+    routes = [lowest_route + (stages - 1 - n) * pitch for n in range(stages)]
+    top = lowest_route - ROUTE_WIDTH // 2 - CLEARANCE
+
+    # rises, then jogs
+    rises = [cage_end + CLEARANCE + RISE_WIDTH // 2 + n * RISE_PITCH for n in range(stages)]
+    first_jog = rises[-1] + RISE_WIDTH // 2 + CLEARANCE + JOG_WIDTH // 2
+    jogs = {n: first_jog + (stages - n) * JOG_PITCH for n in range(1, stages + 1)}
+    b_left = jogs[1] + JOG_WIDTH // 2 + CLEARANCE
+
+    # Array b turned a half: its exits face the jogs and its row 1 lies highest.
+    b_top = min(top, track_y[1] + array_b.lanes[0])
+    b_x, b_y = b_left + b_out[2], b_top + b_out[1]
+    b_lanes = [b_y - y for y in array_b.lanes]
+    b_box = (b_left, b_y - b_out[3], b_x - b_out[0], b_top)
+
+    # links' gap, then array a
+    links_x = [b_box[2] + CLEARANCE + LINK_WIDTH // 2 + (r - 1) * LINK_PITCH for r in range(1, stages + 1)]
+    a_left = links_x[-1] + LINK_WIDTH // 2 + CLEARANCE
+    a_x, a_y = a_left + a_out[3], top + a_out[0]
+    a_lanes = [a_x - y for y in array_a.lanes]
+    a_box = (a_left, a_y - a_out[2], a_x - a_out[1], top)
+    if a_box[2] > edge - CLEARANCE:
+        raise DrawError("rppd_w_um", f"the resistor band beside the tracks ends {(a_box[2] - edge + CLEARANCE) / 1000:g} um "
+                        f"past the strip of a {2 * edge / 1000:g} um array; narrower arms or a wider array make room")
+    # The links pass under array a and under the lowest entry of array b, which lies deeper when
+    # narrow rows make array a the shorter.
+    under = min(a_box[1], min(b_lanes) - resistor_array.LANE // 2)
+    depths = [under - CLEARANCE - LINK_WIDTH // 2 - (stages - r) * LINK_PITCH for r in range(1, stages + 1)]
+    links = list(zip(depths, links_x))
+
+    track_end = [rises[0] + RISE_WIDTH // 2] + [jogs[n] + JOG_WIDTH // 2 for n in range(1, stages + 1)]
+    vss_y = cage_bottom - VSS_WIDTH
+    tie = (b_left + TIE_INSET, b_box[1] + TIE_INSET)
+    lowest = min(b_box[1], depths[0] - LINK_WIDTH // 2, vss_y - VSS_WIDTH // 2)
+    return Band((b_x, b_y), (a_x, a_y), b_lanes, a_lanes, b_box, a_box, top, rises, routes, jogs, links,
+                track_end, lowest, vss_y, tie)
+
+
+def _draw_band(canvas, band, array_a, array_b, stages, track_y):
+    """Both arrays, their links, the jogs from the tracks and the corridor routes to array a."""
+    canvas.place(array_b.cell, *band.b_at, rotation=180)
+    canvas.place(array_a.cell, *band.a_at, rotation=270, mirror=True)
+    lane = resistor_array.LANE
+    b_left, b_bottom, b_right, b_top = band.b_box
+    a_left, a_bottom, a_right, a_top = band.a_box
+
+    # frames joined over the links' gap
+    bar = resistor_array.FRAME
+    if b_top < band.top:
+        canvas.box("Metal1", b_right - bar, b_top - bar, b_right, band.top)
+    canvas.box("Metal1", b_right - bar, band.top - bar, a_left + bar, band.top)
+
+    # tracks into array b's exits
+    for n, x in band.jogs.items():
+        y = band.b_lanes[n - 1]
+        canvas.box("Metal3", x - JOG_WIDTH // 2, y - JOG_WIDTH // 2, x + JOG_WIDTH // 2, track_y[n] + TRACK_WIDTH // 2)
+        canvas.box("Metal3", x - JOG_WIDTH // 2, y - JOG_WIDTH // 2, b_left + 10, y + JOG_WIDTH // 2)
+
+    # rises from the tracks to the corridor routes, which run to array a's entries
+    for n, (x, y) in enumerate(zip(band.rises, band.routes)):
+        via = (x - RISE_WIDTH // 2, track_y[n] - TRACK_WIDTH // 2, x + RISE_WIDTH // 2, track_y[n] + TRACK_WIDTH // 2)
+        canvas.box("Metal2", *via)
+        lay.via_fill(canvas, "Via2", via)
+        canvas.box("Metal2", x - RISE_WIDTH // 2, track_y[n], x + RISE_WIDTH // 2, y + ROUTE_WIDTH // 2)
+        entry = band.a_lanes[n]
+        lay.strap(canvas, (x - RISE_WIDTH // 2, y - ROUTE_WIDTH // 2, entry + lane // 2, y + ROUTE_WIDTH // 2),
+                  (x + RISE_WIDTH // 2 + JOINT, y - ROUTE_WIDTH // 2, entry - lane // 2 - JOINT, y + ROUTE_WIDTH // 2))
+        lay.strap(canvas, (entry - lane // 2, a_top - 10, entry + lane // 2, y + ROUTE_WIDTH // 2),
+                  (entry - lane // 2, a_top + JOINT, entry + lane // 2, y - ROUTE_WIDTH // 2 - JOINT))
+
+    # links from array a's exits down, across and up into array b's entries
+    for r, (depth, x) in enumerate(band.links, start=1):
+        exit_x = band.a_lanes[r - 1]
+        entry_y = band.b_lanes[r - 1]
+        half = LINK_WIDTH // 2
+        lay.strap(canvas, (exit_x - lane // 2, depth - half, exit_x + lane // 2, a_bottom + 10),
+                  (exit_x - lane // 2, depth + half + JOINT, exit_x + lane // 2, a_bottom))
+        lay.strap(canvas, (x - half, depth - half, exit_x, depth + half))
+        canvas.box("Metal3", x - half, depth - half, x + half, entry_y + half)
+        pad = (x - half, entry_y - half, x + half, entry_y + half)
+        canvas.box("Metal2", *pad)
+        lay.via_fill(canvas, "Via2", pad)
+        canvas.box("Metal2", b_right - 10, entry_y - half, x + half, entry_y + half)
 
 
 # RECORD
@@ -702,28 +800,29 @@ def record(section, cell_circuit, drawn):
 
 
 def _lanes(caps, taps, lanes, edge, ring_x):
-    """Width and height of the top plate lanes, which are also where they land on the next quadrant's track.
+    """Corridor depth, width and height of the top plate lanes, which are also where they land on the next quadrant's track.
 
     The lanes run below every tap, so that the next quadrant's lanes, which rise at the tap
     abscissas, never cross them, and over the dummy ring only, so that they couple to vss
     and to no live plate. A landing stack holds Metal4, so it keeps clear of the vss line
-    from the dummy ring.
+    from the dummy ring. The corridor under the array deepens until the lanes fit.
     """
     ceiling = min(caps.centre(*site)[0] for site in taps.values()) - FAN_WIDTH // 2 - PATCH_MARGIN - CLEARANCE
     ring_top = caps.centre(0, 0)[1] + caps.side // 2 + caps.overhang      # dummy ring's Metal5 edge
     order = sorted(lanes, key=lambda s: lanes[s])
-    # Neighbouring lanes carry consecutive nodes of one phase, so they are spread as far apart as fits.
-    for space in LANE_SPACES:
-        for width in LANE_WIDTHS:
-            heights = {}
-            y = -edge - TRACK_TOP + LANE_START + width // 2
-            for stage in order:
-                # each lane keeps off the vss line that leaves the ring at ring_x
-                while abs(y - ring_x) < VSS_WIDTH // 2 + width // 2 + resistor_array.FRAME:
-                    y += PLACE_STEP
-                heights[stage] = y
-                y += width + space
-            top = max(heights.values()) + width // 2
-            if top + width // 2 + LANE_SPACE // 2 <= ceiling and top <= ring_top:
-                return width, heights
-    raise ValueError("no room for the top plate lanes below the taps")
+    for corridor in range(TRACK_TOP, MOST_CORRIDOR + 1, PLACE_STEP):
+        # Neighbouring lanes carry consecutive nodes of one phase, so they are spread as far apart as fits.
+        for space in LANE_SPACES:
+            for width in LANE_WIDTHS:
+                heights = {}
+                y = -edge - corridor + LANE_START + width // 2
+                for stage in order:
+                    # each lane keeps off the vss line that leaves the ring at ring_x
+                    while abs(y - ring_x) < VSS_WIDTH // 2 + width // 2 + resistor_array.FRAME:
+                        y += PLACE_STEP
+                    heights[stage] = y
+                    y += width + space
+                top = max(heights.values()) + width // 2
+                if top + width // 2 + LANE_SPACE // 2 <= ceiling and top <= ring_top:
+                    return corridor, width, heights
+    raise DrawError("unit_c_ff", "no room for the top plate lanes below the taps")

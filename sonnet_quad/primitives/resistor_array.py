@@ -13,6 +13,7 @@ FRAME_GAP = 370          # tap to EXTBlock, 60 nm past EXTB.c
 LANE = 3000              # Metal2 head lanes
 LANE_GAP = 500           # unit outline to lane
 PAD = 1130               # head pad, three Via1 rows
+PAD_SPACE = 300          # between the two pads of a short unit
 
 # The rppd PCell marks its body with PolyRes and HeatRes and the whole unit with EXTBlock.
 # A dummy drops these, keeps every other shape and draws its body on GatPoly, so that
@@ -86,10 +87,10 @@ def _place(canvas, unit, width, x, y, live):
     return move(unit.second), move(unit.first)
 
 
-def _pad(canvas, head, side):
+def _pad(canvas, head, side, length=PAD):
     """Metal1 and Metal2 pad on a live head, reaching into the body, filled with Via1."""
     x1, y1, x2, y2 = head
-    box = (x1, y1, x1 + PAD, y2) if side == "left" else (x2 - PAD, y1, x2, y2)
+    box = (x1, y1, x1 + length, y2) if side == "left" else (x2 - length, y1, x2, y2)
     canvas.box("Metal1", *box)
     canvas.box("Metal2", *box)
     lay.via_fill(canvas, "Via1", box)
@@ -156,8 +157,11 @@ def draw(layout, name, w_um, lengths_um, dummy_um):
 
         # live heads to lanes
         lane_y = y + row_h + LANE_GAP + LANE // 2
-        entry = _pad(canvas, heads[1][0], "left")
-        exit_ = _pad(canvas, heads[1][1], "right")
+        # A short unit's pads stop short of each other, with fewer Via1 rows.
+        span = heads[1][1][2] - heads[1][0][0]
+        length = min(PAD, (span - PAD_SPACE) // 2 // 10 * 10)
+        entry = _pad(canvas, heads[1][0], "left", length)
+        exit_ = _pad(canvas, heads[1][1], "right", length)
         for pad, end in ((entry, left_frame[0]), (exit_, right_frame[1])):
             stub = (pad[0], pad[1], pad[2], lane_y + LANE // 2)
             lay.strap(canvas, stub, (pad[0], pad[1], pad[2], lane_y - LANE // 2 - 300))

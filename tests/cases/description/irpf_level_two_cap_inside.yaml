@@ -5,6 +5,7 @@ qgen:
   unit_r_ohm: 250
   unit_c_ff: 100
   sense: lead
+  rppd_w_um: 1.0
 
 irpf:
   stages: 3

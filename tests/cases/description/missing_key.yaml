@@ -4,6 +4,7 @@ qgen:
   impedance_ohm: [1000, 2000, 4000]
   unit_r_ohm: 250
   sense: lead
+  rppd_w_um: 1.0
 
 irpf:
   stages: 3

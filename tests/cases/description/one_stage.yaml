@@ -1,10 +1,11 @@
 qgen:
   stages: 1
-  poles_mhz: [3183.1]
-  impedance_ohm: [500]
+  poles_mhz: [530.5]
+  impedance_ohm: [1000]
   unit_r_ohm: 250
   unit_c_ff: 100
   sense: lead
+  rppd_w_um: 1.0
 
 irpf:
   stages: 3

@@ -1,11 +1,12 @@
-# The first qgen pole is set against the drawn 530.9347 MHz of 4 x 250 ohm and 3 x 100 fF (compiler.realized_poles).
+# The first qgen pole is set against the drawn 530.3949 MHz of 4 x 250 ohm in 1 um rppd and 3 x 100 fF (compiler.realized_poles).
 qgen:
   stages: 3
-  poles_mhz: [520.4731, 265.3, 132.6]
+  poles_mhz: [519.9441, 265.3, 132.6]
   impedance_ohm: [1000, 2000, 4000]
   unit_r_ohm: 250
   unit_c_ff: 100
   sense: lead
+  rppd_w_um: 1.0
 
 irpf:
   stages: 3

@@ -24,6 +24,10 @@ def section(name, values, path):
     return Stub(name, values["length_um"])
 
 
+def check_drawable(stub, path):
+    """A single resistor always fits its cell."""
+
+
 def circuit(stub):
     cell = Circuit(stub.name, ["a", "b"])
     cell.add(Device("R1", "rsil", ("a", "b", "vss"), {"w": WIDTH_UM, "l": stub.length_um}))

@@ -1,0 +1,1 @@
+../description/draw_lanes_four_stages.yaml

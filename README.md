@@ -46,6 +46,7 @@ qgen:
   unit_r_ohm: 250
   unit_c_ff: 100
   sense: lead
+  rppd_w_um: 1.0
 
 irpf:
   stages: 3
@@ -103,6 +104,25 @@ The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A 
 | coupling.mixer_bias | each mixer RF node to its bias (with Cac, the same 85 ns) |
 
 `python3 -m sonnet_quad.analysis.budget [designs/dqdc.yaml]` prints the gain, IIP3, current and headroom budgets of the chain at the CI corners and says which of them close.
+
+## Variants
+
+`tests/cases/variants/` holds descriptions that differ from the shipped one in one polyphase section, so that the compiler is tried away from the shipped values. `make variants` builds each into `build/variants/NAME/` (`make -k variants` goes on past one that cannot be drawn), and `make variants-signoff` runs signoff's drc and lvs on each one built:
+
+```
+signoff run signoff/dqdc.toml -D build=build/variants/NAME -D variant=-NAME --only drc,lvs
+```
+
+The run is named `dqdc-NAME` and reports into `build/signoff/dqdc-NAME/`, which leaves the block's own report in `build/signoff/dqdc/`. Both entries must be given, because a run given only the build reports into the block's folder. `tests/test_variants.py` makes the same build and run for every variant. It is marked `variants`, so `pytest -m "not variants"` leaves it out of a quick run.
+
+The sweep takes its grid from the cell's record. The grid is linear, with the coarsest step of 1, 2, 2.5 or 5 times a power of ten that leaves 80 points in the window of ±8% around every realized pole, and at most 4001 points. Its ends lie a whole number of 40 steps from the frequency at which the rejection is read, so that frequency is a grid point. For `irpf` that is the chain's 44 MHz IF, taken only when an asked pole lies within 2% of it, since the description has no IF of its own. Any other `irpf` needs `--if-mhz`. The record must come from the description given, which is checked against its asked poles and sense:
+
+```
+python3 -m sonnet_quad.sweep irpf --view schematic --build build/variants/irpf_4stage_240 \
+    --description tests/cases/variants/irpf_4stage_240.yaml --if-mhz 36
+```
+
+The extracted view of a variant needs `signoff extract signoff/dqdc.toml -D build=build/variants/NAME -D variant=-NAME --to build/variants/NAME/extracted CELL` first.
 
 ## Layout
 
