@@ -4,16 +4,18 @@ Down-converter design notes
 Polyphase cells
 ---------------
 
-``qgen`` and ``irpf`` are compiled by one cell kind from their sections of the description. The kind builds each cell's circuit, and the layout is drawn from that circuit alone: the half-arm lengths, the unit counts of every stage, the dummy count and the sense (which neighbour each group's top plate reaches) are read from its devices. Every arm of a stage is two rppd devices in series, one for each half, 3 µm wide and as long as the half-arm needs (5.52 µm for 500 Ω up to 22.9 µm for 2 kΩ), and a group of cmim units in parallel (8.11 µm square for the 99.96 fF units of ``qgen``, 8.89 µm for the 120 fF units of ``irpf``). The description's ``unit_r_ohm`` sets the arm value in whole units and the length of the dummies. The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
+``qgen`` and ``irpf`` are compiled by one cell kind from their sections of the description. The kind builds each cell's circuit, and the layout is drawn from that circuit alone: the half-arm lengths, the unit counts of every stage, the dummy count and the sense (which neighbour each group's top plate reaches) are read from its devices. Every arm of a stage is two rppd devices in series, one for each half, as wide as the section's ``rppd_w_um`` (3 µm in ``irpf``, 1 µm in ``qgen``) and as long as the half-arm needs (11.3 to 22.9 µm in ``irpf``, 1.68 to 7.51 µm in ``qgen``), and a group of cmim units in parallel (8.11 µm square for the 99.96 fF units of ``qgen``, 8.89 µm for the 120 fF units of ``irpf``). The description's ``unit_r_ohm`` sets the arm value in whole units. The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
 
 The floorplan has four-fold rotational symmetry about the cell centre, so a quarter turn maps phase k onto phase k + 1 together with all its wiring.
 
 - The capacitors of every phase and stage form one square cmim array in the middle. Phase k owns one quadrant, filled column by column with its stages in order. A ring of dummy units surrounds the array, and spare sites at the end of a quadrant are dummies too. Units of one group are joined by Metal5 and TopMetal1 bridges. Dummies tie both plates to ``vss`` through TopVia1 in the bridge gaps.
 - A live unit must not face a live unit of another quadrant and another stage, because that pair couples neighbouring phases across stages and moves the nulls. When the plain fill would do so (``qgen``), each quadrant grows by one column and one row of dummies along its outer edges.
-- Each side carries the resistors of one phase in a band. The first halves sit in array a, turned so that their current runs across the side, and the second halves in array b, with current along it, so every arm has the same mix of orientations. Each array row holds a dummy, the live device and a dummy end to end, with a dummy row below and above. Dummies keep the live drawing but carry their body on GatPoly, without PolyRes, HeatRes or EXTBlock, so neither KLayout nor Magic extracts them and the simulation carries none. They are tied to ``vss`` with a substrate tap under the frame on each side.
-- Array b sits beside array a. The link between the halves of an arm leaves a downwards, runs under it, rises in the gap and enters b, the first stage outermost, so no two links cross. Links and the band routes are Metal2 doubled on Metal3.
-- Four Metal3 tracks per band carry the stage nodes, each between ``vss`` shields. A route that passes another node's track does so on Metal1 over a Metal2 ``vss`` patch (resistor fans from below), on Metal5 under a Metal4 patch (bottom plate taps from above) or on TopMetal2 over a Metal4 patch (top plate lanes), and it rises or drops only to the track of its own node. Even 1 fF from an input track to an output track fills the nulls, because it bypasses every stage.
-- Bottom plates reach their band on Metal4 under the dummy ring and then Metal5. Top plates reach the next band on TopMetal2 lanes that run below the taps and over the dummy ring. The band is placed under the taps and landings it serves, clear of every foreign tap and landing, which keeps the tracks short. The input and output tracks end in pins at the cell edge.
+- Each side of the array carries a strip for one phase, and signoff measures the cell as (a + 2d)², with a the array's width and d the strip depth. From the array outward the strip holds a corridor for the top plate lanes, and then the shielded node tracks and the resistor band side by side, so d is the deeper of the two rather than their sum.
+- Stage taps sit in the leftmost columns of the quadrant, so the tracks end short of the middle of the side and leave the rest of the strip to the band. Bottom plates reach their track on Metal4 and then Metal5. Top plates reach the next strip on TopMetal2 lanes that run below the taps and over the dummy ring. The corridor is 7 µm deep and deepens in 0.5 µm steps until the lanes fit.
+- Four Metal3 tracks per strip carry the stage nodes, each between ``vss`` shields. A tap or landing that passes another node's track does so on Metal5 under a Metal4 ``vss`` patch or on TopMetal2 over a Metal4 patch, and it drops only to the track of its own node. Even 1 fF from an input track to an output track fills the nulls, because it bypasses every stage. The input and output tracks end in pins at the cell edge.
+- The band holds the first halves in array a, with current across the side, and the second halves in array b, with current along it, so every arm has the same mix of orientations. Array b is turned a half, so its exits face the tracks and its first stage lies highest. Tracks 1 to S jog straight into its exits, the deeper tracks further left. Each link between the halves of an arm leaves array a downwards, runs under it, rises in the gap between the arrays and enters array b, the first stage outermost.
+- Array a is turned so that its entries face the corridor, and nodes 0 to S − 1 reach them from their tracks by Metal2 rises and corridor routes, node 0 highest and leftmost, so that neither the rises nor the routes cross. Node 0 crosses nothing. Each later rise crosses the tracks of the earlier inner nodes on Metal2, and each link crosses the rises of the outer links on Metal2, so the only crossings join inner nodes of one phase. The corridor routes run 4 µm apart to keep their coupling low, and may reach halfway up the dummy ring.
+- Each array row holds a dummy, the live device and a dummy end to end, with a dummy row below and above. The row-end dummies take the kit's shortest body, which keeps array a shallow, and the dummy rows take the longest live body. Dummies keep the live drawing but carry their body on GatPoly, without PolyRes, HeatRes or EXTBlock, so neither KLayout nor Magic extracts them and the simulation carries none. They are tied to ``vss`` with a substrate tap under the frame on each side. A short unit's head pads stop 0.3 µm short of each other.
 - The lag cell is the lead cell mirrored about its vertical axis, with phase k renamed −k. Pins of phase k sit on the same side in both cells.
 
 The build writes each cell's ports into its record, and the top cell will be assembled from them.
@@ -31,7 +33,7 @@ The build writes each cell's ports into its record, and the top cell will be ass
      - 3 µm
    * - vss
      - Metal1
-     - the tie pad on the corner of each band's first array, four in all
+     - the tie pad on the lower corner of each array b, four in all
      - 0.72 µm
 
 Tests in ``tests/test_polyphase.py`` hold the quarter-turn symmetry of the drawing, the mirror relation between the two senses and the shields of every band, ``tests/test_registry.py`` holds the drawing to its circuit and the ports to the pins, ``tests/test_cells.py`` holds each record and sense to its own netlist, ``tests/test_edge_dummies.py`` runs the edge-dummy check on both cells, and ``tests/test_ppf_sweep.py`` puts the extracted nulls against the realized poles. The extracted figures are in *Polyphase cells after extraction*.

@@ -13,6 +13,7 @@ This table lists every finding on the down-converter plan with its severity, its
 - K1 to K18 by a separate review of the registry change, which read the change against the plan, ran the build on 57 descriptions of its own, registered a second kind in a copy, and probed 14 single-line changes (seed 20261221). DRC and LVS were not part of that review.
 - A1 to A5 by a separate review of the plan's area budget, which worked its cases with short calculations and a small nodal solve. Each is now held by the level study, the bias analysis or the floorplan note.
 - L1 to L7 by the impedance-level study and its second simulations in ngspice (``tests/test_level_spice.py``, ``tests/test_parasitics.py``).
+- B1 to B7 by the compact redraw of the polyphase strips, its extractions, nodal solves with the extracted capacitance tables and the description variants.
 - V1 to V6 by a separate review of the level change, which read it against the plan and worked its cases with the project's own modules, nodal solves and two ngspice runs. The rhigh drawing, the loader cases, the replica loop's stability and the simulation cost of the new irpf were not part of that review.
 
 .. list-table::
@@ -220,7 +221,7 @@ This table lists every finding on the down-converter plan with its severity, its
    * - G3
      - The extraction still holds 0.29 fF between in(k) and out(k) of irpf and 0.19 fF in qgen. A nodal solve of the drawn irpf with only that capacitor added moves its nulls by −0.93%, +1.48% and −0.53% and leaves 76.9 dB at 44 MHz, so this coupling alone spends the 1% budget of the nulls. Lanes held 3 µm inside the dummy ring cut it to 0.18 fF but cost DRC and moved other nulls further.
      - major
-     - Not found yet. The candidates are the fringe around the crossing patches and the lanes beside the first-stage plates.
+     - Not found yet. The candidates are the fringe around the crossing patches and the lanes beside the first-stage plates. In the compact strips node 0 crosses no other node, and the coupling is 0.22 fF in ``irpf`` and 0.13 fF in ``qgen``.
      - ``tests/test_ppf_sweep.py`` (listed misses).
      - Open.
    * - G4
@@ -233,7 +234,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - With KLU the extracted cells take 162 CPU-s per 300 ns together, 83 CPU-s with every ``vss`` node merged, and 46 CPU-s with wiring resistors under 0.5 Ω shorted and capacitors under 0.01 fF dropped as well, which keeps the nulls within 0.04% and the rejection within 0.4 dB. Merging ``vss`` alone does not reach 40 CPU-s.
      - blocking for the CI budget
      - The layout must yield fewer pieces, ``vss`` as a few wide plates with few ties and fewer small pieces of signal wire, because signoff's extraction is not post-processed.
-     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost). With the ``irpf`` at k = 2 the two extracted cells take 69.5 CPU-s with KLU (third table there).
+     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost). The compact cells take 59.4 CPU-s with KLU, and 38.4 CPU-s with every ``vss`` node merged (B5).
      - Open.
    * - G6
      - Magic's 0.014 to 0.019 Ω difference on irpf phase 0 (P6) is above the 0.01 Ω tolerance, so the phase-symmetry check cannot pass the clean irpf and its mutation cases there stand as misses. The turned copies of the GDS are identical layer by layer. The ``--order`` help implied that the direction round the ring mattered, but both directions compare the same pairs.
@@ -389,8 +390,8 @@ This table lists every finding on the down-converter plan with its severity, its
      - Signoff measures a fourfold-rotated polyphase cell as (a + 2d)², so cutting empty strip ends saves nothing. At k = 1 the irpf array is 209 µm wide, and a 55,000 µm² budget would need d ≤ 12.9 µm.
      - major
      - The budget is stated through a and d, k = 2 is the level, and the irpf budget is 65,000 µm² with d ≤ 47 µm, the qgen budget 30,000 µm² with d ≤ 34 µm.
-     - The level study (*Down-converter hand analysis*, Impedance level of the irpf): at k = 2, a = 156.9 µm gives 62,931 µm² at d = 47 µm and 97,319 µm² as drawn today with d = 77.5 µm. ``tests/test_level.py`` (area through the strip, the choice just past each condition). *Down-converter floorplan* and signoff's area figures. Not built yet: the compact strips (compact polyphase issue).
-     - The level is chosen and in the description. The cells are not yet drawn to their budgets.
+     - The level study (*Down-converter hand analysis*, Impedance level of the irpf): at k = 2, a = 156.9 µm gives 62,931 µm² at d = 47 µm. ``tests/test_level.py`` (area through the strip, the choice just past each condition). The compact strips (B1): signoff's area figures, 61,931 µm² for ``irpf`` with d = 46.0 µm and 29,303 µm² for ``qgen`` with d = 33.6 µm (*Polyphase cells after extraction*, Areas).
+     - Fixed. Both cells are drawn inside their budgets.
    * - A2
      - At k = 2 with 30 µm² per arm the worst of 500 mismatch samples falls to about 55.6 dB, and one arm at ±20% to 34.6 and 36.4 dB.
      - major
@@ -456,6 +457,48 @@ This table lists every finding on the down-converter plan with its severity, its
      - medium, for a stretch row
      - None in this change. The levers are the ``qgen`` impedance (its noise against the front end's loss) and the buffer's gain ahead of the ``irpf``. The noise bench, which the stretch row needs, will measure it.
      - *Down-converter hand analysis* (Noise). ``tests/test_noise.py`` (the IF side against 4kT Re(Z) at the output port, the transistor density against its formula), ``tests/test_level_spice.py`` (the ``irpf`` and source parts against ngspice ``.noise`` within 3%).
+     - Open.
+   * - B1
+     - With the shielded tracks and the resistor band stacked in each strip, ``irpf`` at k = 2 measured 97,319 µm² (d = 77.5 µm) and ``qgen`` 67,081 µm² (d = 77.5 µm) against budgets of 65,000 and 30,000 µm².
+     - major
+     - The band sits beside the tracks, the taps in the leftmost columns, and the row-end dummies take the kit's shortest body. ``qgen`` takes 1 µm arms, because its 3 µm band ends 22 µm past its side.
+     - signoff's area figures: 61,931 and 29,303 µm² (*Polyphase cells after extraction*, Areas). ``tests/test_description.py`` (the 3 µm band refused naming ``rppd_w_um``).
+     - Fixed.
+   * - B2
+     - Beside the tracks, each node needs the track, the entry of array a and the exit of array b, so some routes must cross. Crossing the input node over another node of its phase bypasses stages.
+     - major
+     - Node 0 rises first and highest and crosses nothing. Later rises cross the tracks of earlier inner nodes, and links cross the rises of outer links, each on Metal2 against Metal3, so every crossing joins two inner nodes of one phase.
+     - *Down-converter design notes* (Polyphase cells). The table of ``sonnet_quad.analysis.parasitics`` still holds 0.22 fF from ``in0`` to ``out0`` in the compact ``irpf`` and 0.13 fF in ``qgen`` (0.29 and 0.19 fF in the first strips), which no crossing makes (G3).
+     - Fixed for the crossings. G3 stays open.
+   * - B3
+     - The extracted compact ``irpf`` has its nulls −3.1%, +1.3% and −2.1% from the realized poles and rejects 74.5 dB at 44 MHz. A nodal solve with the extracted capacitance table shows that coupling between consecutive nodes of one phase, mostly from the plates of neighbouring cap groups in a quadrant (about 6 fF on Metal5 and 9 fF on TopMetal1 per boundary, 38 fF a phase), moves the middle null up by 3% alone. At k = 2 the groups are half as large as at k = 1, so the same coupling weighs twice as much.
+     - major
+     - Two levers were tried outside the product and are not built: each stage's arm scaled from the extraction (0.970, 1.014 and 0.976 put the nulls within 0.2% of the asked poles and gave 79.6 dB), and a Metal5 ``vss`` line between the bottom plates of different groups (86.8 dB in the nodal solve with the trim). A trim needs the hand analysis to carry the current extraction's table.
+     - ``tests/test_ppf_sweep.py`` and ``tests/test_ppf_ac.py`` (listed misses). *Polyphase cells after extraction* (Nulls and image rejection).
+     - Open.
+   * - B4
+     - The 1 µm ``qgen`` arms carry a ninth of the rppd substrate capacitance and lose 0.18 dB less than 3 µm ones, which moved the hand analysis: the input bias sized for its node went to 9.4 kΩ, the replica feed to 51.6 kΩ, and the slow_hot windows of tail Vds and Vbc at the −10 dBm peak lie 10 Ω lower in load and replica tail. The rppd sigma of the first ``qgen`` half rises from 0.39% to 1.3%.
+     - medium
+     - The description takes the sized values. ``qgen`` errors are second order in double quadrature, so the mismatch is left to the irr_mc row of the whole block.
+     - ``tests/test_bias.py`` (sized values, one step more misses), ``tests/test_budget.py`` (the plan's −6.3 dB with 3 µm arms and −6.12 dB with 1 µm, the windows just inside and past). Not built yet: irr_mc on the block.
+     - Fixed in the description. Mismatch open until irr_mc.
+   * - B5
+     - The extracted compact cells take 59.4 CPU-s per 300 ns with KLU (32.6 ``irpf``, 26.8 ``qgen``), against 40 CPU-s. The ``vss`` nets hold 544 and 565 resistors, and merging them into one node gives 38.4 CPU-s.
+     - blocking for the CI budget
+     - The extracted ``irpf`` has 236 ``vss`` nodes, and 136 of them are the terminals of its 68 dummy cmim units, which Magic extracts as devices. Metal1 over every rppd dummy body, tried outside the product, took only 48 resistors out. The lever is fewer dummy cmim devices in the extraction, which the ring of identical units in the plan does not allow yet. Not done in this change.
+     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost).
+     - Open, with G5.
+   * - B6
+     - A 4-stage qgen once had no room for its lanes below the taps, and a 500 Ω half-arm in 1 µm rppd (0.7 µm body) drew head pads that overlapped and shorted every arm, which LVS saw as in(k) shorted to out(k).
+     - major
+     - The corridor deepens until the lanes fit, and the pads of a short unit stop 0.3 µm short of each other.
+     - ``tests/test_variants.py`` (``qgen_4stage_lanes`` and the issue's four variants, drc and lvs), ``tests/test_description.py`` (the four-stage qgen draws with a deeper corridor).
+     - Fixed.
+   * - B7
+     - The variants draw and pass DRC and LVS, but their extracted nulls miss by up to 4.4% (``qgen`` of 40 fF units), and the 4-stage ``irpf`` shows three dips for four poles.
+     - medium
+     - As B3. The variants are judged in DRC and LVS only, and their extracted figures are kept in the note.
+     - *Polyphase cells after extraction* (Variants).
      - Open.
    * - V1
      - The routes between cells are not in the gain figure. The floorplan's qgen-to-rfbuf routes load the buffer bases behind the 4 kΩ arms. In the review's nodal solve, at about 0.20 fF/µm of shielded Metal3, they take the gain at slow_hot from −6.21 dB to −7.40 dB at the budget's lengths and to −8.02 dB at the lengths around today's cells, and the qgen-to-rfbuf routes alone cost 1.06 dB. The qgen outputs, like the irpf inputs, sit on four sides of a rotated cell.

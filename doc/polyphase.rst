@@ -1,12 +1,46 @@
 Polyphase cells after extraction
 ================================
 
-The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 460 CPU-s per 300 ns transient with KLU. The cells were redrawn as the design notes (Polyphase cells) describe: one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. This note gives the extracted figures of the redrawn cells. Every figure below was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that added this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table names the commit it was run at. The ``irpf`` has since moved to impedance level k = 2 (*Down-converter hand analysis*, Impedance level of the irpf), so the ``irpf`` figures below are those of the first ``irpf``. The listed misses in ``tests/misses.txt`` give the extracted figures of the ``irpf`` at k = 2, and *Down-converter floorplan* its area.
+``qgen`` and ``irpf`` are drawn in compact strips (*Down-converter design notes*, Polyphase cells). Each side of the capacitor array carries a corridor for the top plate lanes and, beside each other under it, the shielded node tracks and the resistor band, so the strip is as deep as the deeper of the two. The ``irpf`` is at impedance level k = 2 with 3 µm arms, and the ``qgen`` arms are 1 µm wide so that its strip fits its budget. This note gives the figures of these cells after extraction, and of the variants that try the compiler away from the shipped description.
+
+Every figure in the sections on areas, nulls, gain and phase symmetry was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at commit c0c8008 and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table and the variant table name their own runs.
+
+Areas
+-----
+
+The areas are signoff's figures ``irpf.area_um2`` and ``qgen.area_um2`` from ``signoff run signoff/dqdc.toml --only drc,lvs``. The array width a is ``cap_extent_nm`` and the strip depth d is ``strip_depth_nm`` of ``build/cells/CELL.json``. The budgets and the depths they allow are those of *Down-converter floorplan*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (µm²)
+     - budget (µm²)
+     - a (µm)
+     - d (µm)
+     - d the budget allows (µm)
+     - area in the first strips (µm²)
+   * - ``irpf``
+     - 61,931
+     - 65,000
+     - 156.9
+     - 46.0
+     - 49.0
+     - 97,319
+   * - ``qgen``
+     - 29,303
+     - 30,000
+     - 103.9
+     - 33.6
+     - 34.7
+     - 67,081
+
+The ``irpf`` strip is set by its resistor band, whose array a is as deep as the 22.9 µm half-arm of 4 kΩ with its two end dummies, plus the links under it. The ``qgen`` strip is set by its band as well. With 1 µm arms array b, whose five rows are spaced by its lanes, lies deeper than array a, and the links pass under the lowest entry of array b. With 3 µm arms the ``qgen`` band would end 22 µm past its side of the array, and the loader refuses such a section, naming ``rppd_w_um``.
 
 Nulls and image rejection
 -------------------------
 
-The figures come from ``python3 -m sonnet_quad.sweep CELL --view extracted``, which runs ``benches/ppf_sweep.sp`` at tt with the kit's typical passives, 550 Ω sources and 0.25 pF loads, and finds each null within 8% of its realized pole. The realized poles are those of ``build/cells/CELL.json``. The schematic nulls from the same bench agree with the realized poles within 0.002%, and with the hand analysis within 0.0001% (``tests/test_ppf_sweep.py``).
+The figures come from ``python3 -m sonnet_quad.sweep CELL --view extracted``, which runs ``benches/ppf_sweep.sp`` at tt with the kit's typical passives, 550 Ω sources and 0.25 pF loads, and finds each null within 8% of its realized pole. The realized poles are those of ``build/cells/CELL.json``. The schematic nulls from the same bench lie within 0.002% of them.
 
 .. list-table::
    :header-rows: 1
@@ -15,94 +49,131 @@ The figures come from ``python3 -m sonnet_quad.sweep CELL --view extracted``, wh
      - realized pole (MHz)
      - extracted null (MHz)
      - error
-     - before the redraw (MHz, ideal sources)
+     - depth (dB)
    * - irpf, 1
-     - 55.245
-     - 54.531
-     - −1.29%
-     - 50.7
+     - 55.272
+     - 53.558
+     - −3.10%
+     - −75.4
    * - irpf, 2
-     - 44.172
-     - 43.909
-     - −0.60%
-     - 41.8
+     - 44.225
+     - 44.803
+     - +1.31%
+     - −77.7
    * - irpf, 3
-     - 33.134
-     - 32.526
-     - −1.84%
-     - 31.2
+     - 33.164
+     - 32.455
+     - −2.14%
+     - −69.6
    * - qgen, 1
-     - 530.935
-     - 527.485
-     - −0.65%
-     -
+     - 530.395
+     - 520.068
+     - −1.95%
+     - −63.8
    * - qgen, 2
-     - 265.360
-     - 264.249
-     - −0.42%
-     -
+     - 265.365
+     - 263.355
+     - −0.76%
+     - −55.5
    * - qgen, 3
-     - 132.682
-     - 130.884
-     - −1.36%
-     -
+     - 132.725
+     - 130.799
+     - −1.45%
+     - −50.1
 
-The irpf rejects the image sequence by 91.1 dB at 44 MHz from 550 Ω sources into 0.25 pF, against the 80 dB that the repair asked for and 68.3 dB before the redraw (ideal sources). Three nulls miss the 1% goal by 0.3 to 0.8%. The three cases stand as listed misses in ``tests/misses.txt``.
+The extracted ``irpf`` rejects the image sequence by 74.5 dB at 44 MHz, against 87.6 dB for its schematic and the 85 dB that the compact redraw aimed for. The ``irpf`` at k = 2 in the first strips rejected 77.4 dB, with its nulls at −2.6% and −2.0% on the first and last stages. Five of the six nulls miss the 1% goal, and the misses stand in ``tests/misses.txt``.
 
-What still moves the nulls was found by taking the extracted netlists apart. With every coupling capacitor removed, the wiring resistance alone puts the first irpf null 1.3% low, although each end of an arm sees only 6 to 8 Ω to its capacitor group. The rest comes from capacitance between the plates of one unit outside its MIM area (18 fF on a 2.9 pF irpf group, 0.6%) and from couplings between neighbouring phases of different stages. A nodal solve of the drawn circuit with the extracted couplings added puts the irpf nulls within 1% of those of the extracted netlist with its wiring resistance removed. Three findings shaped the redraw:
+A nodal solve of the drawn ``irpf`` with the extracted capacitance table added (``sonnet_quad.analysis.parasitics`` and ``sonnet_quad.analysis.polyphase``) puts the nulls at 54.20, 44.87 and 32.54 MHz and the rejection at 75.1 dB, so capacitance explains all but about 1.2% of the first null, which the wiring resistance takes. Taking the table apart by kind of coupling:
 
-- A coupling from an input node to an output node of one phase bypasses all three stages. In the first shielded layout, 0.54 fF of it, from an input fan under an output lane, moved the irpf nulls by up to 3%. Every crossing now has a ``vss`` patch between the two routes. 0.29 fF remains in irpf and 0.19 fF in qgen, and a nodal solve with only that capacitor moves the irpf nulls by up to 1.5% (design review G3), so it is the largest single part of the misses left.
-- Capacitance between consecutive nodes of one phase (up to 16 fF across an irpf arm) lies across a resistor and only fills its null, to about −86 dB in a nodal solve.
-- A unit facing a unit of the neighbouring quadrant in another stage couples neighbouring phases across stages, which moves nulls. The plain ``qgen`` fill had such pairs, and the dummy column and row at its quadrant edges remove them. A coupling of 1.0 fF in ``qgen`` and 1.45 fF in ``irpf`` remains between the first-stage node of one phase and the output of the neighbouring phase, and its source has not been found.
+- Coupling between consecutive nodes of one phase, 38 fF a phase in ``irpf`` and 31 fF in ``qgen``, comes mostly from the plates of neighbouring cap groups in one quadrant. The bottom plates of stages s and s + 1 lie 1.2 µm apart on Metal5 and add about 6 fF across arm s, and their top plates face each other on TopMetal1 and add about 9 fF across arm s + 1 of the neighbouring phase. Alone, this coupling moves the middle null up by 3% and leaves 69.8 dB at 44 MHz.
+- Coupling that parallels a cap group (a node to the next stage's node of the neighbouring phase), 36 fF a phase, moves every null down by about 0.9%.
+- Capacitance to ``vss`` alone moves no null.
 
-The shielding costs passed-sequence gain. The shields and patches add 46 to 71 fF to ``vss`` on every qgen node, against its 300 fF groups, and the extracted qgen passes the wanted sequence with −6.15 dB at 200 MHz against −4.41 dB for the drawn circuit. The irpf loses 0.39 dB (−2.13 against −1.74 dB at 44 MHz). The gain budget of the *Down-converter hand analysis* uses drawn values and does not hold these losses yet. With the extracted capacitance of both cells added, the budget leaves 1.27 dB of the gain row at slow_hot instead of 3.51 dB (design review G4).
+The redraw did not bring this plate coupling, which the first strips had too (15.6 fF between the first and second inner nodes there), but at k = 2 the groups are half as large, so the same coupling weighs twice as much. Two levers were tried outside the product and are not built:
+
+- Scaling each stage's arm so that the extracted nulls land on the asked poles. A first trial scaled the arms by 0.970, 1.014 and 0.976, and the extracted nulls came within 0.2% of the asked poles with 79.6 dB at 44 MHz. The nodal solve gives 82.7 dB for the same trim. A trim makes the drawn circuit differ from the realized poles, so the hand analysis would have to carry the extraction's coupling table to stay meaningful.
+- A ``vss`` line on Metal5 in the 1.2 µm gap between the bottom plates of different groups. In the nodal solve it removes the bottom plate part of the coupling, which alone changes nothing at 44 MHz but brings the trimmed ``irpf`` to 86.8 dB.
+
+Passed-sequence gain
+--------------------
+
+``tests/test_ppf_ac.py`` runs ``benches/ppf_ac.sp`` on the extracted cells and compares the passed sequence with the drawn circuit, each cell driven without source resistance into 0.25 pF. The extracted ``irpf`` passes −2.89 dB at 44 MHz against −2.31 dB drawn, 0.59 dB lower, which meets the 0.8 dB that the redraw aimed for. The extracted ``qgen`` passes −5.52 dB at 200 MHz against −4.25 dB drawn, 1.27 dB lower (1.74 dB in the first strips). Its nodes see 31 to 48 fF to ``vss`` from the tracks, taps, landings and routes, against 300 fF cap groups.
 
 Phase symmetry
 --------------
 
-``python3 -m sonnet_quad.checks.phase_symmetry`` passes the extracted ``qgen`` (worst difference 0.0063 Ω against a tolerance of 0.01 Ω plus 1e-4 of the value). On ``irpf`` it reports eleven paths on which phase 0 has 0.014 to 0.019 Ω less than the other three phases, between the first and third capacitor groups and their tracks. The four quadrants are drawn by one function through a quarter turn, and the difference is 1.9e-5 of a 1 kΩ arm, so it was not traced further. It stands as a listed miss.
+``python3 -m sonnet_quad.checks.phase_symmetry`` passes the extracted ``qgen`` (worst difference 0.0048 Ω). On ``irpf`` it reports five paths round the cap taps of the second inner node on which phase 0 differs from its neighbours by up to 0.0123 Ω, against a tolerance of 0.0108 Ω. The four quadrants are drawn by one function through a quarter turn, and the difference is 3e-6 of a 4 kΩ arm, so it stands as a listed miss.
 
-Transient cost
---------------
+Variants
+--------
 
-The tables are written by ``python3 -m sonnet_quad.timing``, which runs ``benches/ppf_tran.sp`` on each netlist for 300 ns at tt with a 5 ps maximum step, one thread per run and two runs at once, and reads the CPU seconds of the ngspice process. The first table is the layout before the redraw and the second the redrawn cells.
-
-.. include:: timing_before.rst
-   :start-line: 3
-
-.. include:: timing.rst
-   :start-line: 3
-
-The third table is the ``irpf`` at level k = 2, as drawn today, with the unchanged ``qgen``, run with KLU only on another kind of processor. Its figures compare with one another and not with the tables above. The ``irpf`` at k = 2 costs 37.3 CPU-s extracted, and both cells together still miss the 40 CPU-s target.
-
-.. include:: timing_level2.rst
-   :start-line: 3
-
-Both extracted cells together take 89.3 CPU-s with KLU, more than twice the 40 CPU-s the repair asked for. The first table was run while another job loaded the machine, so its figures run high; the issue that asked for the repair measured the same extracted cells at 181 and 279 CPU-s. The 456 dummies are gone from the simulation and each arm is two rppd devices, so the schematic of irpf costs 9 CPU-s instead of 55 to 70. What remains is the extracted RC network, 413 resistors in the signal nets and 716 in ``vss`` for irpf, 158 and 604 for qgen. A run with every ``vss`` node of the extraction merged into one took 52 CPU-s for irpf and 32 CPU-s for qgen on the layout before the shields, so the ``vss`` network is the next thing to cut. ``tests/test_timing.py`` compares KLU with the default solver on 10 ns of the extracted qgen, and their outputs differ by about 1e-11 V where the test allows 1e-5 of the largest output.
-
-Cell areas
-----------
-
-The areas are signoff's figures ``qgen.area_um2`` and ``irpf.area_um2`` from ``signoff run signoff/dqdc.toml``. The capacitor arrays are the Metal5 outlines of ``build/cells/CELL.json`` (``cap_extent_nm``).
+The descriptions in ``tests/cases/variants/`` each change one polyphase section of the shipped description. ``make variants`` builds them, and ``tests/test_variants.py`` runs signoff's drc and lvs on each one (``signoff run signoff/dqdc.toml -D build=build/variants/NAME -D variant=-NAME --only drc,lvs``). At commit c0c8008 every variant drew, and both of its cells were clean in DRC and LVS. Before the compact redraw two of the four variants that the issue tried could not be drawn and two failed DRC on TopMetal2 spacing. The extracted nulls below came from ``signoff extract`` of each variant's build and ``python3 -m sonnet_quad.sweep CELL --view extracted --build build/variants/NAME --description tests/cases/variants/NAME.yaml``, with ``--if-mhz 36`` for the 36 MHz ``irpf``. Only the changed cell is listed. The others are the shipped cells.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - cell area (µm²)
-     - before the redraw (µm²)
-     - capacitor array (µm²)
-   * - qgen
-     - 67,081
-     - 21,659
-     - 10,795 (10 × 10 sites, 36 live)
-   * - irpf
-     - 116,100
-     - 74,578
-     - 43,597 (14 × 14 sites, 128 live)
-   * - both
-     - 183,181
-     - 96,237
+   * - variant
+     - changed cell
+     - realized poles (MHz)
+     - extracted nulls (MHz)
+     - rejection
+   * - ``irpf_4stage_240``: a 4-stage ``irpf`` for a 36 MHz IF, 1 to 2.5 kΩ, 240 fF units
+     - ``irpf``
+     - 47.35, 36.81, 30.12, 26.51
+     - 46.0, 33.25, 24.85 (three dips only)
+     - 76.7 dB at 36 MHz
+   * - ``irpf_4stage_120``: the same with 120 fF units
+     - ``irpf``
+     - 47.40, 36.84, 30.15, 26.53
+     - 45.85, 33.2, 24.75 (three dips only)
+     - 75.4 dB at 36 MHz
+   * - ``qgen_400_80``: a ``qgen`` for a 400 MHz LO, 80 fF units, 3 µm arms
+     - ``qgen``
+     - 568.55, 398.01, 265.19
+     - 553.86, 398.80, 257.27
      -
+   * - ``qgen_400_40``: the same with 40 fF units
+     - ``qgen``
+     - 568.78, 398.17, 265.30
+     - 543.60, 393.76, 255.87
+     -
+   * - ``qgen_4stage_lanes``: four equal 500 Ω ``qgen`` stages at 795.8 MHz, which once had no room for their lanes
+     - ``qgen``
+     - 796.63 four times
+     - no dip within 8%
+     -
+   * - ``shipped``: ``designs/dqdc.yaml``
+     - both
+     - as above
+     - as above
+     - 74.5 dB at 44 MHz
 
-The redraw nearly doubled the two cells. Each side now carries a 7 µm strip for the top plate lanes, four shielded tracks 19 µm deep and a band as deep as array a plus the links under it, which is set by the longest half-arm (22.9 µm in ``qgen``). Together the cells take 92% of the block's 200,000 µm², so the top cell cannot close with them as drawn. The levers are the corners of each cell, which are empty outside the bands, a band that folds the longest half-arms of ``qgen``, and narrower shields and patches where the figures above leave room.
+The variants draw and pass DRC and LVS, but none meets the 1% null goal after extraction. The 4-stage ``irpf`` has four stage boundaries in each quadrant, and its two middle nulls merge into one dip at 33.2 MHz. The ``qgen`` of 40 fF units misses by up to 4.4%, because its groups are smallest against the same plate coupling. A sweep that finds no null near a pole reports "no result" and fails.
+
+Transient cost
+--------------
+
+``python3 -m sonnet_quad.timing`` runs ``benches/ppf_tran.sp`` on each netlist for 300 ns at tt with a 5 ps maximum step, one thread per run and two runs at once, and reads the CPU seconds of the ngspice process. The table below is the compact cells.
+
+.. include:: timing_compact.rst
+
+Both extracted cells take 59.4 CPU-s with KLU against 69.5 CPU-s for the ``irpf`` at k = 2 in the first strips and the same ``qgen`` in its first strips (the third table of the first redraw, below), which still misses the 40 CPU-s target. The table was run on the cells of c0c8008, while only documents and tests were changed in the working tree. The extracted ``irpf`` holds 544 resistors in ``vss`` nets and 409 in the others (716 and 413 in the first strips), and the ``qgen`` 565 and 148. A run of the same netlists with every ``vss`` node merged into one, made outside the product, took 22.0 and 16.4 CPU-s, 38.4 CPU-s together, so the ``vss`` network costs about 20 CPU-s. Of the 236 ``vss`` nodes of the extracted ``irpf``, 136 are the terminals of its 68 dummy cmim units, which Magic extracts as devices. An earlier pair of runs, on the cells before the last change to the resistor head pads, gave 58.2 and 43.4 CPU-s.
+
+The first redraw
+----------------
+
+The first layouts of ``qgen`` and ``irpf`` were clean in DRC, LVS and extraction but failed after it. Wiring added 3 to 11% to every arm and moved the irpf nulls 4 to 8% down, and the two extracted cells cost 460 CPU-s per 300 ns transient with KLU. The cells were redrawn with one rppd per half-arm, dummies that no extraction sees, Metal2 routes doubled on Metal3, shielded node tracks that other routes cross only over a ``vss`` patch, and a floorplan where no live unit faces a unit of another quadrant and another stage. That redraw stacked the tracks and the band in each strip and took the cells to 116,100 µm² (``irpf`` at k = 1) and 67,081 µm² (``qgen``), which the compact strips replaced.
+
+On the first redraw the ``irpf`` at k = 1 rejected 91.1 dB at 44 MHz with its nulls −1.29%, −0.60% and −1.84% from the realized poles, and the ``qgen`` nulls were −0.65%, −0.42% and −1.36%. Taking those netlists apart found the same sources as above, with three findings that still hold:
+
+- A coupling from an input node to an output node of one phase bypasses all three stages. In the first shielded layout, 0.54 fF of it, from an input fan under an output lane, moved the irpf nulls by up to 3%. Every crossing has a ``vss`` patch between the two routes, and in the compact strips node 0 crosses no other node.
+- Capacitance between consecutive nodes of one phase lies across a resistor and fills its null.
+- A unit facing a unit of the neighbouring quadrant in another stage couples neighbouring phases across stages, which moves nulls. The dummy column and row at the ``qgen`` quadrant edges remove such pairs.
+
+The first table below is the layout before that redraw and the second the redrawn cells, run while another job loaded the machine, so its figures run high. The third is the ``irpf`` at k = 2 in those strips with the unchanged ``qgen``, run on another kind of processor. ``tests/test_timing.py`` compares KLU with the default solver on 10 ns of the extracted ``qgen``, and their outputs differ by about 1e-11 V where the test allows 1e-5 of the largest output.
+
+.. include:: timing_before.rst
+
+.. include:: timing.rst
+
+.. include:: timing_level2.rst

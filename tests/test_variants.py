@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from sonnet_quad import description
+from sonnet_quad.checks import edge_dummies
 from sonnet_quad.build import compile_all
 from sonnet_quad.schema import DescriptionError
 
@@ -124,3 +125,14 @@ def test_drc_and_lvs_pass(variant):
     report = signoff_report(variant, build)
     found = failures(report, build, cells)
     assert not found, "\n".join(found)
+
+
+# EDGE DUMMIES
+@pytest.mark.parametrize("variant", VARIANTS, ids=ids)
+def test_edge_dummies_of_every_cell(variant):
+    build = build_of(variant)
+    for name in cell_names(variant):
+        findings, summary = edge_dummies.check(build / "gds" / f"{name}.gds")
+        assert findings == [], f"{variant.stem} {name}: " + "; ".join(str(finding) for finding in findings)
+        # two resistor arrays a quadrant and one cmim array
+        assert summary["arrays"] == 9, f"{variant.stem} {name}: {summary}"
