@@ -14,6 +14,7 @@ This table lists every finding on the down-converter plan with its severity, its
 - A1 to A5 by a separate review of the plan's area budget, which worked its cases with short calculations and a small nodal solve. Each is now held by the level study, the bias analysis or the floorplan note.
 - L1 to L7 by the impedance-level study and its second simulations in ngspice (``tests/test_level_spice.py``, ``tests/test_parasitics.py``).
 - B1 to B7 by the compact redraw of the polyphase strips, its extractions, nodal solves with the extracted capacitance tables and the description variants.
+- W1 to W6 by a separate review of the compact redraw, which read the change against the plan, built and extracted it and its parent, ran the sweep, the nodal solver and the transient timing, and put 18 of 30 probe descriptions through signoff's DRC and LVS. It did not run DRC or LVS on the parent's builds, nor a trim or corner run of its W1 fix.
 - V1 to V6 by a separate review of the level change, which read it against the plan and worked its cases with the project's own modules, nodal solves and two ngspice runs. The rhigh drawing, the loader cases, the replica loop's stability and the simulation cost of the new irpf were not part of that review.
 
 .. list-table::
@@ -471,15 +472,15 @@ This table lists every finding on the down-converter plan with its severity, its
      - *Down-converter design notes* (Polyphase cells). The table of ``sonnet_quad.analysis.parasitics`` still holds 0.22 fF from ``in0`` to ``out0`` in the compact ``irpf`` and 0.13 fF in ``qgen`` (0.29 and 0.19 fF in the first strips), which no crossing makes (G3).
      - Fixed for the crossings. G3 stays open.
    * - B3
-     - The extracted compact ``irpf`` has its nulls −3.1%, +1.3% and −2.1% from the realized poles and rejects 74.5 dB at 44 MHz. A nodal solve with the extracted capacitance table shows that coupling between consecutive nodes of one phase, mostly from the plates of neighbouring cap groups in a quadrant (about 6 fF on Metal5 and 9 fF on TopMetal1 per boundary, 38 fF a phase), moves the middle null up by 3% alone. At k = 2 the groups are half as large as at k = 1, so the same coupling weighs twice as much.
+     - The extracted compact ``irpf`` has its nulls −3.0%, +1.0% and −2.0% from the realized poles and rejects 75.7 dB at 44 MHz. A nodal solve with the extracted capacitance table shows that coupling between consecutive nodes of one phase, mostly from the plates of neighbouring cap groups in a quadrant (about 6 fF on Metal5 and 9 fF on TopMetal1 per boundary, 38 fF a phase), moves the middle null up by 3% alone. At k = 2 the groups are half as large as at k = 1, so the same coupling weighs twice as much.
      - major
-     - Two levers were tried outside the product and are not built: each stage's arm scaled from the extraction (0.970, 1.014 and 0.976 put the nulls within 0.2% of the asked poles and gave 79.6 dB), and a Metal5 ``vss`` line between the bottom plates of different groups (86.8 dB in the nodal solve with the trim). A trim needs the hand analysis to carry the current extraction's table.
+     - Two levers were tried outside the product and are not built: each stage's arm scaled from the extraction (0.970, 1.014 and 0.976 put the nulls within 0.2% of the asked poles and gave 79.6 dB), and a Metal5 ``vss`` line between the bottom plates of different groups (86.8 dB in the nodal solve with the trim). A trim needs the hand analysis to carry the current extraction's table. Labelled extractions with parts removed put 8.3 fF of the 15.7 fF between inner nodes on the TopMetal2 lanes, and the nodal solve responds most to the 0.22 fF from input to output and the 0.51 fF between the first and third mid nodes where the links cross.
      - ``tests/test_ppf_sweep.py`` and ``tests/test_ppf_ac.py`` (listed misses). *Polyphase cells after extraction* (Nulls and image rejection).
      - Open.
    * - B4
-     - The 1 µm ``qgen`` arms carry a ninth of the rppd substrate capacitance and lose 0.18 dB less than 3 µm ones, which moved the hand analysis: the input bias sized for its node went to 9.4 kΩ, the replica feed to 51.6 kΩ, and the slow_hot windows of tail Vds and Vbc at the −10 dBm peak lie 10 Ω lower in load and replica tail. The rppd sigma of the first ``qgen`` half rises from 0.39% to 1.3%.
+     - The 1 µm ``qgen`` arms carry a ninth of the rppd substrate capacitance and lose 0.18 dB less than 3 µm ones, which moved the hand analysis: the slow_hot windows of tail Vds and Vbc at the −10 dBm peak lie 10 Ω lower in load and replica tail. The rppd sigma of the first ``qgen`` half rises from 0.39% to 1.3%.
      - medium
-     - The description takes the sized values. ``qgen`` errors are second order in double quadrature, so the mismatch is left to the irr_mc row of the whole block.
+     - ``qgen`` errors are second order in double quadrature, so the mismatch is left to the irr_mc row of the whole block. The bias values follow W4.
      - ``tests/test_bias.py`` (sized values, one step more misses), ``tests/test_budget.py`` (the plan's −6.3 dB with 3 µm arms and −6.12 dB with 1 µm, the windows just inside and past). Not built yet: irr_mc on the block.
      - Fixed in the description. Mismatch open until irr_mc.
    * - B5
@@ -500,6 +501,42 @@ This table lists every finding on the down-converter plan with its severity, its
      - As B3. The variants are judged in DRC and LVS only, and their extracted figures are kept in the note.
      - *Polyphase cells after extraction* (Variants).
      - Open.
+   * - W1
+     - The extracted compact ``irpf`` held 0.506 fF a phase between the mid nodes of stages 1 and 3, which the first strips did not. Deleting only those four capacitors from the netlist moved the nulls from −3.10, +1.31 and −2.14% to −2.26, −0.05 and −1.65% and the 44 MHz rejection from 74.5 to 78.6 dB in ngspice. The stage-3 entry into array b crosses the stage-1 link rise in the gap between the arrays.
+     - major
+     - The entries into array b are 0.6 µm wide where they cross the outer rises, and the rises stand 3 µm apart. That cut the coupling to 0.38 fF, put the middle ``irpf`` null within 1% and gave 75.7 dB. The crossing itself stays, because with node 0 crossing nothing and the jogs planar the links must cross (*Down-converter design notes*, Polyphase cells).
+     - ``tests/test_ppf_sweep.py`` (listed misses). *Polyphase cells after extraction* (Nulls and image rejection).
+     - Reduced. The crossing stays open.
+   * - W2
+     - The loader refuses descriptions in the plan's range that the first strips drew: the shipped ``qgen`` at 1.5 to 3 µm, ``qgen`` arms of 2, 4 and 8 kΩ at 1 µm, and ``irpf`` arms of 3 to 6 kΩ or 4 to 8 kΩ at 3 µm, whose bands end 3 to 29 µm past their strips.
+     - major
+     - None in this change. The refusal names ``rppd_w_um`` in one line, which the issue allows. Folding long half-arms, or the stacked band as a fallback, would draw them at a larger area. The ``irpf`` keeps 3 µm arms for mismatch (A2), so a narrower width is not its remedy.
+     - ``tests/test_variants.py`` (``irpf_8k_3um``, a listed miss), ``tests/test_description.py`` (the refusal in one line).
+     - Open.
+   * - W3
+     - With 1 µm arms each ``qgen`` arm picks up about 40 Ω of heads and routes from its extraction, 4% of the 1 kΩ arm against the plan's 1%, where 3 µm arms picked up about 20 Ω.
+     - medium
+     - Counting head and route resistance into the half-arm lengths from the extraction, which is the trim of B3. Not done in this change.
+     - ``python3 -m sonnet_quad.sweep qgen --view extracted`` (listed misses).
+     - Open.
+   * - W4
+     - The bias resistors were sized from the first extraction's capacitance table, scaled by the array width. The compact cells' own extraction puts 1468 fF on the ``irpf`` common mode (1298 fF in the scaled table) and 793 fF on ``qgen`` (1221 fF), so the 20.6 kΩ mixer bias reached 86.2 ns at slow_cold against 85 ns.
+     - medium
+     - The committed tables in ``sonnet_quad/analysis/extracted`` are now the compact cells' own, and the budget, the bias sizing and the noise estimate read them. The level study keeps the first tables under ``extracted/first``. The description takes 9.8 kΩ for the input bias, 20.3 kΩ for the mixer bias and 53.2 kΩ for the replica feed.
+     - ``tests/test_parasitics.py`` (the committed tables equal the built extraction), ``tests/test_bias.py`` (sized values, one step more misses).
+     - Fixed.
+   * - W5
+     - The rppd end resistance has a temperature coefficient of −950 ppm/K and no corner spread. At 1 µm it is 14% of the first ``qgen`` half-arm, so stage 1 moves 2.0% against stage 3 at slow_hot and fast_cold (0.67% at 3 µm). The worst unwanted sequence over 150 to 488 MHz at slow_hot is −36.49 dB against −36.73 dB.
+     - minor
+     - None, because the effect on the unwanted sequence is 0.24 dB.
+     - The review's nodal solve.
+     - No action.
+   * - W6
+     - ``qgen`` at 1 µm fits its budget with little margin, d = 33.6 µm against the 34.7 µm that 30,000 µm² allows, and one more 0.5 µm step of corridor would break it.
+     - minor
+     - None now. *Down-converter floorplan* gives the drawn areas against the budgets.
+     - signoff's area figure.
+     - No action.
    * - V1
      - The routes between cells are not in the gain figure. The floorplan's qgen-to-rfbuf routes load the buffer bases behind the 4 kΩ arms. In the review's nodal solve, at about 0.20 fF/µm of shielded Metal3, they take the gain at slow_hot from −6.21 dB to −7.40 dB at the budget's lengths and to −8.02 dB at the lengths around today's cells, and the qgen-to-rfbuf routes alone cost 1.06 dB. The qgen outputs, like the irpf inputs, sit on four sides of a rotated cell.
      - major

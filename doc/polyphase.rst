@@ -3,7 +3,7 @@ Polyphase cells after extraction
 
 ``qgen`` and ``irpf`` are drawn in compact strips (*Down-converter design notes*, Polyphase cells). Each side of the capacitor array carries a corridor for the top plate lanes and, beside each other under it, the shielded node tracks and the resistor band, so the strip is as deep as the deeper of the two. The ``irpf`` is at impedance level k = 2 with 3 µm arms, and the ``qgen`` arms are 1 µm wide so that its strip fits its budget. This note gives the figures of these cells after extraction, and of the variants that try the compiler away from the shipped description.
 
-Every figure in the sections on areas, nulls, gain and phase symmetry was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at commit c0c8008 and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table and the variant table name their own runs.
+Every figure in the sections on areas, nulls, gain and phase symmetry was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that last changed this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table and the variant table name their own runs.
 
 Areas
 -----
@@ -52,42 +52,46 @@ The figures come from ``python3 -m sonnet_quad.sweep CELL --view extracted``, wh
      - depth (dB)
    * - irpf, 1
      - 55.272
-     - 53.558
-     - −3.10%
-     - −75.4
+     - 53.615
+     - −3.00%
+     - −76.6
    * - irpf, 2
      - 44.225
-     - 44.803
-     - +1.31%
-     - −77.7
+     - 44.663
+     - +0.99%
+     - −78.3
    * - irpf, 3
      - 33.164
-     - 32.455
-     - −2.14%
-     - −69.6
+     - 32.500
+     - −2.00%
+     - −70.1
    * - qgen, 1
      - 530.395
-     - 520.068
-     - −1.95%
-     - −63.8
+     - 519.683
+     - −2.02%
+     - −67.3
    * - qgen, 2
      - 265.365
-     - 263.355
-     - −0.76%
-     - −55.5
+     - 262.670
+     - −1.02%
+     - −55.7
    * - qgen, 3
      - 132.725
-     - 130.799
-     - −1.45%
-     - −50.1
+     - 130.937
+     - −1.35%
+     - −50.4
 
-The extracted ``irpf`` rejects the image sequence by 74.5 dB at 44 MHz, against 87.6 dB for its schematic and the 85 dB that the compact redraw aimed for. The ``irpf`` at k = 2 in the first strips rejected 77.4 dB, with its nulls at −2.6% and −2.0% on the first and last stages. Five of the six nulls miss the 1% goal, and the misses stand in ``tests/misses.txt``.
+The extracted ``irpf`` rejects the image sequence by 75.7 dB at 44 MHz, against 87.6 dB for its schematic and the 85 dB that the compact redraw aimed for. The ``irpf`` at k = 2 in the first strips rejected 77.4 dB, with its nulls at −2.6% and −2.0% on the first and last stages. Five of the six nulls miss the 1% goal, and the misses stand in ``tests/misses.txt``.
 
-A nodal solve of the drawn ``irpf`` with the extracted capacitance table added (``sonnet_quad.analysis.parasitics`` and ``sonnet_quad.analysis.polyphase``) puts the nulls at 54.20, 44.87 and 32.54 MHz and the rejection at 75.1 dB, so capacitance explains all but about 1.2% of the first null, which the wiring resistance takes. Taking the table apart by kind of coupling:
+The links between the halves of an arm must cross in the gap between the two arrays (*Down-converter design notes*, Polyphase cells), and the entry of the third stage crossed the rise of the first. That put 0.51 fF between their mid nodes, which bypasses the second stage, and deleting only those capacitors from the netlist gave 78.6 dB in ngspice (design review W1). The entries are now 0.6 µm wide where they cross, and the rises stand 3 µm apart, which leaves 0.38 fF and moved the middle ``irpf`` null from +1.31% to +0.99% and the rejection from 74.5 to 75.7 dB. The same change moved the middle ``qgen`` null from −0.76% to −1.02%.
+
+Before that change, a nodal solve of the drawn ``irpf`` with the extracted capacitance table added (``sonnet_quad.analysis.parasitics`` and ``sonnet_quad.analysis.polyphase``) put the nulls at 54.20, 44.87 and 32.54 MHz against 53.56, 44.80 and 32.46 MHz extracted, and the rejection at 75.1 dB, so capacitance explains all but about 1.2% of the first null, which the wiring resistance takes. Taking that table apart by kind of coupling:
 
 - Coupling between consecutive nodes of one phase, 38 fF a phase in ``irpf`` and 31 fF in ``qgen``, comes mostly from the plates of neighbouring cap groups in one quadrant. The bottom plates of stages s and s + 1 lie 1.2 µm apart on Metal5 and add about 6 fF across arm s, and their top plates face each other on TopMetal1 and add about 9 fF across arm s + 1 of the neighbouring phase. Alone, this coupling moves the middle null up by 3% and leaves 69.8 dB at 44 MHz.
 - Coupling that parallels a cap group (a node to the next stage's node of the neighbouring phase), 36 fF a phase, moves every null down by about 0.9%.
 - Capacitance to ``vss`` alone moves no null.
+
+Labelled extractions of the ``irpf`` with parts of the drawing removed, made outside the product, show where the coupling between inner nodes of one phase comes from. Of the 15.7 fF between the first and second inner nodes, the capacitor array gives 6.2 fF and the TopMetal2 lanes 8.3 fF, because the lanes of one phase run side by side for more than 100 µm from the taps to the next strip. Of the 9.3 fF between the second inner node and the output, the lanes give 8.2 fF. The nodal solve is not sensitive to the lanes' share, though: the couplings to which the 44 MHz figure responds most are those that bypass two or more stages, 0.22 fF from input to output (G3), half from the array and half from the strips, and 0.51 fF between the mid nodes of the first and third stages, where their links cross in the gap between the arrays. Dropping either one from the table gives 83.6 or 81.2 dB, but dropping both gives 77.5 dB, because the figure at one frequency is the sum of what every coupling leaves.
 
 The redraw did not bring this plate coupling, which the first strips had too (15.6 fF between the first and second inner nodes there), but at k = 2 the groups are half as large, so the same coupling weighs twice as much. Two levers were tried outside the product and are not built:
 
@@ -107,7 +111,7 @@ Phase symmetry
 Variants
 --------
 
-The descriptions in ``tests/cases/variants/`` each change one polyphase section of the shipped description. ``make variants`` builds them, and ``tests/test_variants.py`` runs signoff's drc and lvs on each one (``signoff run signoff/dqdc.toml -D build=build/variants/NAME -D variant=-NAME --only drc,lvs``). At commit c0c8008 every variant drew, and both of its cells were clean in DRC and LVS. Before the compact redraw two of the four variants that the issue tried could not be drawn and two failed DRC on TopMetal2 spacing. The extracted nulls below came from ``signoff extract`` of each variant's build and ``python3 -m sonnet_quad.sweep CELL --view extracted --build build/variants/NAME --description tests/cases/variants/NAME.yaml``, with ``--if-mhz 36`` for the 36 MHz ``irpf``. Only the changed cell is listed. The others are the shipped cells.
+The descriptions in ``tests/cases/variants/`` each change one polyphase section of the shipped description. ``make variants`` builds them, and ``tests/test_variants.py`` runs signoff's drc and lvs on each one (``signoff run signoff/dqdc.toml -D build=build/variants/NAME -D variant=-NAME --only drc,lvs``). At the commit that last changed this note every variant but ``irpf_8k_3um`` drew, and both of its cells were clean in DRC and LVS. Before the compact redraw two of the four variants that the issue tried could not be drawn and two failed DRC on TopMetal2 spacing. The extracted nulls below came from ``signoff extract`` of each variant's build and ``python3 -m sonnet_quad.sweep CELL --view extracted --build build/variants/NAME --description tests/cases/variants/NAME.yaml``, with ``--if-mhz 36`` for the 36 MHz ``irpf``. Only the changed cell is listed. The others are the shipped cells.
 
 .. list-table::
    :header-rows: 1
@@ -120,35 +124,40 @@ The descriptions in ``tests/cases/variants/`` each change one polyphase section 
    * - ``irpf_4stage_240``: a 4-stage ``irpf`` for a 36 MHz IF, 1 to 2.5 kΩ, 240 fF units
      - ``irpf``
      - 47.35, 36.81, 30.12, 26.51
-     - 46.0, 33.25, 24.85 (three dips only)
-     - 76.7 dB at 36 MHz
+     - 46.0, 33.25, 25.0 (three dips only)
+     - 77.6 dB at 36 MHz
    * - ``irpf_4stage_120``: the same with 120 fF units
      - ``irpf``
      - 47.40, 36.84, 30.15, 26.53
-     - 45.85, 33.2, 24.75 (three dips only)
-     - 75.4 dB at 36 MHz
+     - 45.85, 33.2, 24.85 (three dips only)
+     - 76.1 dB at 36 MHz
    * - ``qgen_400_80``: a ``qgen`` for a 400 MHz LO, 80 fF units, 3 µm arms
      - ``qgen``
      - 568.55, 398.01, 265.19
-     - 553.86, 398.80, 257.27
+     - 553.93, 397.17, 257.67
      -
    * - ``qgen_400_40``: the same with 40 fF units
      - ``qgen``
      - 568.78, 398.17, 265.30
-     - 543.60, 393.76, 255.87
+     - 543.71, 392.00, 256.28
      -
    * - ``qgen_4stage_lanes``: four equal 500 Ω ``qgen`` stages at 795.8 MHz, which once had no room for their lanes
      - ``qgen``
      - 796.63 four times
      - no dip within 8%
      -
+   * - ``irpf_8k_3um``: the shipped ``irpf`` at twice its impedance, 4 to 8 kΩ in 3 µm arms
+     - ``irpf``
+     - refused by the loader, naming ``rppd_w_um``
+     -
+     -
    * - ``shipped``: ``designs/dqdc.yaml``
      - both
      - as above
      - as above
-     - 74.5 dB at 44 MHz
+     - 75.7 dB at 44 MHz
 
-The variants draw and pass DRC and LVS, but none meets the 1% null goal after extraction. The 4-stage ``irpf`` has four stage boundaries in each quadrant, and its two middle nulls merge into one dip at 33.2 MHz. The ``qgen`` of 40 fF units misses by up to 4.4%, because its groups are smallest against the same plate coupling. A sweep that finds no null near a pole reports "no result" and fails.
+Every variant that the loader takes draws and passes DRC and LVS, but none meets the 1% null goal after extraction. The 4-stage ``irpf`` has four stage boundaries in each quadrant, and its two middle nulls merge into one dip at 33.2 MHz. The ``qgen`` of 40 fF units misses by up to 4.4%, because its groups are the smallest against the same coupling. A sweep that finds no null near a pole reports "no result" and fails. The band of ``irpf_8k_3um`` would end 30.4 µm past its strip, and the loader refuses it in one line (design review W2). Its DRC and LVS case stands as a listed miss.
 
 Transient cost
 --------------

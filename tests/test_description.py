@@ -63,7 +63,7 @@ def test_shipped_chain_sections_load():
     assert (buffer.current_ma, buffer.load_ohm, buffer.degeneration_ohm) == (1.0, 450.0, 110.0)
     assert isinstance(buffer.mirror_ratio, int)
     assert (coupling.input_pf, coupling.buffer_pf) == (5.0, 2.0)
-    assert (coupling.input_bias.device, coupling.input_bias.ohm) == ("rhigh", 9400.0)
+    assert (coupling.input_bias.device, coupling.input_bias.ohm) == ("rhigh", 9800.0)
     assert (coupling.mixer_bias.device, buffer.replica_feed.device) == ("rhigh", "rhigh")
     with pytest.raises(dataclasses.FrozenInstanceError):
         buffer.load_ohm = 500
@@ -244,7 +244,7 @@ def test_description_the_strip_cannot_hold_is_refused_in_one_line(tmp_path, caps
     out = tmp_path / "out"
     assert build.main([str(case), str(out)]) == 1
     assert capsys.readouterr().err == (
-        f"error: {case}: qgen.rppd_w_um: cannot be drawn: the resistor band beside the tracks ends 6.35 um "
+        f"error: {case}: qgen.rppd_w_um: cannot be drawn: the resistor band beside the tracks ends 7.05 um "
         f"past the strip of a 82.88 um array; narrower arms or a wider array make room\n")
     assert not out.exists()
     with pytest.raises(DescriptionError, match=r"qgen\.rppd_w_um: cannot be drawn"):

@@ -36,7 +36,10 @@ def test_the_description_takes_the_chosen_level(design, found):
     chosen = level.choose(found)
     assert chosen is not None and chosen.level.k == 2
     assert level.irpf_section(design, chosen.level) == design.irpf
-    assert chosen.design.coupling == design.coupling
+    # The study sized the mixer bias on the first extraction, and the description on the cells as drawn now.
+    assert chosen.design.coupling.buffer_pf == design.coupling.buffer_pf
+    assert chosen.design.coupling.input_bias == design.coupling.input_bias
+    assert chosen.design.coupling.mixer_bias.ohm == pytest.approx(design.coupling.mixer_bias.ohm, rel=0.02)
 
 
 def test_capacitors_fall_and_arms_grow_with_the_level(design):
@@ -54,7 +57,7 @@ def test_a_four_stage_irpf_is_refused(tmp_path):
     path = tmp_path / "four.yaml"
     path.write_text(text)
     with pytest.raises(level.LevelError, match="3-stage"):
-        level.irpf_section(description.load(path), level.LEVELS[0])
+        level.irpf_section(description.load(path, drawn=False), level.LEVELS[0])
 
 
 def test_a_level_the_loader_refuses_names_the_key(design):
@@ -116,7 +119,7 @@ def test_first_description_at_slow_hot(table, gain_db):
     # The earlier budget counted only the capacitance to vss and kept 1.27 dB; the whole table keeps less.
     # its 3 um qgen no longer fits the compact strip, and only its analysis is wanted here
     first = description.load(CASES / "level" / "first_description.yaml", drawn=False)
-    wiring, _ = level.wiring(first)
+    wiring, _ = level.wiring(first, level.first_parasitics())
     if table == "vss only":
         wiring = {name: parasitics.Parasitics(
             {node: farad for node, farad in each.vss.items() if not node.startswith("float")}, (), each.scale)
@@ -127,10 +130,11 @@ def test_first_description_at_slow_hot(table, gain_db):
 
 def test_wiring_of_a_cell_the_table_does_not_name(tmp_path, design):
     wiring, used = level.wiring(design)
+    assert used == {"qgen": pytest.approx(1.0), "irpf": pytest.approx(1.0)}
+    wiring, used = level.wiring(design, level.first_parasitics())
     assert used["irpf"] == pytest.approx(level.drawn_size(design.irpf)[0] / 208.8)
-    assert used["qgen"] == pytest.approx(1.0)
     # a one-stage qgen beside the first irpf
     other = description.load(CASES / "description" / "one_stage.yaml")
     wiring, used = level.wiring(other)
     assert used["qgen"] is None and "qgen" not in wiring
-    assert used["irpf"] == pytest.approx(1.0)
+    assert used["irpf"] == pytest.approx(208.8 / 156.86, rel=1e-3)

@@ -148,5 +148,19 @@ def test_scaled_first_table_against_the_built_irpf(design):
     # shrink with the array. The irpf as built keeps the first irpf's strips.
     cell = compiler.circuit(design.irpf)
     built = parasitics.summarize(BUILD / "extracted" / "irpf.spice", BUILD / "spice" / "irpf.spice")
-    wiring, used = level.wiring(design)
+    wiring, used = level.wiring(design, level.first_parasitics())
     assert passed_db(cell, wiring["irpf"]) == pytest.approx(passed_db(cell, built), abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["qgen", "irpf"])
+def test_committed_table_is_the_built_extraction(name):
+    # the budget and the bias sizing read the committed table, so it must follow the layout
+    built = parasitics.summarize(BUILD / "extracted" / f"{name}.spice", BUILD / "spice" / f"{name}.spice")
+    committed = parasitics.extraction(name)
+    assert set(committed.vss) == set(built.vss)
+    for node, farad in built.vss.items():
+        assert committed.vss[node] == pytest.approx(farad, rel=1e-3, abs=1e-19), node
+    assert {(a, b) for a, b, _ in committed.couplings} == {(a, b) for a, b, _ in built.couplings}
+    pairs = {(a, b): farad for a, b, farad in committed.couplings}
+    for a, b, farad in built.couplings:
+        assert pairs[a, b] == pytest.approx(farad, rel=1e-3, abs=1e-19), (a, b)

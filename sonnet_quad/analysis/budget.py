@@ -344,7 +344,7 @@ def verdict(met):
 def view_line(used):
     """How the polyphase cells' wiring capacitance entered the budget, from {cell: scale or None}."""
     parts = [f"{name} drawn values only" if scale is None
-             else f"{name} with the first extraction's per-node capacitance times {scale:.3f}"
+             else f"{name} with the extracted per-node capacitance times {scale:.3f}"
              for name, scale in used.items()]
     return "Polyphase wiring: " + ", ".join(parts) + "."
 

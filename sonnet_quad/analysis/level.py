@@ -132,11 +132,16 @@ def first_parasitics():
     return {cell: parasitics.first_extraction(cell) for cell in ("qgen", "irpf")}
 
 
+def current_parasitics():
+    return {cell: parasitics.extraction(cell) for cell in ("qgen", "irpf")}
+
+
 def wiring(design, extracted=None):
-    """Each polyphase cell's wiring capacitance, the first extraction's scaled by the array width.
+    """Each polyphase cell's wiring capacitance, a table's scaled by the array width, by default that of the
+    cells as drawn now.
 
     A cell whose nodes the table does not name gets none, and the second value says which did."""
-    extracted = extracted or first_parasitics()
+    extracted = extracted or current_parasitics()
     found, used = {}, {}
     for name in ("qgen", "irpf"):
         section = getattr(design, name)

@@ -212,7 +212,7 @@ def level_section(design, found):
         "capacitor by k, so the poles stay. The arms keep the 3 µm rppd width and grow in length, and Cac "
         f"follows the mixer's RF-side impedance at {level.FIRST_CAC_PF:g} pF over k, with the mixer bias "
         "sized for it by the rule of the bias section below. The wiring capacitance is the first extraction's "
-        "per-node table (``sonnet_quad/analysis/extracted``, summarised from ``signoff extract`` of both cells "
+        "per-node table (``sonnet_quad/analysis/extracted/first``, summarised from ``signoff extract`` of both cells "
         "as drawn at ec27843), with every ``irpf`` node's capacitance to ``vss`` and to every other node "
         "multiplied by the ratio of the level's capacitor array width to the first one's, because the shielded "
         "tracks, the patches and the plate edges all run along the array. ``qgen`` keeps its table unscaled. "
@@ -402,6 +402,9 @@ def render(design_path):
         "-------",
         "",
         "The budget tables are the output of ``python3 -m sonnet_quad.analysis.budget`` on the same description. "
+        "The wiring capacitance of both polyphase cells, here and in the bias, full-set and noise sections, is the "
+        "per-node table of the cells as drawn now (``sonnet_quad/analysis/extracted``, summarised from "
+        "``signoff extract`` of the compact strips). "
         + ("Every budget closes." if closed else "At least one budget does not close, as the tables say."),
         "",
     ]

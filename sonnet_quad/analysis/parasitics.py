@@ -189,7 +189,12 @@ def read(path):
 
 
 def first_extraction(cell):
-    """The table summarised from the first shielded layout of cell."""
+    """The table summarised from the first shielded layout of cell, which the impedance-level study was made on."""
+    return read(TABLES / "first" / f"{cell}.json")
+
+
+def extraction(cell):
+    """The table summarised from the layout of cell as the compiler draws it now."""
     return read(TABLES / f"{cell}.json")
 
 

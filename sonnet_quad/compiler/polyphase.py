@@ -35,7 +35,9 @@ TAP_WIDTH = 3000            # Metal4 bottom plate taps
 FAN_WIDTH = 3000            # Metal2 fans to the tracks
 FAN_PITCH = 6000
 LINK_WIDTH = 1500           # links between arm halves
-LINK_PITCH = 2300
+LINK_PITCH = 2300            # under array a
+LINK_RISE_PITCH = 3000       # in the gap between the arrays
+LINK_ENTRY_WIDTH = 600
 ROUTE_WIDTH = 1500          # corridor routes from the rises to array a
 ROUTE_PITCH = 4000          # widest, which keeps the same-phase coupling between routes low
 ROUTE_SPACE = 800
@@ -710,7 +712,7 @@ def _band(array_a, array_b, stages, edge, corridor, ring_unit, track_y, cage_end
     b_box = (b_left, b_y - b_out[3], b_x - b_out[0], b_top)
 
     # links' gap, then array a
-    links_x = [b_box[2] + CLEARANCE + LINK_WIDTH // 2 + (r - 1) * LINK_PITCH for r in range(1, stages + 1)]
+    links_x = [b_box[2] + CLEARANCE + LINK_WIDTH // 2 + (r - 1) * LINK_RISE_PITCH for r in range(1, stages + 1)]
     a_left = links_x[-1] + LINK_WIDTH // 2 + CLEARANCE
     a_x, a_y = a_left + a_out[3], top + a_out[0]
     a_lanes = [a_x - y for y in array_a.lanes]
@@ -776,7 +778,8 @@ def _draw_band(canvas, band, array_a, array_b, stages, track_y):
         pad = (x - half, entry_y - half, x + half, entry_y + half)
         canvas.box("Metal2", *pad)
         lay.via_fill(canvas, "Via2", pad)
-        canvas.box("Metal2", b_right - 10, entry_y - half, x + half, entry_y + half)
+        # The entry crosses the rises of the outer links, so it is narrow there.
+        canvas.box("Metal2", b_right - 10, entry_y - LINK_ENTRY_WIDTH // 2, x, entry_y + LINK_ENTRY_WIDTH // 2)
 
 
 # RECORD

@@ -73,20 +73,20 @@ buffer:
   replica_tail_ohm: 600
   header_w_um: 1000
   header_l_um: 0.45
-  replica_feed: {device: rhigh, ohm: 51600}
+  replica_feed: {device: rhigh, ohm: 53200}
 
 coupling:
   input_pf: 5
   buffer_pf: 2
-  input_bias: {device: rhigh, ohm: 9400}
-  mixer_bias: {device: rhigh, ohm: 20600}
+  input_bias: {device: rhigh, ohm: 9800}
+  mixer_bias: {device: rhigh, ohm: 20300}
 ```
 
 Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized within 2% by whole unit capacitors and the drawn half-arms. Each half-arm is drawn as one rppd of the needed length, and one unit must give an rppd body of at least the kit's 0.5 µm. `rppd_w_um` sets the width of every arm (1 to 3 µm, 3 µm when left out). The shipped `qgen` takes 1 µm, because the band of its 3 µm arms is too long for the strip its area budget allows. A unit capacitor must be a cmim between 2.32 and 75 µm square (the smallest that holds one tap cut on each plate), a quadrant holds at most 4096 of them, and each stage needs a column of the quadrant for its tap. The loader also draws each polyphase cell once, and a section whose strip cannot hold its resistor band, lanes or routes is refused with the key that would make room (`rppd_w_um`, `unit_c_ff` or `stages`). A load that fails names the file and the key, and nothing is written. Numbers are plain decimals, so YAML 1.1's `4:10`, `0xFA` and `2_50` are refused and `0250` is 250. YAML aliases are read, but a message quotes only the first levels of a value.
 
 `make` writes each cell's record into `build/cells/CELL.json`: the asked and realized poles, the unit counts, the drawn arm values and the ports, each with its name, layer, box in nm in the cell's frame and the width of the route that meets it.
 
-The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A description of the polyphase cells alone may leave all three out, but one of them calls for the other two, and the hand analysis of the chain needs them. Every value is a positive number, and `fingers` and `mirror_ratio` are whole numbers. A bias resistor names its kit device (`rhigh` or `rppd`) and its value at the typical corner, as `{device: rhigh, ohm: 9400}`.
+The `mixer`, `buffer` and `coupling` sections describe the rest of the chain. A description of the polyphase cells alone may leave all three out, but one of them calls for the other two, and the hand analysis of the chain needs them. Every value is a positive number, and `fingers` and `mirror_ratio` are whole numbers. A bias resistor names its kit device (`rhigh` or `rppd`) and its value at the typical corner, as `{device: rhigh, ohm: 9800}`.
 
 | key | meaning |
 |---|---|
