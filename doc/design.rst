@@ -14,7 +14,7 @@ The floorplan has four-fold rotational symmetry about the cell centre, so a quar
 - Stage taps sit in the leftmost columns of the quadrant, so the tracks end short of the middle of the side and leave the rest of the strip to the band. Bottom plates reach their track on Metal4 and then Metal5. Top plates reach the next strip on TopMetal2 lanes that run below the taps and over the dummy ring. The corridor is 7 µm deep and deepens in 0.5 µm steps until the lanes fit.
 - Four Metal3 tracks per strip carry the stage nodes, each between ``vss`` shields. A tap or landing that passes another node's track does so on Metal5 under a Metal4 ``vss`` patch or on TopMetal2 over a Metal4 patch, and it drops only to the track of its own node. Even 1 fF from an input track to an output track fills the nulls, because it bypasses every stage. The input and output tracks end in pins at the cell edge.
 - The band holds the first halves in array a, with current across the side, and the second halves in array b, with current along it, so every arm has the same mix of orientations. Array b is turned a half, so its exits face the tracks and its first stage lies highest. Tracks 1 to S jog straight into its exits, the deeper tracks further left. Each link between the halves of an arm leaves array a downwards, runs under it, rises in the gap between the arrays and enters array b, the first stage outermost.
-- Array a is turned so that its entries face the corridor, and nodes 0 to S − 1 reach them from their tracks by Metal2 rises and corridor routes, node 0 highest and leftmost, so that neither the rises nor the routes cross. Node 0 crosses nothing. Each later rise crosses the tracks of the earlier inner nodes on Metal2, and each link crosses the rises of the outer links on Metal2, so the only crossings join inner nodes of one phase. The corridor routes run 4 µm apart to keep their coupling low, and may reach halfway up the dummy ring.
+- Array a is turned so that its entries face the corridor, and nodes 0 to S − 1 reach them from their tracks by Metal2 rises and corridor routes, node 0 highest and leftmost, so that neither the rises nor the routes cross. Node 0 crosses nothing. Each later rise crosses the tracks of the earlier inner nodes on Metal2, and each link's entry into array b crosses the rises of the outer links on Metal2, narrowed to 0.6 µm there, so the only crossings join inner nodes of one phase. The crossing of the third stage's entry over the first stage's rise still couples two mid nodes that bypass the second stage (design review W1). The corridor routes run 4 µm apart to keep their coupling low, and may reach halfway up the dummy ring.
 - Each array row holds a dummy, the live device and a dummy end to end, with a dummy row below and above. The row-end dummies take the kit's shortest body, which keeps array a shallow, and the dummy rows take the longest live body. Dummies keep the live drawing but carry their body on GatPoly, without PolyRes, HeatRes or EXTBlock, so neither KLayout nor Magic extracts them and the simulation carries none. They are tied to ``vss`` with a substrate tap under the frame on each side. A short unit's head pads stop 0.3 µm short of each other.
 - The lag cell is the lead cell mirrored about its vertical axis, with phase k renamed −k. Pins of phase k sit on the same side in both cells.
 

@@ -235,7 +235,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - With KLU the extracted cells take 162 CPU-s per 300 ns together, 83 CPU-s with every ``vss`` node merged, and 46 CPU-s with wiring resistors under 0.5 Ω shorted and capacitors under 0.01 fF dropped as well, which keeps the nulls within 0.04% and the rejection within 0.4 dB. Merging ``vss`` alone does not reach 40 CPU-s.
      - blocking for the CI budget
      - The layout must yield fewer pieces, ``vss`` as a few wide plates with few ties and fewer small pieces of signal wire, because signoff's extraction is not post-processed.
-     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost). The compact cells take 59.4 CPU-s with KLU, and 38.4 CPU-s with every ``vss`` node merged (B5).
+     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost). The compact cells take 62.8 CPU-s with KLU, and 40.4 CPU-s with every ``vss`` node merged (B5).
      - Open.
    * - G6
      - Magic's 0.014 to 0.019 Ω difference on irpf phase 0 (P6) is above the 0.01 Ω tolerance, so the phase-symmetry check cannot pass the clean irpf and its mutation cases there stand as misses. The turned copies of the GDS are identical layer by layer. The ``--order`` help implied that the direction round the ring mattered, but both directions compare the same pairs.
@@ -484,7 +484,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - ``tests/test_bias.py`` (sized values, one step more misses), ``tests/test_budget.py`` (the plan's −6.3 dB with 3 µm arms and −6.12 dB with 1 µm, the windows just inside and past). Not built yet: irr_mc on the block.
      - Fixed in the description. Mismatch open until irr_mc.
    * - B5
-     - The extracted compact cells take 59.4 CPU-s per 300 ns with KLU (32.6 ``irpf``, 26.8 ``qgen``), against 40 CPU-s. The ``vss`` nets hold 544 and 565 resistors, and merging them into one node gives 38.4 CPU-s.
+     - The extracted compact cells take 62.8 CPU-s per 300 ns with KLU (34.6 ``irpf``, 28.2 ``qgen``), against 40 CPU-s. The ``vss`` nets hold 520 and 541 resistors, and merging them into one node gives 40.4 CPU-s.
      - blocking for the CI budget
      - The extracted ``irpf`` has 236 ``vss`` nodes, and 136 of them are the terminals of its 68 dummy cmim units, which Magic extracts as devices. Metal1 over every rppd dummy body, tried outside the product, took only 48 resistors out. The lever is fewer dummy cmim devices in the extraction, which the ring of identical units in the plan does not allow yet. Not done in this change.
      - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost).

@@ -3,7 +3,7 @@ Polyphase cells after extraction
 
 ``qgen`` and ``irpf`` are drawn in compact strips (*Down-converter design notes*, Polyphase cells). Each side of the capacitor array carries a corridor for the top plate lanes and, beside each other under it, the shielded node tracks and the resistor band, so the strip is as deep as the deeper of the two. The ``irpf`` is at impedance level k = 2 with 3 µm arms, and the ``qgen`` arms are 1 µm wide so that its strip fits its budget. This note gives the figures of these cells after extraction, and of the variants that try the compiler away from the shipped description.
 
-Every figure in the sections on areas, nulls, gain and phase symmetry was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at the commit that last changed this note and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table and the variant table name their own runs.
+Every figure in the sections on areas, nulls, gain and phase symmetry was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at commit 46bab0b and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table and the variant table name their own runs.
 
 Areas
 -----
@@ -111,7 +111,7 @@ Phase symmetry
 Variants
 --------
 
-The descriptions in ``tests/cases/variants/`` each change one polyphase section of the shipped description. ``make variants`` builds them, and ``tests/test_variants.py`` runs signoff's drc and lvs on each one (``signoff run signoff/dqdc.toml -D build=build/variants/NAME -D variant=-NAME --only drc,lvs``). At the commit that last changed this note every variant but ``irpf_8k_3um`` drew, and both of its cells were clean in DRC and LVS. Before the compact redraw two of the four variants that the issue tried could not be drawn and two failed DRC on TopMetal2 spacing. The extracted nulls below came from ``signoff extract`` of each variant's build and ``python3 -m sonnet_quad.sweep CELL --view extracted --build build/variants/NAME --description tests/cases/variants/NAME.yaml``, with ``--if-mhz 36`` for the 36 MHz ``irpf``. Only the changed cell is listed. The others are the shipped cells.
+The descriptions in ``tests/cases/variants/`` each change one polyphase section of the shipped description. ``make variants`` builds them, and ``tests/test_variants.py`` runs signoff's drc and lvs on each one (``signoff run signoff/dqdc.toml -D build=build/variants/NAME -D variant=-NAME --only drc,lvs``). At commit 46bab0b every variant but ``irpf_8k_3um`` drew, and both of its cells were clean in DRC and LVS. Before the compact redraw two of the four variants that the issue tried could not be drawn and two failed DRC on TopMetal2 spacing. The extracted nulls below came from ``signoff extract`` of each variant's build and ``python3 -m sonnet_quad.sweep CELL --view extracted --build build/variants/NAME --description tests/cases/variants/NAME.yaml``, with ``--if-mhz 36`` for the 36 MHz ``irpf``. Only the changed cell is listed. The others are the shipped cells.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ Transient cost
 
 .. include:: timing_compact.rst
 
-Both extracted cells take 59.4 CPU-s with KLU against 69.5 CPU-s for the ``irpf`` at k = 2 in the first strips and the same ``qgen`` in its first strips (the third table of the first redraw, below), which still misses the 40 CPU-s target. The table was run on the cells of c0c8008, while only documents and tests were changed in the working tree. The extracted ``irpf`` holds 544 resistors in ``vss`` nets and 409 in the others (716 and 413 in the first strips), and the ``qgen`` 565 and 148. A run of the same netlists with every ``vss`` node merged into one, made outside the product, took 22.0 and 16.4 CPU-s, 38.4 CPU-s together, so the ``vss`` network costs about 20 CPU-s. Of the 236 ``vss`` nodes of the extracted ``irpf``, 136 are the terminals of its 68 dummy cmim units, which Magic extracts as devices. An earlier pair of runs, on the cells before the last change to the resistor head pads, gave 58.2 and 43.4 CPU-s.
+Both extracted cells take 62.8 CPU-s with KLU against 69.5 CPU-s for the ``irpf`` at k = 2 in the first strips and the same ``qgen`` in its first strips (the third table of the first redraw, below), which still misses the 40 CPU-s target. The extracted ``irpf`` holds 520 resistors in ``vss`` nets and 433 in the others (716 and 413 in the first strips), and the ``qgen`` 541 and 172. A run of the same netlists with every ``vss`` node merged into one, made outside the product at the same time as the table, took 22.9 and 17.5 CPU-s, 40.4 CPU-s together, so the ``vss`` network costs about 22 CPU-s. Of the 236 ``vss`` nodes of the extracted ``irpf``, 136 are the terminals of its 68 dummy cmim units, which Magic extracts as devices. Runs of the cells before the last change to the links gave 59.4 and 38.4 CPU-s, so the figures differ by a few CPU-s from one run to the next.
 
 The first redraw
 ----------------
