@@ -253,9 +253,14 @@ def rejection_hz(cell, asked, if_hz=None):
 # BENCH
 @dataclass(frozen=True)
 class Record:
-    poles: list                 # realized, Hz
+    poles: list                 # realized by the drawn circuit, Hz
     asked: list                 # Hz
     sense: str
+    targets: list = None        # realized by whole unit counts, which a trimmed cell's extraction must show, Hz
+
+    def compared(self, extracted):
+        """The poles the nulls of a view are held to."""
+        return self.targets if extracted and self.targets else self.poles
 
 
 def _listed(path, data, key):
@@ -281,10 +286,13 @@ def record(cell, build=BUILD):
     asked = _listed(path, data, "asked_poles_mhz")
     if len(poles) != len(asked):
         raise SweepError(f"{path}: {len(poles)} realized poles against {len(asked)} asked")
+    targets = _listed(path, data, "target_poles_mhz") if "target_poles_mhz" in data else None
+    if targets is not None and len(targets) != len(asked):
+        raise SweepError(f"{path}: {len(targets)} target poles against {len(asked)} asked")
     sense = data.get("sense")
     if sense not in compiler.SENSES:
         raise SweepError(f"{path}: sense {sense!r}")
-    return Record(poles, asked, sense)
+    return Record(poles, asked, sense, targets)
 
 
 def section(cell, design):
@@ -367,11 +375,12 @@ def main(argv=None):
         made = record(args.cell, args.build)
         asked = check_built_from(made, args.cell, args.description, args.build)
         checked = rejection_hz(args.cell, asked, None if args.if_mhz is None else args.if_mhz * 1e6)
-        sweep = grid(made.poles, checked)
+        poles = made.compared(args.view == "extracted")
+        sweep = grid(poles, checked)
         netlist = netlist_path(args.cell, args.view, args.build)
         runs = args.runs or tempfile.mkdtemp(prefix="ppf_sweep-")
         table = run(args.cell, netlist, made.sense, runs, args.view == "extracted", sweep, args.source_ohm)
-        found = nulls(table.freq, table.rejection_db, made.poles)
+        found = nulls(table.freq, table.rejection_db, poles)
         rejection = None
         if checked is not None:
             if not holds(table.freq, checked):
@@ -387,7 +396,7 @@ def main(argv=None):
           f"{start / 1e6:g} to {stop / 1e6:g} MHz in {points} points ({table.folder})")
     print(f"{'stage':>5} {'pole MHz':>10} {'null MHz':>10} {'error %':>8} {'depth dB':>9}")
     passed = True
-    for stage, (pole, null) in enumerate(zip(made.poles, found), 1):
+    for stage, (pole, null) in enumerate(zip(poles, found), 1):
         good = null_meets(null.freq, pole)
         passed &= good
         print(f"{stage:>5} {pole / 1e6:>10.3f} {null.freq / 1e6:>10.3f} "
@@ -397,7 +406,8 @@ def main(argv=None):
         passed &= good
         print(f"rejection at {checked / 1e6:g} MHz: {rejection:.2f} dB "
               f"(at most {-MIN_REJECTION_DB:g} dB)  {'ok' if good else 'FAIL'}")
-    print(f"sweep: {'PASS' if passed else 'FAIL'} (nulls within {100 * NULL_TOLERANCE:g}% of the realized poles)")
+    held = "target" if args.view == "extracted" and made.targets else "realized"
+    print(f"sweep: {'PASS' if passed else 'FAIL'} (nulls within {100 * NULL_TOLERANCE:g}% of the {held} poles)")
     return 0 if passed else 1
 
 

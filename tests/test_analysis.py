@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sonnet_quad import description
-from sonnet_quad.analysis import chain, commutator, imagerej, level, polyphase, power
+from sonnet_quad.analysis import budget, chain, commutator, imagerej, level, polyphase, power
 from sonnet_quad.analysis.network import Network, series_rc
 from sonnet_quad.compiler import polyphase as compiler
 
@@ -20,7 +20,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def cells(design):
-    return compiler.circuit(design.qgen), compiler.circuit(design.irpf)
+    return budget._circuit(design.qgen), budget._circuit(design.irpf)
 
 
 # The design review's wiring and capacitance cases (S2, S3) were worked on the first irpf, at level
@@ -211,12 +211,12 @@ def test_ideal_chain_passes_the_wanted_tone_and_rejects_the_image(ideal):
 
 
 def test_irpf_of_the_wrong_sense_passes_the_image(ideal, design):
-    wrong = dataclasses.replace(ideal, irpf=compiler.circuit(dataclasses.replace(design.irpf, sense="lead")))
+    wrong = dataclasses.replace(ideal, irpf=budget._circuit(dataclasses.replace(design.irpf, sense="lead")))
     assert chain.irr_db(wrong) < -40
 
 
 def test_qgen_of_the_wrong_sense_loses_the_wanted_tone(ideal, design):
-    wrong = dataclasses.replace(ideal, qgen=compiler.circuit(dataclasses.replace(design.qgen, sense="lag")))
+    wrong = dataclasses.replace(ideal, qgen=budget._circuit(dataclasses.replace(design.qgen, sense="lag")))
     assert chain.gain_db(ideal) - chain.gain_db(wrong) > 30
 
 

@@ -27,7 +27,8 @@ def relative_error(realized, asked):
 
 
 def realized(section):
-    return compiler.realized_poles(compiler.circuit(section))
+    """The poles the loader judges, those of the whole unit counts without the arm trims."""
+    return compiler.realized_poles(compiler.circuit(compiler.untrimmed(section)))
 
 
 def rejected(path):
@@ -510,3 +511,39 @@ def test_documentation_examples_load(tmp_path):
         except DescriptionError as error:
             failures.append(f"{where}: {error}")
     assert not failures, "\n".join(failures)
+
+
+# ARM TRIMS
+@pytest.mark.parametrize("trim, loads", [(0.9499, False), (0.9501, True), (1.0499, True), (1.0501, False)])
+def test_arm_trim_limit(tmp_path, trim, loads):
+    text = SHIPPED.read_text().replace("arm_trim: [0.970, 1.010, 0.980]", f"arm_trim: [0.970, {trim}, 0.980]")
+    assert f"{trim}, 0.980]" in text
+    path = tmp_path / "trim.yaml"
+    path.write_text(text)
+    if loads:
+        assert load(path).irpf.arm_trim == (0.97, trim, 0.98)
+    else:
+        with pytest.raises(DescriptionError, match=r"irpf\.arm_trim\[1\]: .* more than 5%"):
+            load(path)
+
+
+def test_arm_trim_scales_the_drawn_arm_and_not_the_judged_pole(tmp_path):
+    irpf = load(SHIPPED).irpf
+    plain = compiler.untrimmed(irpf)
+    assert plain.arm_trim == (1.0, 1.0, 1.0)
+    for stage, trim in enumerate(irpf.arm_trim):
+        drawn = compiler.arm_resistances(compiler.circuit(irpf))[stage]
+        whole = compiler.arm_resistances(compiler.circuit(plain))[stage]
+        assert drawn == pytest.approx(whole * trim, rel=0.002)
+    # a description without trims loads as all ones
+    text = re.sub(r"\n  arm_trim: \[[^\]]*\][^\n]*", "", SHIPPED.read_text())
+    path = tmp_path / "plain.yaml"
+    path.write_text(text)
+    assert load(path).irpf.arm_trim == (1.0, 1.0, 1.0)
+
+
+def test_arm_trim_of_the_wrong_length_is_refused(tmp_path):
+    path = tmp_path / "short.yaml"
+    path.write_text(SHIPPED.read_text().replace("arm_trim: [0.970, 1.010, 0.980]", "arm_trim: [0.970, 1.010]"))
+    with pytest.raises(DescriptionError, match=r"irpf\.arm_trim: 2 trims for 3 stages"):
+        load(path)

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -35,7 +36,7 @@ def test_every_level_loads_and_keeps_its_poles(design):
 def test_the_description_takes_the_chosen_level(design, found):
     chosen = level.choose(found)
     assert chosen is not None and chosen.level.k == 2
-    assert level.irpf_section(design, chosen.level) == design.irpf
+    assert level.irpf_section(design, chosen.level) == compiler.untrimmed(design.irpf)
     # The study sized the mixer bias on the first extraction, and the description on the cells as drawn now.
     assert chosen.design.coupling.buffer_pf == design.coupling.buffer_pf
     assert chosen.design.coupling.input_bias == design.coupling.input_bias
@@ -54,6 +55,7 @@ def test_a_four_stage_irpf_is_refused(tmp_path):
     text = SHIPPED.read_text().replace("poles_mhz: [55.3, 44.2, 33.2]", "poles_mhz: [55.3, 44.2, 33.2, 33.2]")
     text = text.replace("impedance_ohm: [2000, 3000, 4000]", "impedance_ohm: [2000, 3000, 4000, 4000]")
     text = text.replace("irpf:\n  stages: 3", "irpf:\n  stages: 4")
+    text = re.sub(r"\n  arm_trim: \[0.970[^\n]*", "", text)
     path = tmp_path / "four.yaml"
     path.write_text(text)
     with pytest.raises(level.LevelError, match="3-stage"):

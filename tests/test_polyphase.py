@@ -54,7 +54,8 @@ def test_every_arm_is_a_series_chain_between_its_nodes(design, name):
     for (phase, stage), devices in arms(cell).items():
         assert len(devices) == 2
         ohm = sum(kit.rppd_resistance(d.params["w"], d.params["l"]) for d in devices)
-        assert ohm == pytest.approx(section.r_units[stage - 1] * section.unit_r_ohm, rel=0.002)
+        trimmed = section.r_units[stage - 1] * section.unit_r_ohm * section.arm_trim[stage - 1]
+        assert ohm == pytest.approx(trimmed, rel=0.002)
         first = polyphase.node(phase, stage - 1, section.stages)
         last = polyphase.node(phase, stage, section.stages)
         assert end_nets(devices) == sorted([first, last])
@@ -106,15 +107,20 @@ def test_written_poles_lie_within_two_percent_of_the_description(design, built, 
     out, _ = built
     record = json.loads((out / "cells" / f"{name}.json").read_text())
     asked = getattr(design, name).poles_mhz
-    assert len(record["realized_poles_mhz"]) == len(asked)
-    for realized, pole in zip(record["realized_poles_mhz"], asked):
-        assert abs(realized / pole - 1) < 0.02
+    assert len(record["realized_poles_mhz"]) == len(record["target_poles_mhz"]) == len(asked)
+    for target, pole in zip(record["target_poles_mhz"], asked):
+        assert abs(target / pole - 1) < 0.02
+    # the drawn arms carry their trims, and the targets are the poles without them
+    for realized, target, trim in zip(record["realized_poles_mhz"], record["target_poles_mhz"], record["arm_trim"]):
+        assert realized * trim == pytest.approx(target, rel=0.002)
 
 
 def test_realized_pole_is_one_over_two_pi_rc(design):
     # The first qgen stage has 4 units of 250 ohm and 3 of 100 fF, and 1 kohm with 300 fF gives 530.5 MHz.
-    realized = polyphase.realized_poles(polyphase.circuit(design.qgen))[0]
+    realized = polyphase.realized_poles(polyphase.circuit(polyphase.untrimmed(design.qgen)))[0]
     assert realized == pytest.approx(530.5, rel=0.003)
+    trimmed = polyphase.realized_poles(polyphase.circuit(design.qgen))[0]
+    assert trimmed == pytest.approx(530.5 / design.qgen.arm_trim[0], rel=0.003)
 
 
 # LAYOUT
@@ -262,6 +268,7 @@ def test_four_stage_irpf_keeps_its_nodes_off_vss(tmp_path):
     data = yaml.safe_load(DESIGN.read_text())
     data["irpf"].update(stages=4, poles_mhz=[55.3, 44.2, 33.2, 33.2], impedance_ohm=[1000, 1500, 2000, 2000],
                         unit_c_ff=240)
+    data["irpf"].pop("arm_trim")
     path = tmp_path / "irpf4.yaml"
     path.write_text(yaml.safe_dump(data))
     build_all(path, tmp_path / "build")

@@ -292,7 +292,7 @@ def test_a_netlist_with_other_port_order_is_refused(tmp_path):
 
 
 def cells_folder(tmp_path, name):
-    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells").mkdir(parents=True)
     if name:
         shutil.copy(CASES / name, tmp_path / "cells" / "irpf.json")
     return tmp_path
@@ -317,10 +317,21 @@ def test_a_record_is_read(tmp_path):
     ("record_no_poles.json", "realized_poles_mhz .* not a list"),
     ("record_short.json", "2 realized poles against 3 asked"),
     ("record_bad_sense.json", "sense 'both'"),
+    ("record_garbled_target.json", "target_poles_mhz .* not a list"),
+    ("record_short_target.json", "2 target poles against 3 asked"),
 ])
 def test_a_bad_record_fails(tmp_path, name, message):
     with pytest.raises(sweep.SweepError, match=message):
         sweep.record("irpf", cells_folder(tmp_path, name))
+
+
+def test_a_trimmed_cell_holds_its_extraction_to_the_target_poles(tmp_path):
+    made = sweep.record("irpf", cells_folder(tmp_path / "trimmed", "record_trimmed.json"))
+    assert made.compared(extracted=True) == pytest.approx([55.272e6, 44.225e6, 33.164e6])
+    assert made.compared(extracted=False) == pytest.approx([56.994e6, 43.622e6, 33.970e6])
+    # a record without targets holds both views to its realized poles
+    plain = sweep.record("irpf", cells_folder(tmp_path / "plain", "record.json"))
+    assert plain.compared(extracted=True) == plain.compared(extracted=False) == plain.poles
 
 
 def test_a_record_of_its_own_description_passes(tmp_path):
@@ -398,9 +409,10 @@ def tables(design, built, tmp_path_factory):
                 netlist = sweep.netlist_path(cell, view, built)
                 made = sweep.record(cell, built)
             asked = [pole * 1e6 for pole in getattr(design, cell).poles_mhz]
-            grid = sweep.grid(made.poles, sweep.rejection_hz(cell, asked))
+            poles = made.compared(view == "extracted")
+            grid = sweep.grid(poles, sweep.rejection_hz(cell, asked))
             table = sweep.run(cell, netlist, made.sense, runs, view == "extracted", grid)
-            done[(view, cell)] = (table, made.poles)
+            done[(view, cell)] = (table, poles)
         return done[(view, cell)]
     return result
 

@@ -82,7 +82,7 @@ def common_mode_farad(circuit, wiring=None):
 def input_node_farad(design, wiring=None, point=None):
     """Cin and its pin's share of qgen and of the buffer bases' collector junctions."""
     _, _, coupling = design.chain()
-    cell = compiler.circuit(design.qgen)
+    cell = compiler.circuit(compiler.untrimmed(design.qgen))
     bases = 0.0 if point is None else len(polyphase.outputs()) * buffer.DEVICES * point.device.cmu
     return coupling.input_pf * 1e-12 + (common_mode_farad(cell, wiring) + bases) / 2
 
@@ -92,7 +92,7 @@ def mixer_node_farad(design, wiring=None):
 
     The switches are not drawn yet and are left out."""
     _, _, coupling = design.chain()
-    cell = compiler.circuit(design.irpf)
+    cell = compiler.circuit(compiler.untrimmed(design.irpf))
     outputs = len(polyphase.outputs())
     return coupling.buffer_pf * 1e-12 + (common_mode_farad(cell, wiring) + outputs * chain.LOAD_FARAD) / outputs
 

@@ -61,7 +61,9 @@ class FrontEnd:
 
 @lru_cache(maxsize=None)
 def _circuit(section):
-    return compiler.circuit(section)
+    """The cell's network at its whole unit counts. An arm trim only undoes what the layout adds, which the
+    extraction's table brings back, so the analysis leaves both out or takes the table alone."""
+    return compiler.circuit(compiler.untrimmed(section))
 
 
 def front_end_network(design, at, point=None, freq=RF_HZ, source=True, coupling=True, base_load=True,

@@ -27,7 +27,7 @@ FAULT_STAGE = 1
 
 
 def irpf_circuit(path=DESIGN):
-    return compiler.circuit(description.load(path).irpf)
+    return compiler.circuit(compiler.untrimmed(description.load(path).irpf))
 
 
 # KIT MISMATCH CARDS

@@ -71,8 +71,8 @@ def polyphase_section(qgen, irpf, corners):
 def chain_section(qgen, irpf, design):
     ideal = chain.Chain(qgen, irpf)
     half = dataclasses.replace(ideal, switching=commutator.Switching(duty=0.5))
-    wrong_irpf = dataclasses.replace(ideal, irpf=compiler.circuit(dataclasses.replace(design.irpf, sense="lead")))
-    wrong_qgen = dataclasses.replace(ideal, qgen=compiler.circuit(dataclasses.replace(design.qgen, sense="lag")))
+    wrong_irpf = dataclasses.replace(ideal, irpf=budget._circuit(dataclasses.replace(design.irpf, sense="lead")))
+    wrong_qgen = dataclasses.replace(ideal, qgen=budget._circuit(dataclasses.replace(design.qgen, sense="lag")))
     rows = [
         ["25% LO, as drawn", f"{chain.gain_db(ideal):.2f}", f"{chain.irr_db(ideal):.1f}"],
         ["50% LO, outputs tied", f"{chain.gain_db(half):.2f}", "not computed"],
@@ -373,8 +373,8 @@ def bias_section(design, wiring, point):
 
 def render(design_path):
     design = description.load(design_path)
-    qgen = compiler.circuit(design.qgen)
-    irpf = compiler.circuit(design.irpf)
+    qgen = budget._circuit(design.qgen)
+    irpf = budget._circuit(design.irpf)
     corners = mismatch.ci_corners()
     wiring, used = level.wiring(design)
     found = budget.budgets(design, parasitics=wiring)

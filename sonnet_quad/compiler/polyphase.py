@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import math
 from dataclasses import dataclass
@@ -13,6 +14,7 @@ from ..schema import DescriptionError, Field
 RES_WIDTH_UM = 3.0          # every arm and dummy unless the section names another
 PHASES = 4
 POLE_TOLERANCE = 0.02
+MOST_TRIM = 0.05            # arm trim either way
 WHOLE_TOLERANCE = 1e-9
 MIN_WIDTH_UM = 1.0          # narrowest arm the band's lanes and pads are drawn for
 MOST_UNITS = 4096           # 64 by 64 per quadrant
@@ -71,6 +73,7 @@ FIELDS = {
     "unit_c_ff": Field("number"),
     "sense": Field("choice", choices=SENSES),
     "rppd_w_um": Field("number", default=RES_WIDTH_UM),
+    "arm_trim": Field("numbers", per="stages", noun="trims", default=()),
 }
 
 # netlist parameters in order, with the unit suffix each value takes
@@ -100,6 +103,7 @@ class Polyphase:
     unit_c_ff: float
     sense: str
     rppd_w_um: float
+    arm_trim: tuple[float, ...]
     r_units: tuple[int, ...]
     c_units: tuple[int, ...]
 
@@ -134,8 +138,14 @@ def units(section):
 
 
 def half_lengths(section):
-    """Body length in um of the one rppd that makes each half-arm, stage by stage."""
-    return [kit.rppd_length(count * section.unit_r_ohm / 2, section.rppd_w_um) for count in section.r_units]
+    """Body length in um of the one rppd that makes each half-arm, stage by stage, with the stage's trim."""
+    return [kit.rppd_length(count * section.unit_r_ohm / 2 * trim, section.rppd_w_um)
+            for count, trim in zip(section.r_units, section.arm_trim)]
+
+
+def untrimmed(section):
+    """The section with every arm at its whole unit count, whose poles the extracted cell must show."""
+    return dataclasses.replace(section, arm_trim=(1.0,) * section.stages)
 
 
 def dummy_length():
@@ -148,6 +158,14 @@ def section(name, values, path):
     """The checked section, whose whole even resistor counts and cap counts realize each pole and fit a floorplan."""
     where = f"{path}: {name}"
     values = {**{key: field.default for key, field in FIELDS.items() if field.default is not None}, **values}
+
+    # arm trims
+    trims = values["arm_trim"] or (1.0,) * values["stages"]
+    for stage, trim in enumerate(trims):
+        if not abs(trim - 1) <= MOST_TRIM:
+            raise DescriptionError(
+                f"{where}.arm_trim[{stage}]: {trim:g} scales the arm by more than {MOST_TRIM:.0%}")
+    values = {**values, "arm_trim": tuple(trims)}
 
     # unit resistor and capacitor
     unit_r = values["unit_r_ohm"]
@@ -169,7 +187,7 @@ def section(name, values, path):
             raise DescriptionError(
                 f"{where}.impedance_ohm[{stage}]: {impedance:g} ohm is {count} "
                 f"unit{'s' if count > 1 else ''} of {unit_r:g} ohm, an odd count, and every arm is split into two halves")
-        half = count * unit_r / 2
+        half = count * unit_r / 2 * values["arm_trim"][stage]
         longest = kit.rule_um("rppd_maxL")
         if kit.rppd_length(half, width) > longest:
             raise DescriptionError(
@@ -193,7 +211,7 @@ def section(name, values, path):
 
     # realized poles
     checked = Polyphase(name=name, r_units=tuple(r_units), c_units=tuple(c_units), **values)
-    realized = realized_poles(circuit(checked))
+    realized = realized_poles(circuit(untrimmed(checked)))
     for stage, (asked, pole) in enumerate(zip(checked.poles_mhz, realized)):
         error = (pole - asked) / asked
         if abs(error) > POLE_TOLERANCE:
@@ -792,6 +810,8 @@ def record(section, cell_circuit, drawn):
         "sense": sense_of(cell_circuit),
         "asked_poles_mhz": list(section.poles_mhz),
         "realized_poles_mhz": [round(pole, 3) for pole in realized_poles(cell_circuit)],
+        "target_poles_mhz": [round(pole, 3) for pole in realized_poles(circuit(untrimmed(section)))],
+        "arm_trim": list(section.arm_trim),
         "r_units": list(section.r_units),
         "c_units": stage_counts(cell_circuit),
         "unit_r_ohm": round(unit.r_ohm, 3),
