@@ -235,7 +235,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - With KLU the extracted cells take 162 CPU-s per 300 ns together, 83 CPU-s with every ``vss`` node merged, and 46 CPU-s with wiring resistors under 0.5 Ω shorted and capacitors under 0.01 fF dropped as well, which keeps the nulls within 0.04% and the rejection within 0.4 dB. Merging ``vss`` alone does not reach 40 CPU-s.
      - blocking for the CI budget
      - The layout must yield fewer pieces, ``vss`` as a few wide plates with few ties and fewer small pieces of signal wire, because signoff's extraction is not post-processed.
-     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost). The compact cells take 62.8 CPU-s with KLU, and 40.4 CPU-s with every ``vss`` node merged (B5).
+     - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost). The compact cells take 62.8 to 81.9 CPU-s with KLU as the machine's speed moves, and 40.4 CPU-s with every ``vss`` node merged in the 62.8 CPU-s run (B5).
      - Open.
    * - G6
      - Magic's 0.014 to 0.019 Ω difference on irpf phase 0 (P6) is above the 0.01 Ω tolerance, so the phase-symmetry check cannot pass the clean irpf and its mutation cases there stand as misses. The turned copies of the GDS are identical layer by layer. The ``--order`` help implied that the direction round the ring mattered, but both directions compare the same pairs.
@@ -472,11 +472,11 @@ This table lists every finding on the down-converter plan with its severity, its
      - *Down-converter design notes* (Polyphase cells). The table of ``sonnet_quad.analysis.parasitics`` still holds 0.22 fF from ``in0`` to ``out0`` in the compact ``irpf`` and 0.13 fF in ``qgen`` (0.29 and 0.19 fF in the first strips), which no crossing makes (G3).
      - Fixed for the crossings. G3 stays open.
    * - B3
-     - The extracted compact ``irpf`` has its nulls −3.0%, +1.0% and −2.0% from the realized poles and rejects 75.7 dB at 44 MHz. A nodal solve with the extracted capacitance table shows that coupling between consecutive nodes of one phase, mostly from the plates of neighbouring cap groups in a quadrant (about 6 fF on Metal5 and 9 fF on TopMetal1 per boundary, 38 fF a phase), moves the middle null up by 3% alone. At k = 2 the groups are half as large as at k = 1, so the same coupling weighs twice as much.
+     - Untrimmed, the extracted compact ``irpf`` had its nulls −3.0%, +1.0% and −2.0% from the poles of its unit counts and rejected 75.7 dB at 44 MHz, and the ``qgen`` nulls sat −2.0%, −1.0% and −1.3% off. A nodal solve with the extracted capacitance table shows that coupling between nodes of one phase (38 fF a phase, from the plates of neighbouring cap groups and the TopMetal2 lanes) moves the middle null up by 3% alone. At k = 2 the groups are half as large as at k = 1, so the same coupling weighs twice as much.
      - major
-     - Two levers were tried outside the product and are not built: each stage's arm scaled from the extraction (0.970, 1.014 and 0.976 put the nulls within 0.2% of the asked poles and gave 79.6 dB), and a Metal5 ``vss`` line between the bottom plates of different groups (86.8 dB in the nodal solve with the trim). A trim needs the hand analysis to carry the current extraction's table. Labelled extractions with parts removed put 8.3 fF of the 15.7 fF between inner nodes on the TopMetal2 lanes, and the nodal solve responds most to the 0.22 fF from input to output and the 0.51 fF between the first and third mid nodes where the links cross.
-     - ``tests/test_ppf_sweep.py`` and ``tests/test_ppf_ac.py`` (listed misses). *Polyphase cells after extraction* (Nulls and image rejection).
-     - Open.
+     - Each stage's arm is drawn scaled by a trim of the description (``irpf`` 0.970, 1.010 and 0.980, ``qgen`` 0.980, 0.990 and 0.987), found in two rounds on the extraction. Every extracted null now lies within 0.3% of its target, and the ``irpf`` rejects 79.5 dB. The nulls stay 70 to 80 dB deep, which keeps the rejection under 85 dB. A Metal5 ``vss`` line between the bottom plates of different groups (86.8 dB in the nodal solve with the trims) does not fit beside the wide ``irpf`` plates.
+     - ``tests/test_ppf_sweep.py`` (nulls against the target poles, and the rejection as a listed miss), ``tests/test_description.py`` (the trims' limits). *Polyphase cells after extraction* (Nulls and image rejection).
+     - Fixed for the nulls. Open for the 85 dB.
    * - B4
      - The 1 µm ``qgen`` arms carry a ninth of the rppd substrate capacitance and lose 0.18 dB less than 3 µm ones, which moved the hand analysis: the slow_hot windows of tail Vds and Vbc at the −10 dBm peak lie 10 Ω lower in load and replica tail. The rppd sigma of the first ``qgen`` half rises from 0.39% to 1.3%.
      - medium
@@ -484,7 +484,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - ``tests/test_bias.py`` (sized values, one step more misses), ``tests/test_budget.py`` (the plan's −6.3 dB with 3 µm arms and −6.12 dB with 1 µm, the windows just inside and past). Not built yet: irr_mc on the block.
      - Fixed in the description. Mismatch open until irr_mc.
    * - B5
-     - The extracted compact cells take 62.8 CPU-s per 300 ns with KLU (34.6 ``irpf``, 28.2 ``qgen``), against 40 CPU-s. The ``vss`` nets hold 520 and 541 resistors, and merging them into one node gives 40.4 CPU-s.
+     - The extracted compact cells take 62.8 to 81.9 CPU-s per 300 ns with KLU over three runs in one session, as the machine's speed moved (4.4 to 5.0 times their schematics), against 40 CPU-s. The ``vss`` nets hold 520 and 541 resistors, and merging them into one node took the 62.8 CPU-s run to 40.4 CPU-s.
      - blocking for the CI budget
      - The extracted ``irpf`` has 236 ``vss`` nodes, and 136 of them are the terminals of its 68 dummy cmim units, which Magic extracts as devices. Metal1 over every rppd dummy body, tried outside the product, took only 48 resistors out. The lever is fewer dummy cmim devices in the extraction, which the ring of identical units in the plan does not allow yet. Not done in this change.
      - ``python3 -m sonnet_quad.timing`` (*Polyphase cells after extraction*, Transient cost).
@@ -516,9 +516,9 @@ This table lists every finding on the down-converter plan with its severity, its
    * - W3
      - With 1 µm arms each ``qgen`` arm picks up about 40 Ω of heads and routes from its extraction, 4% of the 1 kΩ arm against the plan's 1%, where 3 µm arms picked up about 20 Ω.
      - medium
-     - Counting head and route resistance into the half-arm lengths from the extraction, which is the trim of B3. Not done in this change.
-     - ``python3 -m sonnet_quad.sweep qgen --view extracted`` (listed misses).
-     - Open.
+     - The trims of B3 count it into the drawn arms, and the ``qgen`` nulls lie within 0.07% of their targets. The wiring itself stays 4% of the arm, so a change of the strip calls for new trims.
+     - ``python3 -m sonnet_quad.sweep qgen --view extracted``, ``tests/test_ppf_sweep.py``.
+     - Fixed by the trims.
    * - W4
      - The bias resistors were sized from the first extraction's capacitance table, scaled by the array width. The compact cells' own extraction puts 1468 fF on the ``irpf`` common mode (1298 fF in the scaled table) and 793 fF on ``qgen`` (1221 fF), so the 20.6 kΩ mixer bias reached 86.2 ns at slow_cold against 85 ns.
      - medium

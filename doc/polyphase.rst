@@ -3,7 +3,7 @@ Polyphase cells after extraction
 
 ``qgen`` and ``irpf`` are drawn in compact strips (*Down-converter design notes*, Polyphase cells). Each side of the capacitor array carries a corridor for the top plate lanes and, beside each other under it, the shielded node tracks and the resistor band, so the strip is as deep as the deeper of the two. The ``irpf`` is at impedance level k = 2 with 3 µm arms, and the ``qgen`` arms are 1 µm wide so that its strip fits its budget. This note gives the figures of these cells after extraction, and of the variants that try the compiler away from the shipped description.
 
-Every figure in the sections on areas, nulls, gain and phase symmetry was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at commit 46bab0b and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table and the variant table name their own runs.
+Every figure in the sections on areas, nulls, gain and phase symmetry was made on the cells that ``make`` builds from ``designs/dqdc.yaml`` at commit 448e7eb and that ``make extract`` (``signoff extract signoff/dqdc.toml irpf qgen``, Magic "rc") extracts. The transient table and the variant table name their own runs.
 
 Areas
 -----
@@ -40,68 +40,74 @@ The ``irpf`` strip is set by its resistor band, whose array a is as deep as the 
 Nulls and image rejection
 -------------------------
 
-The figures come from ``python3 -m sonnet_quad.sweep CELL --view extracted``, which runs ``benches/ppf_sweep.sp`` at tt with the kit's typical passives, 550 Ω sources and 0.25 pF loads, and finds each null within 8% of its realized pole. The realized poles are those of ``build/cells/CELL.json``. The schematic nulls from the same bench lie within 0.002% of them.
+The figures come from ``python3 -m sonnet_quad.sweep CELL --view extracted``, which runs ``benches/ppf_sweep.sp`` at tt with the kit's typical passives, 550 Ω sources and 0.25 pF loads, and finds each null within 8% of its target pole. The target poles are those of the whole unit counts (``target_poles_mhz`` of ``build/cells/CELL.json``), and the drawn arms carry the trims of the description, ``irpf`` 0.970, 1.010 and 0.980 and ``qgen`` 0.980, 0.990 and 0.987. The schematic nulls from the same bench lie within 0.002% of the drawn poles.
 
 .. list-table::
    :header-rows: 1
 
    * - cell, stage
-     - realized pole (MHz)
+     - target pole (MHz)
      - extracted null (MHz)
      - error
      - depth (dB)
+     - untrimmed error
    * - irpf, 1
      - 55.272
-     - 53.615
+     - 55.417
+     - +0.26%
+     - −76.9
      - −3.00%
-     - −76.6
    * - irpf, 2
      - 44.225
-     - 44.663
+     - 44.147
+     - −0.18%
+     - −79.8
      - +0.99%
-     - −78.3
    * - irpf, 3
      - 33.164
-     - 32.500
+     - 33.146
+     - −0.06%
+     - −70.2
      - −2.00%
-     - −70.1
    * - qgen, 1
      - 530.395
-     - 519.683
+     - 530.329
+     - −0.01%
+     - −67.7
      - −2.02%
-     - −67.3
    * - qgen, 2
      - 265.365
-     - 262.670
-     - −1.02%
+     - 265.379
+     - +0.01%
      - −55.7
+     - −1.02%
    * - qgen, 3
      - 132.725
-     - 130.937
-     - −1.35%
+     - 132.635
+     - −0.07%
      - −50.4
+     - −1.35%
 
-The extracted ``irpf`` rejects the image sequence by 75.7 dB at 44 MHz, against 87.6 dB for its schematic and the 85 dB that the compact redraw aimed for. The ``irpf`` at k = 2 in the first strips rejected 77.4 dB, with its nulls at −2.6% and −2.0% on the first and last stages. Five of the six nulls miss the 1% goal, and the misses stand in ``tests/misses.txt``.
+Every null lies within 0.3% of its target. The extracted ``irpf`` rejects the image sequence by 79.5 dB at 44 MHz, against 87.6 dB for the untrimmed schematic and the 85 dB that the compact redraw aimed for, and 75.7 dB untrimmed. The ``irpf`` at k = 2 in the first strips rejected 77.4 dB. The rejection stands as a listed miss in ``tests/misses.txt``.
 
-The links between the halves of an arm must cross in the gap between the two arrays (*Down-converter design notes*, Polyphase cells), and the entry of the third stage crossed the rise of the first. That put 0.51 fF between their mid nodes, which bypasses the second stage, and deleting only those capacitors from the netlist gave 78.6 dB in ngspice (design review W1). The entries are now 0.6 µm wide where they cross, and the rises stand 3 µm apart, which leaves 0.38 fF and moved the middle ``irpf`` null from +1.31% to +0.99% and the rejection from 74.5 to 75.7 dB. The same change moved the middle ``qgen`` null from −0.76% to −1.02%.
+The trims came from two rounds on the extraction. The untrimmed nulls of commit 46bab0b gave each stage's scale as the ratio of its null to its target, and a second build and extraction with those scales, rounded to 0.001, put every null within 0.3%. The arms scale the drawn resistance, so the trims stay right where the coupling stays, and a change of the strips calls for new trims. The hand analysis keeps to the untrimmed network, with the extraction's table where it counts wiring.
 
-Before that change, a nodal solve of the drawn ``irpf`` with the extracted capacitance table added (``sonnet_quad.analysis.parasitics`` and ``sonnet_quad.analysis.polyphase``) put the nulls at 54.20, 44.87 and 32.54 MHz against 53.56, 44.80 and 32.46 MHz extracted, and the rejection at 75.1 dB, so capacitance explains all but about 1.2% of the first null, which the wiring resistance takes. Taking that table apart by kind of coupling:
+The links between the halves of an arm must cross in the gap between the two arrays (*Down-converter design notes*, Polyphase cells), and the entry of the third stage crossed the rise of the first. That put 0.51 fF between their mid nodes, which bypasses the second stage, and deleting only those capacitors from the netlist gave 78.6 dB in ngspice (design review W1). The entries are now 0.6 µm wide where they cross, and the rises stand 3 µm apart, which leaves 0.38 fF and moved the untrimmed middle ``irpf`` null from +1.31% to +0.99% and the rejection from 74.5 to 75.7 dB.
 
-- Coupling between consecutive nodes of one phase, 38 fF a phase in ``irpf`` and 31 fF in ``qgen``, comes mostly from the plates of neighbouring cap groups in one quadrant. The bottom plates of stages s and s + 1 lie 1.2 µm apart on Metal5 and add about 6 fF across arm s, and their top plates face each other on TopMetal1 and add about 9 fF across arm s + 1 of the neighbouring phase. Alone, this coupling moves the middle null up by 3% and leaves 69.8 dB at 44 MHz.
+On the cells of c0c8008, before the link change and without trims, a nodal solve of the drawn ``irpf`` with the extracted capacitance table added (``sonnet_quad.analysis.parasitics`` and ``sonnet_quad.analysis.polyphase``) put the nulls at 54.20, 44.87 and 32.54 MHz against 53.56, 44.80 and 32.46 MHz extracted, and the rejection at 75.1 dB, so capacitance explains all but about 1.2% of the first null, which the wiring resistance takes. Taking that table apart by kind of coupling:
+
+- Coupling between nodes of one phase, 38 fF a phase in ``irpf`` and 31 fF in ``qgen``. Alone, it moves the middle null up by 3% and leaves 69.8 dB at 44 MHz.
 - Coupling that parallels a cap group (a node to the next stage's node of the neighbouring phase), 36 fF a phase, moves every null down by about 0.9%.
 - Capacitance to ``vss`` alone moves no null.
 
-Labelled extractions of the ``irpf`` with parts of the drawing removed, made outside the product, show where the coupling between inner nodes of one phase comes from. Of the 15.7 fF between the first and second inner nodes, the capacitor array gives 6.2 fF and the TopMetal2 lanes 8.3 fF, because the lanes of one phase run side by side for more than 100 µm from the taps to the next strip. Of the 9.3 fF between the second inner node and the output, the lanes give 8.2 fF. The nodal solve is not sensitive to the lanes' share, though: the couplings to which the 44 MHz figure responds most are those that bypass two or more stages, 0.22 fF from input to output (G3), half from the array and half from the strips, and 0.51 fF between the mid nodes of the first and third stages, where their links cross in the gap between the arrays. Dropping either one from the table gives 83.6 or 81.2 dB, but dropping both gives 77.5 dB, because the figure at one frequency is the sum of what every coupling leaves.
+Labelled extractions of the ``irpf`` with parts of the drawing removed, made outside the product, show where the coupling between inner nodes of one phase comes from. Of the 15.7 fF between the first and second inner nodes, the capacitor array gives 6.2 fF (about 3 fF between bottom plates of neighbouring groups on Metal5 and 3 fF between top plates, in a labelled extraction of the array alone) and the TopMetal2 lanes 8.3 fF, because the lanes of one phase run side by side for more than 100 µm from the taps to the next strip. Of the 9.3 fF between the second inner node and the output, the lanes give 8.2 fF. The nodal solve is not sensitive to the lanes' share, though: the couplings to which the 44 MHz figure responds most are those that bypass two or more stages, 0.22 fF from input to output (G3), half from the array and half from the strips, and 0.51 fF between the mid nodes of the first and third stages, where their links cross in the gap between the arrays. Dropping either one from the table gives 83.6 or 81.2 dB, but dropping both gives 77.5 dB, because the figure at one frequency is the sum of what every coupling leaves.
 
-The redraw did not bring this plate coupling, which the first strips had too (15.6 fF between the first and second inner nodes there), but at k = 2 the groups are half as large, so the same coupling weighs twice as much. Two levers were tried outside the product and are not built:
-
-- Scaling each stage's arm so that the extracted nulls land on the asked poles. A first trial scaled the arms by 0.970, 1.014 and 0.976, and the extracted nulls came within 0.2% of the asked poles with 79.6 dB at 44 MHz. The nodal solve gives 82.7 dB for the same trim. A trim makes the drawn circuit differ from the realized poles, so the hand analysis would have to carry the extraction's coupling table to stay meaningful.
-- A ``vss`` line on Metal5 in the 1.2 µm gap between the bottom plates of different groups. In the nodal solve it removes the bottom plate part of the coupling, which alone changes nothing at 44 MHz but brings the trimmed ``irpf`` to 86.8 dB.
+The redraw did not bring the plate coupling, which the first strips had too (15.6 fF between the first and second inner nodes there), but at k = 2 the groups are half as large, so the same coupling weighs twice as much. The trims put the nulls back in place, but the coupling also leaves them 70 to 80 dB deep, which bounds the rejection between them. A ``vss`` line on Metal5 between the bottom plates of different groups would take the bottom plate part of it to ``vss``, and brings the trimmed ``irpf`` to 86.8 dB in the nodal solve. It fits the 1.2 µm gap of the ``qgen`` plates, but the 10.1 µm ``irpf`` plates are wide metal and need 0.6 µm on either side of it, so it is not built.
 
 Passed-sequence gain
 --------------------
 
-``tests/test_ppf_ac.py`` runs ``benches/ppf_ac.sp`` on the extracted cells and compares the passed sequence with the drawn circuit, each cell driven without source resistance into 0.25 pF. The extracted ``irpf`` passes −2.89 dB at 44 MHz against −2.31 dB drawn, 0.59 dB lower, which meets the 0.8 dB that the redraw aimed for. The extracted ``qgen`` passes −5.52 dB at 200 MHz against −4.25 dB drawn, 1.27 dB lower (1.74 dB in the first strips). Its nodes see 31 to 48 fF to ``vss`` from the tracks, taps, landings and routes, against 300 fF cap groups.
+``tests/test_ppf_ac.py`` runs ``benches/ppf_ac.sp`` on the extracted cells and compares the passed sequence with the drawn circuit, each cell driven without source resistance into 0.25 pF. The extracted ``irpf`` passes −2.86 dB at 44 MHz against −2.28 dB drawn, 0.58 dB lower, which meets the 0.8 dB that the redraw aimed for. The extracted ``qgen`` passes −5.47 dB at 200 MHz against −4.22 dB drawn, 1.26 dB lower (1.74 dB in the first strips). Its nodes see 31 to 48 fF to ``vss`` from the tracks, taps, landings and routes, against 300 fF cap groups.
 
 Phase symmetry
 --------------
@@ -166,7 +172,7 @@ Transient cost
 
 .. include:: timing_compact.rst
 
-Both extracted cells take 62.8 CPU-s with KLU against 69.5 CPU-s for the ``irpf`` at k = 2 in the first strips and the same ``qgen`` in its first strips (the third table of the first redraw, below), which still misses the 40 CPU-s target. The extracted ``irpf`` holds 520 resistors in ``vss`` nets and 433 in the others (716 and 413 in the first strips), and the ``qgen`` 541 and 172. A run of the same netlists with every ``vss`` node merged into one, made outside the product at the same time as the table, took 22.9 and 17.5 CPU-s, 40.4 CPU-s together, so the ``vss`` network costs about 22 CPU-s. Of the 236 ``vss`` nodes of the extracted ``irpf``, 136 are the terminals of its 68 dummy cmim units, which Magic extracts as devices. Runs of the cells before the last change to the links gave 59.4 and 38.4 CPU-s, so the figures differ by a few CPU-s from one run to the next.
+Both extracted cells take 81.9 CPU-s with KLU in this table, which misses the 40 CPU-s target. The machine's speed moved during the session: the same cells, before the trims, took 62.8 CPU-s at 46bab0b, and a run just before this table 73.1 CPU-s, with the schematics at 12.9, 16.5 and 16.5 CPU-s. The extracted cells cost 4.4 to 5.0 times their schematics in each run, and 69.5 CPU-s for the ``irpf`` at k = 2 in the first strips (the third table of the first redraw, below) was run on another kind of processor. The extracted ``irpf`` holds 520 resistors in ``vss`` nets and 433 in the others (716 and 413 in the first strips), and the ``qgen`` 541 and 172. A run of the netlists of 46bab0b with every ``vss`` node merged into one, made outside the product at the same time as its table, took 22.9 and 17.5 CPU-s, 40.4 CPU-s against 62.8 CPU-s, so the ``vss`` network costs about a third of the extracted cells' time. Of the 236 ``vss`` nodes of the extracted ``irpf``, 136 are the terminals of its 68 dummy cmim units, which Magic extracts as devices.
 
 The first redraw
 ----------------
