@@ -34,8 +34,7 @@ LANE_WIDTHS = (4000, 3500, 3000, 2500, 2000)   # TopMetal2 lanes, widest first
 LANE_SPACES = (8000, 6000, 4000, 3500)          # between lanes, widest first; a landing reaches 1 um past its lane
 LANE_SPACE = LANE_SPACES[-1]  # a landing and the vss patch beside it need 2.8 um
 TAP_WIDTH = 3000            # Metal4 bottom plate taps
-FAN_WIDTH = 3000            # Metal2 fans to the tracks
-FAN_PITCH = 6000
+CROSSING_WIDTH = 3000       # taps and their patches across the tracks
 LINK_WIDTH = 1500           # links between arm halves
 LINK_PITCH = 2300            # under array a
 LINK_RISE_PITCH = 3000       # in the gap between the arrays
@@ -53,11 +52,9 @@ SWITCH_PAD = 1500           # half height of layer-change pads
 TRACK_OVERHANG = 3000       # past the last connection
 VSS_WIDTH = 1000            # Metal4 ring to frame line
 PLACE_STEP = 500            # band placement search step
-BAND_DROP = 4500            # lowest shield to the top of the resistor band
-FAN_SWITCH = 2000           # lowest shield to the fans' drop to Metal1
 TAP_SWITCH = 2500           # highest shield to the taps' rise to Metal5
 JOINT = 300                 # strap cuts clear of a joint
-TIE_INSET = 200             # vss tie inside array a's frame corner
+TIE_INSET = 200             # vss tie inside array b's frame corner
 LANE_START = 1500           # first lane above the track room
 PIN_LENGTH = 800            # in and out pins
 
@@ -583,7 +580,7 @@ def draw(cell_circuit, layout=None):
     switch_high = cage_top + TAP_SWITCH            # taps rise to Metal5
 
     taps_x = [caps.centre(*site)[0] for site in taps.values()]
-    cage_end = max(x for x in taps_x) + FAN_WIDTH // 2 + PATCH_MARGIN + CLEARANCE
+    cage_end = max(taps_x) + CROSSING_WIDTH // 2 + PATCH_MARGIN + CLEARANCE
     cage_end = max(cage_end, max(lane_y.values()) + (lane_width + LANDING_EXTRA) // 2 + PATCH_MARGIN + CLEARANCE)
     band = _band(array_a, array_b, stages, edge, corridor, caps.side, track_y, cage_end, cage_bottom)
     half_cell = -min(cage_bottom, band.lowest) + EDGE
@@ -596,7 +593,7 @@ def draw(cell_circuit, layout=None):
         phase = phase_of(quadrant, sense)
         canvas = frame.moved(db.Trans(quadrant, False, 0, 0))
         reach = {n: [] for n in range(stages + 1)}
-        crossings = []                       # (patch metal, x, width, track)
+        crossings = []                       # (x, width, track) of each Metal4 patch
 
         for stage, (i, j) in taps.items():
             x, y = caps.centre(i, j)
@@ -607,16 +604,16 @@ def draw(cell_circuit, layout=None):
             lay.via_fill(canvas, "Via4", (x - plate, y - plate, x + plate, y + plate))
             canvas.box("Metal4", x - plate, y - plate, x + plate, y + plate)
             canvas.box("Metal4", x - TAP_WIDTH // 2, switch_high - SWITCH_PAD, x + TAP_WIDTH // 2, y)
-            pad = (x - FAN_WIDTH // 2, switch_high - SWITCH_PAD, x + FAN_WIDTH // 2, switch_high + SWITCH_PAD)
+            pad = (x - CROSSING_WIDTH // 2, switch_high - SWITCH_PAD, x + CROSSING_WIDTH // 2, switch_high + SWITCH_PAD)
             canvas.box("Metal4", *pad)
             canvas.box("Metal5", *pad)
             lay.via_fill(canvas, "Via4", pad)
-            land = track_box(x, stage - 1, FAN_WIDTH)
+            land = track_box(x, stage - 1, CROSSING_WIDTH)
             canvas.box("Metal5", land[0], land[1], land[2], switch_high + SWITCH_PAD)
             canvas.box("Metal4", *land)
             lay.via_fill(canvas, "Via4", land)
             lay.via_fill(canvas, "Via3", land)
-            crossings.extend(("Metal4", x, FAN_WIDTH, m) for m in range(stage - 1))
+            crossings.extend((x, CROSSING_WIDTH, m) for m in range(stage - 1))
             reach[stage - 1].append(x)
 
             # top plate onto its lane
@@ -635,7 +632,7 @@ def draw(cell_circuit, layout=None):
         for stage in range(1, stages + 1):
             box = track_box(lane_y[stage], stage, lane_width + LANDING_EXTRA)
             lay.stack_box(canvas, box, "Metal3", "TopMetal2")
-            crossings.extend(("Metal4", lane_y[stage], lane_width, m) for m in range(stage))
+            crossings.extend((lane_y[stage], lane_width, m) for m in range(stage))
             reach[stage].append(lane_y[stage])
 
         # tracks, shields, patches and pins
@@ -645,13 +642,12 @@ def draw(cell_circuit, layout=None):
         for y in shield_y:
             canvas.box("Metal3", left, y - SHIELD_WIDTH // 2, cage_end, y + SHIELD_WIDTH // 2)
             lay.via_fill(canvas, "Via3", (ring_x - VSS_WIDTH // 2, y - SHIELD_WIDTH // 2, ring_x + VSS_WIDTH // 2, y + SHIELD_WIDTH // 2))
-        for metal, x, wide, m in crossings:
+        for x, wide, m in crossings:
             x1, x2 = x - wide // 2 - PATCH_MARGIN, x + wide // 2 + PATCH_MARGIN
             low, high = shield_y[m + 1], shield_y[m]
-            canvas.box(metal, x1, low - SHIELD_WIDTH // 2, x2, high + SHIELD_WIDTH // 2)
-            via = "Via2" if metal == "Metal2" else "Via3"
+            canvas.box("Metal4", x1, low - SHIELD_WIDTH // 2, x2, high + SHIELD_WIDTH // 2)
             for y in (low, high):
-                lay.via_fill(canvas, via, (x1, y - SHIELD_WIDTH // 2, x2, y + SHIELD_WIDTH // 2))
+                lay.via_fill(canvas, "Via3", (x1, y - SHIELD_WIDTH // 2, x2, y + SHIELD_WIDTH // 2))
         for n, pin in ((0, f"in{phase}"), (stages, f"out{phase}")):
             y = track_y[n]
             box = (left, y - TRACK_WIDTH // 2, left + PIN_LENGTH, y + TRACK_WIDTH // 2)
@@ -830,7 +826,7 @@ def _lanes(caps, taps, lanes, edge, ring_x):
     and to no live plate. A landing stack holds Metal4, so it keeps clear of the vss line
     from the dummy ring. The corridor under the array deepens until the lanes fit.
     """
-    ceiling = min(caps.centre(*site)[0] for site in taps.values()) - FAN_WIDTH // 2 - PATCH_MARGIN - CLEARANCE
+    ceiling = min(caps.centre(*site)[0] for site in taps.values()) - CROSSING_WIDTH // 2 - PATCH_MARGIN - CLEARANCE
     ring_top = caps.centre(0, 0)[1] + caps.side // 2 + caps.overhang      # dummy ring's Metal5 edge
     order = sorted(lanes, key=lambda s: lanes[s])
     for corridor in range(TRACK_TOP, MOST_CORRIDOR + 1, PLACE_STEP):
