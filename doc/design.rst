@@ -4,7 +4,7 @@ Down-converter design notes
 Polyphase cells
 ---------------
 
-``qgen`` and ``irpf`` are compiled by one cell kind from their sections of the description. The kind builds each cell's circuit, and the layout is drawn from that circuit alone: the half-arm lengths, the unit counts of every stage, the dummy count and the sense (which neighbour each group's top plate reaches) are read from its devices. Every arm of a stage is two rppd devices in series, one for each half, as wide as the section's ``rppd_w_um`` (3 µm in ``irpf``, 1 µm in ``qgen``) and as long as the half-arm needs (11.3 to 22.9 µm in ``irpf``, 1.68 to 7.51 µm in ``qgen``), and a group of cmim units in parallel (8.11 µm square for the 99.96 fF units of ``qgen``, 8.89 µm for the 120 fF units of ``irpf``). The description's ``unit_r_ohm`` sets the arm value in whole units, and ``arm_trim`` scales each stage's drawn arm by a few percent so that the extracted nulls land on the poles of those whole units (*Polyphase cells after extraction*). The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
+``qgen`` and ``irpf`` are compiled by one cell kind from their sections of the description. The kind builds each cell's circuit, and the layout is drawn from that circuit alone: the half-arm lengths, the unit counts of every stage, the dummy count and the sense (which neighbour each group's top plate reaches) are read from its devices. Every arm of a stage is two rppd devices in series, one for each half, as wide as the section's ``rppd_w_um`` (3 µm in ``irpf``, 1 µm in ``qgen``) and as long as the half-arm needs (11.0 to 22.4 µm in ``irpf``, 1.64 to 7.41 µm in ``qgen``, with their trims), and a group of cmim units in parallel (8.11 µm square for the 99.96 fF units of ``qgen``, 8.89 µm for the 120 fF units of ``irpf``). The description's ``unit_r_ohm`` sets the arm value in whole units, and ``arm_trim`` scales each stage's drawn arm by a few percent so that the extracted nulls land on the poles of those whole units (*Polyphase cells after extraction*). The arm of phase k in stage s runs from node k of stage s − 1 to node k of stage s, and its capacitors join node k of stage s − 1 to node k + 1 of stage s (lead) or node k − 1 (lag).
 
 The floorplan has four-fold rotational symmetry about the cell centre, so a quarter turn maps phase k onto phase k + 1 together with all its wiring.
 

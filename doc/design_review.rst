@@ -15,6 +15,7 @@ This table lists every finding on the down-converter plan with its severity, its
 - L1 to L7 by the impedance-level study and its second simulations in ngspice (``tests/test_level_spice.py``, ``tests/test_parasitics.py``).
 - B1 to B7 by the compact redraw of the polyphase strips, its extractions, nodal solves with the extracted capacitance tables and the description variants.
 - W1 to W6 by a separate review of the compact redraw, which read the change against the plan, built and extracted it and its parent, ran the sweep, the nodal solver and the transient timing, and put 18 of 30 probe descriptions through signoff's DRC and LVS. It did not run DRC or LVS on the parent's builds, nor a trim or corner run of its W1 fix.
+- T1 to T6 by a separate review of the arm trims, which built, extracted and swept the shipped cells and three wrong trims, swept the extractions at the kit's wcs and bcs passive corners with a copy of the sweep deck, rendered the hand-analysis note with and without the trims, ran signoff's faults at three commits and tried 13 bad trim inputs on the loader.
 - V1 to V6 by a separate review of the level change, which read it against the plan and worked its cases with the project's own modules, nodal solves and two ngspice runs. The rhigh drawing, the loader cases, the replica loop's stability and the simulation cost of the new irpf were not part of that review.
 
 .. list-table::
@@ -391,7 +392,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - Signoff measures a fourfold-rotated polyphase cell as (a + 2d)², so cutting empty strip ends saves nothing. At k = 1 the irpf array is 209 µm wide, and a 55,000 µm² budget would need d ≤ 12.9 µm.
      - major
      - The budget is stated through a and d, k = 2 is the level, and the irpf budget is 65,000 µm² with d ≤ 47 µm, the qgen budget 30,000 µm² with d ≤ 34 µm.
-     - The level study (*Down-converter hand analysis*, Impedance level of the irpf): at k = 2, a = 156.9 µm gives 62,931 µm² at d = 47 µm. ``tests/test_level.py`` (area through the strip, the choice just past each condition). The compact strips (B1): signoff's area figures, 61,931 µm² for ``irpf`` with d = 46.0 µm and 29,303 µm² for ``qgen`` with d = 33.6 µm (*Polyphase cells after extraction*, Areas).
+     - The level study (*Down-converter hand analysis*, Impedance level of the irpf): at k = 2, a = 156.9 µm gives 62,931 µm² at d = 47 µm. ``tests/test_level.py`` (area through the strip, the choice just past each condition). The compact strips (B1): signoff's area figures, 61,469 µm² for ``irpf`` with d = 45.5 µm and 29,303 µm² for ``qgen`` with d = 33.6 µm (*Polyphase cells after extraction*, Areas).
      - Fixed. Both cells are drawn inside their budgets.
    * - A2
      - At k = 2 with 30 µm² per arm the worst of 500 mismatch samples falls to about 55.6 dB, and one arm at ±20% to 34.6 and 36.4 dB.
@@ -463,7 +464,7 @@ This table lists every finding on the down-converter plan with its severity, its
      - With the shielded tracks and the resistor band stacked in each strip, ``irpf`` at k = 2 measured 97,319 µm² (d = 77.5 µm) and ``qgen`` 67,081 µm² (d = 77.5 µm) against budgets of 65,000 and 30,000 µm².
      - major
      - The band sits beside the tracks, the taps in the leftmost columns, and the row-end dummies take the kit's shortest body. ``qgen`` takes 1 µm arms, because its 3 µm band ends 22 µm past its side.
-     - signoff's area figures: 61,931 and 29,303 µm² (*Polyphase cells after extraction*, Areas). ``tests/test_description.py`` (the 3 µm band refused naming ``rppd_w_um``).
+     - signoff's area figures: 61,469 and 29,303 µm² (*Polyphase cells after extraction*, Areas). ``tests/test_description.py`` (the 3 µm band refused naming ``rppd_w_um``).
      - Fixed.
    * - B2
      - Beside the tracks, each node needs the track, the entry of array a and the exit of array b, so some routes must cross. Crossing the input node over another node of its phase bypasses stages.
@@ -537,6 +538,42 @@ This table lists every finding on the down-converter plan with its severity, its
      - None now. *Down-converter floorplan* gives the drawn areas against the budgets.
      - signoff's area figure.
      - No action.
+   * - T1
+     - At 448e7eb the planted record fault no longer applied to the compiler, because the record gained lines beside the one it changes, so signoff's faults check failed.
+     - major
+     - The patch follows the record, and every fault patch now has a test that it applies to the product, and a case that a stale one is seen.
+     - ``tests/test_faults.py`` (every patch applies, every patch has a ``[[fault]]`` entry). ``signoff run signoff/dqdc.toml --only faults``.
+     - Fixed.
+   * - T2
+     - The sweep took the record's target poles on trust, and nothing held them or the trims to the netlist. Targets written as the asked poles or as the drawn poles passed ``make check-cells``.
+     - medium
+     - ``tests/test_cells.py`` recomputes every target pole from the netlist's cap groups and whole-unit arms of the kit, and holds the record's trims to the description. A planted fault writes the drawn poles as targets.
+     - ``tests/test_cells.py`` (the target poles), ``[[fault]]`` ``record_drawn_targets``.
+     - Fixed.
+   * - T3
+     - The 44 MHz rejection is a listed miss, so CI put no floor under it, and a loss of null depth after a strip change and a new trim would pass.
+     - medium
+     - A floor at 79 dB, what the trims reached, stands beside the 80 dB miss until B3 closes.
+     - ``tests/test_ppf_sweep.py`` (the floor).
+     - Fixed.
+   * - T4
+     - The hand-analysis note called the untrimmed network the circuit that the netlister writes. Figures tied to null placement differ between the two: the ideal chain's image rejection is 88.8 dB untrimmed and 80.0 dB drawn, and neither is the extracted cell.
+     - medium
+     - The note says its polyphase figures are the untrimmed network's and names *Polyphase cells after extraction* for the drawn and extracted cells. Gain, IIP3, the Monte Carlo, the planted fault, noise and bias move by less than their tolerances between the two.
+     - *Down-converter hand analysis* (generated).
+     - Fixed.
+   * - T5
+     - At the passive corners the trimmed nulls stay within 0.54% of their own targets (untrimmed −2.7 to −3.4%), but the 44 MHz rejection of the extracted ``irpf`` is 79.5, 68.8 and 61.2 dB at tt, slow_hot and fast_cold, against 75.6, 76.7 and 59.4 dB untrimmed, because the corners move every pole by about 19%. The temperature coefficient of the wiring that the trims absorb is in no run.
+     - minor
+     - The note gives the corner figures and states the 79.5 dB at tt. All stay far above the 40 dB irr row.
+     - The review's corner sweeps. *Polyphase cells after extraction* (Nulls and image rejection).
+     - Documented.
+   * - T6
+     - The README said that poles are realized within 2% by the drawn half-arms, which the trims no longer are.
+     - minor
+     - The README names the whole-unit poles (``target_poles_mhz``) as those the loader judges.
+     - Read.
+     - Fixed.
    * - V1
      - The routes between cells are not in the gain figure. The floorplan's qgen-to-rfbuf routes load the buffer bases behind the 4 kΩ arms. In the review's nodal solve, at about 0.20 fF/µm of shielded Metal3, they take the gain at slow_hot from −6.21 dB to −7.40 dB at the budget's lengths and to −8.02 dB at the lengths around today's cells, and the qgen-to-rfbuf routes alone cost 1.06 dB. The qgen outputs, like the irpf inputs, sit on four sides of a rotated cell.
      - major

@@ -21,10 +21,10 @@ The areas are signoff's figures ``irpf.area_um2`` and ``qgen.area_um2`` from ``s
      - d the budget allows (µm)
      - area in the first strips (µm²)
    * - ``irpf``
-     - 61,931
+     - 61,469
      - 65,000
      - 156.9
-     - 46.0
+     - 45.5
      - 49.0
      - 97,319
    * - ``qgen``
@@ -35,7 +35,7 @@ The areas are signoff's figures ``irpf.area_um2`` and ``qgen.area_um2`` from ``s
      - 34.7
      - 67,081
 
-The ``irpf`` strip is set by its resistor band, whose array a is as deep as the 22.9 µm half-arm of 4 kΩ with its two end dummies, plus the links under it. The ``qgen`` strip is set by its band as well. With 1 µm arms array b, whose five rows are spaced by its lanes, lies deeper than array a, and the links pass under the lowest entry of array b. With 3 µm arms the ``qgen`` band would end 22 µm past its side of the array, and the loader refuses such a section, naming ``rppd_w_um``.
+The ``irpf`` strip is set by its resistor band, whose array a is as deep as the 22.4 µm half-arm of the last stage (4 kΩ trimmed by 0.980) with its two end dummies, plus the links under it. The ``qgen`` strip is set by its band as well. With 1 µm arms array b, whose five rows are spaced by its lanes, lies deeper than array a, and the links pass under the lowest entry of array b. With 3 µm arms the ``qgen`` band would end 22 µm past its side of the array, and the loader refuses such a section, naming ``rppd_w_um``.
 
 Nulls and image rejection
 -------------------------
@@ -88,7 +88,25 @@ The figures come from ``python3 -m sonnet_quad.sweep CELL --view extracted``, wh
      - −50.4
      - −1.35%
 
-Every null lies within 0.3% of its target. The extracted ``irpf`` rejects the image sequence by 79.5 dB at 44 MHz, against 87.6 dB for the untrimmed schematic and the 85 dB that the compact redraw aimed for, and 75.7 dB untrimmed. The ``irpf`` at k = 2 in the first strips rejected 77.4 dB. The rejection stands as a listed miss in ``tests/misses.txt``.
+Every null lies within 0.3% of its target. The extracted ``irpf`` rejects the image sequence by 79.5 dB at 44 MHz, against 87.6 dB for the untrimmed schematic and the 85 dB that the compact redraw aimed for, and 75.7 dB untrimmed. The ``irpf`` at k = 2 in the first strips rejected 77.4 dB. The rejection stands as a listed miss in ``tests/misses.txt``, and ``tests/test_ppf_sweep.py`` holds the 79 dB that the trims reached as a floor.
+
+The trims follow the kit's passive corners, because they scale the drawn resistance and the corners scale every arm and every group alike. In the corner sweeps of the separate review of the trims (design review T5), made with a copy of the sweep deck at the kit's wcs and bcs passives, the trimmed nulls stay within 0.54% of each corner's own targets in ``irpf`` and 0.20% in ``qgen``, against −2.7 to −3.4% untrimmed. The rejection at 44 MHz is a tt figure, though: the corners move every pole by about 19%, so which null lands near 44 MHz decides it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trimmed ``irpf`` at 44 MHz (dB)
+     - untrimmed (dB)
+   * - tt
+     - 79.5
+     - 75.6
+   * - slow_hot
+     - 68.8
+     - 76.7
+   * - fast_cold
+     - 61.2
+     - 59.4
 
 The trims came from two rounds on the extraction. The untrimmed nulls of commit 46bab0b gave each stage's scale as the ratio of its null to its target, and a second build and extraction with those scales, rounded to 0.001, put every null within 0.3%. The arms scale the drawn resistance, so the trims stay right where the coupling stays, and a change of the strips calls for new trims. The hand analysis keeps to the untrimmed network, with the extraction's table where it counts wiring.
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from sonnet_quad import kit
 
@@ -171,13 +172,18 @@ def move_caps(devices, phases):
 
 # BUILT CELLS
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built_folder(tmp_path_factory):
     out = tmp_path_factory.mktemp("cells")
     run = subprocess.run([sys.executable, "-m", "sonnet_quad.build", "designs/dqdc.yaml", str(out)], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr[-2000:]
-    return {cell: (parse((out / "spice" / f"{cell}.spice").read_text()),
-                   json.loads((out / "cells" / f"{cell}.json").read_text())) for cell in CELLS}
+    return out
+
+
+@pytest.fixture(scope="module")
+def built(built_folder):
+    return {cell: (parse((built_folder / "spice" / f"{cell}.spice").read_text()),
+                   json.loads((built_folder / "cells" / f"{cell}.json").read_text())) for cell in CELLS}
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -194,6 +200,33 @@ def test_record_holds_the_netlist_poles(built, cell):
     assert np.abs(poles - np.asarray(record["asked_poles_mhz"])).max() > 10 * POLE_TOLERANCE_MHZ
     with pytest.raises(AssertionError):
         compare_poles(poles, record["asked_poles_mhz"])
+
+
+def whole_unit_poles(devices, width_um, section):
+    """Poles of the netlist's cap groups with arms of whole unit counts, which the target poles must be."""
+    _, arms = stages(devices)
+    drawn = poles_mhz(devices)[0]
+    found = []
+    for stage, (ohm, pole) in enumerate(zip(arms[0], drawn)):
+        farad = 1 / (2 * math.pi * ohm * pole * 1e6)
+        count = round(section["impedance_ohm"][stage] / section["unit_r_ohm"])
+        half = kit.rppd_resistance(width_um, kit.rppd_length(count * section["unit_r_ohm"] / 2, width_um))
+        found.append(1 / (2 * math.pi * 2 * half * farad) / 1e6)
+    return found
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_record_holds_the_target_poles(built, built_folder, cell):
+    devices, record = built[cell]
+    section = yaml.safe_load((ROOT / "designs" / "dqdc.yaml").read_text())[cell]
+    text = (built_folder / "spice" / f"{cell}.spice").read_text()
+    widths = {float(width) for width in re.findall(r" rppd .*?\bw=(\d+(?:\.\d+)?)u", text)}
+    assert len(widths) == 1, widths
+    assert record["arm_trim"] == pytest.approx(section.get("arm_trim", [1.0] * section["stages"]))
+    compare_poles(whole_unit_poles(devices, widths.pop(), section), record["target_poles_mhz"])
+    # the drawn poles carry the trims, so a record that gives them as targets is caught
+    with pytest.raises(AssertionError):
+        compare_poles(record["realized_poles_mhz"], record["target_poles_mhz"])
 
 
 @pytest.mark.parametrize("load", [0.0, LOAD_F])

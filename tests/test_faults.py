@@ -1,4 +1,5 @@
 import shutil
+import tomllib
 import subprocess
 import sys
 from pathlib import Path
@@ -50,3 +51,37 @@ def test_every_fault_patch_says_it_is_deliberate():
     assert patches
     for patch in patches:
         assert "deliberate test bug" in patch.read_text().splitlines()[0].lower(), patch.name
+
+
+# EVERY PLANTED FAULT STILL APPLIES
+def fault_entries():
+    config = tomllib.loads((ROOT / "signoff" / "dqdc.toml").read_text())
+    return {entry["name"]: entry.get("patch") for entry in config.get("fault", [])}
+
+
+def test_every_fault_patch_has_an_entry_and_says_what_it_is():
+    listed = {Path(patch).name for patch in fault_entries().values() if patch}
+    present = {path.name for path in FAULTS.glob("*.patch")}
+    assert present <= listed, f"patches without a [[fault]] entry: {sorted(present - listed)}"
+    for path in FAULTS.glob("*.patch"):
+        assert path.read_text().startswith("Deliberate test bug"), path.name
+
+
+@pytest.mark.parametrize("name", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_fault_patch_applies_to_the_product(tmp_path, name):
+    # A patch that no longer applies makes its fault an error in signoff, so a change to the code it
+    # touches must carry the patch along.
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(FAULTS / name)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "FAILED" not in run.stdout and "fuzz" not in run.stdout, run.stdout
+
+
+def test_a_patch_that_no_longer_applies_is_seen(tmp_path):
+    broken = tmp_path / "broken.patch"
+    broken.write_text((FAULTS / "record_asked_poles.patch").read_text().replace(
+        "realized_poles(cell_circuit)],", "realized_poles(circuit)],", 1))
+    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(broken)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0

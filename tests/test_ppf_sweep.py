@@ -504,3 +504,13 @@ def test_extracted_irpf_rejection_at_44_mhz_from_550_ohm(tables):
     table, _ = tables("extracted", "irpf")
     rejection = sweep.rejection_at(table.freq, table.rejection_db, 44e6)
     assert sweep.rejection_meets(rejection), f"rejected over passed {rejection:.2f} dB at 44 MHz"
+
+
+REJECTION_FLOOR_DB = 79.0       # the trimmed compact irpf, until the coupling of design review B3 is cut
+
+
+def test_extracted_irpf_keeps_its_rejection_floor(tables):
+    # The 80 dB case above is a listed miss, so this one holds what the trims reached against a loss of null depth.
+    table, _ = tables("extracted", "irpf")
+    rejection = sweep.rejection_at(table.freq, table.rejection_db, 44e6)
+    assert rejection <= -REJECTION_FLOOR_DB, f"rejected over passed {rejection:.2f} dB at 44 MHz"

@@ -388,8 +388,11 @@ def render(design_path):
         "============================",
         "",
         "We size the block from the hand analysis in ``sonnet_quad/analysis`` before the mixer and buffer "
-        "are drawn. The polyphase cells are solved node by node from the same circuit that the netlister "
-        "writes, with the kit's rppd, its substrate capacitance and the cmim units at each corner. The "
+        "are drawn. The polyphase cells are solved node by node from the circuit that the netlister writes "
+        "at its whole unit counts, with the kit's rppd, its substrate capacitance and the cmim units at each "
+        "corner. The drawn arms carry trims that only the layout's own coupling undoes, so the rejection "
+        "figures here are those of the untrimmed network and not of the drawn or the extracted cell, which "
+        "*Polyphase cells after extraction* gives. The "
         f"buffer, mixer and current budgets read the kit's model cards and corner files. Every figure "
         f"below was printed by ``{COMMAND}`` from ``designs/{name}``, which runs "
         f"``python3 -m sonnet_quad.analysis.note designs/{name} doc/budget.rst``.",

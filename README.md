@@ -84,7 +84,7 @@ coupling:
   mixer_bias: {device: rhigh, ohm: 20300}
 ```
 
-Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized within 2% by whole unit capacitors and the drawn half-arms. Each half-arm is drawn as one rppd of the needed length, and one unit must give an rppd body of at least the kit's 0.5 µm. `rppd_w_um` sets the width of every arm (1 to 3 µm, 3 µm when left out). The shipped `qgen` takes 1 µm, because the band of its 3 µm arms is too long for the strip its area budget allows. `arm_trim` scales each stage's drawn arm (within ±5%, 1 when left out), so that the nulls of the extracted cell land on the poles of the whole unit counts despite the coupling and wiring that the layout adds. The loader judges the poles without the trims, the record keeps them as `target_poles_mhz` beside the drawn `realized_poles_mhz`, and the sweep holds an extracted cell's nulls to the targets. A unit capacitor must be a cmim between 2.32 and 75 µm square (the smallest that holds one tap cut on each plate), a quadrant holds at most 4096 of them, and each stage needs a column of the quadrant for its tap. The loader also draws each polyphase cell once, and a section whose strip cannot hold its resistor band, lanes or routes is refused with the key that would make room (`rppd_w_um`, `unit_c_ff` or `stages`). A load that fails names the file and the key, and nothing is written. Numbers are plain decimals, so YAML 1.1's `4:10`, `0xFA` and `2_50` are refused and `0250` is 250. YAML aliases are read, but a message quotes only the first levels of a value.
+Every arm must be an even number of unit resistors, because the layout splits it into two halves at right angles, and every pole must be realized within 2% by whole unit capacitors and half-arms of whole unit counts (the record's `target_poles_mhz`, before any trim). Each half-arm is drawn as one rppd of the needed length, and one unit must give an rppd body of at least the kit's 0.5 µm. `rppd_w_um` sets the width of every arm (1 to 3 µm, 3 µm when left out). The shipped `qgen` takes 1 µm, because the band of its 3 µm arms is too long for the strip its area budget allows. `arm_trim` scales each stage's drawn arm (within ±5%, 1 when left out), so that the nulls of the extracted cell land on the poles of the whole unit counts despite the coupling and wiring that the layout adds. The loader judges the poles without the trims, the record keeps them as `target_poles_mhz` beside the drawn `realized_poles_mhz`, and the sweep holds an extracted cell's nulls to the targets. A unit capacitor must be a cmim between 2.32 and 75 µm square (the smallest that holds one tap cut on each plate), a quadrant holds at most 4096 of them, and each stage needs a column of the quadrant for its tap. The loader also draws each polyphase cell once, and a section whose strip cannot hold its resistor band, lanes or routes is refused with the key that would make room (`rppd_w_um`, `unit_c_ff` or `stages`). A load that fails names the file and the key, and nothing is written. Numbers are plain decimals, so YAML 1.1's `4:10`, `0xFA` and `2_50` are refused and `0250` is 250. YAML aliases are read, but a message quotes only the first levels of a value.
 
 `make` writes each cell's record into `build/cells/CELL.json`: the asked and realized poles, the unit counts, the drawn arm values and the ports, each with its name, layer, box in nm in the cell's frame and the width of the route that meets it.
 
