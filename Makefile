@@ -1,19 +1,45 @@
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 DESIGN ?= designs/dqdc.yaml
 BUILD ?= build
 export PDK_ROOT
 
+# PYTHON ENVIRONMENT
+# Unless PYTHON is given, make keeps its own environment with the packages that pyproject.toml
+# names. It stays in build/venv whatever BUILD is, so a variant's build shares it, and it is made
+# only where it is missing, so that a copy of the project with its build never reinstalls.
+VENV := build/venv
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/.ready
+endif
+
 SOURCES := $(shell find sonnet_quad -name '*.py' -o -name '*.json') $(DESIGN)
 VARIANTS := $(basename $(notdir $(wildcard tests/cases/variants/*.yaml)))
+BUILT_FROM := $(BUILD)/description.id
 
-.PHONY: all cells extract test check-cells note signoff variants variants-signoff mc corners clean
+.PHONY: all cells extract test check-cells check-dummies note signoff variants variants-signoff mc corners clean FORCE
 
 all: cells $(BUILD)/doc/budget.rst $(BUILD)/doc/floorplan.rst
 
+$(VENV)/.ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	  print("\n".join(project["dependencies"] + [name for extra in project["optional-dependencies"].values() for name in extra]))' \
+	  > $(VENV)/requirements.txt
+	$(VENV)/bin/python -m pip install -q -r $(VENV)/requirements.txt
+	touch $@
+
+# DESCRIPTION RECORD
+# The build records the path and content of the description it was made from, and a change of
+# either, not only a newer file, rebuilds the cells and the notes.
+$(BUILT_FROM): FORCE
+	@mkdir -p $(@D)
+	@{ echo "$(DESIGN)"; sha256sum < $(DESIGN); } > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
 cells: $(BUILD)/cells/.stamp
 
-$(BUILD)/cells/.stamp: $(SOURCES)
+$(BUILD)/cells/.stamp: $(SOURCES) $(BUILT_FROM) | $(READY)
 	$(PYTHON) -m sonnet_quad.build $(DESIGN) $(BUILD)
 	touch $@
 
@@ -21,23 +47,28 @@ $(BUILD)/cells/.stamp: $(SOURCES)
 extract: $(BUILD)/extracted/.stamp
 
 $(BUILD)/extracted/.stamp: $(BUILD)/cells/.stamp
-	signoff extract signoff/dqdc.toml irpf qgen
+	signoff extract signoff/dqdc.toml -D build=$(BUILD) irpf qgen
 	touch $@
 
-test: extract
+test: extract | $(READY)
 	$(PYTHON) -m pytest -q
 
 # the built cells' records and sense against their own netlists, which the planted faults break
-check-cells:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_cells.py
+check-cells: cells
+	SONNET_BUILD=$(BUILD) $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_cells.py
+
+# the edge-dummy check on every built cell
+check-dummies: cells
+	@failed=; for gds in $(BUILD)/gds/*.gds; do $(PYTHON) -m sonnet_quad.checks.edge_dummies $$gds || failed="$$failed $$gds"; done; \
+	  if [ -n "$$failed" ]; then echo "check-dummies: failed:$$failed" >&2; false; fi
 
 # the budget note is generated; signoff holds the committed copy in doc/ equal to the built one
-$(BUILD)/doc/budget.rst: $(SOURCES) signoff/dqdc.limits.toml signoff/dqdc_full.limits.toml
+$(BUILD)/doc/budget.rst: $(SOURCES) $(BUILT_FROM) signoff/dqdc.limits.toml signoff/dqdc_full.limits.toml | $(READY)
 	mkdir -p $(dir $@)
 	$(PYTHON) -m sonnet_quad.analysis.note $(DESIGN) $@
 
 # the floorplan note reads the built cells; its picture is committed beside it
-$(BUILD)/doc/floorplan.rst: $(BUILD)/cells/.stamp $(SOURCES)
+$(BUILD)/doc/floorplan.rst: $(BUILD)/cells/.stamp $(SOURCES) $(BUILT_FROM)
 	mkdir -p $(dir $@)
 	$(PYTHON) -m sonnet_quad.analysis.floorplan $(DESIGN) $(BUILD) $@ --png $(BUILD)/doc/floorplan.png
 
@@ -51,7 +82,7 @@ signoff: cells
 # A variant that cannot be drawn stops the target; make -k builds the others.
 variants: $(VARIANTS:%=$(BUILD)/variants/%/.stamp)
 
-$(BUILD)/variants/%/.stamp: tests/cases/variants/%.yaml $(SOURCES)
+$(BUILD)/variants/%/.stamp: tests/cases/variants/%.yaml $(SOURCES) | $(READY)
 	$(PYTHON) -m sonnet_quad.build $< $(@D)
 	touch $@
 

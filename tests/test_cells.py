@@ -1,9 +1,8 @@
 import contextlib
 import json
 import math
+import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -172,12 +171,27 @@ def move_caps(devices, phases):
 
 # BUILT CELLS
 @pytest.fixture(scope="module")
-def built_folder(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cells")
-    run = subprocess.run([sys.executable, "-m", "sonnet_quad.build", "designs/dqdc.yaml", str(out)], cwd=ROOT,
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr[-2000:]
+def built_folder():
+    """The cells that make built, in SONNET_BUILD or build/, which make check-cells passes on."""
+    out = Path(os.environ.get("SONNET_BUILD") or ROOT / "build")
+    if not out.is_absolute():
+        out = ROOT / out
+    missing = [str(out / view / f"{cell}.{suffix}") for cell in CELLS
+               for view, suffix in (("spice", "spice"), ("cells", "json")) if not (out / view / f"{cell}.{suffix}").is_file()]
+    if missing:
+        pytest.fail(f"no built cells ({', '.join(missing)}): run make")
     return out
+
+
+@pytest.fixture(scope="module")
+def built_description(built_folder):
+    """The description the built cells were made from, as make recorded it."""
+    record = built_folder / "description.id"
+    if not record.is_file():
+        pytest.fail(f"{record}: no record of the description, run make")
+    path = Path(record.read_text().splitlines()[0])
+    path = path if path.is_absolute() else ROOT / path
+    return yaml.safe_load(path.read_text())
 
 
 @pytest.fixture(scope="module")
@@ -216,17 +230,18 @@ def whole_unit_poles(devices, width_um, section):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_record_holds_the_target_poles(built, built_folder, cell):
+def test_record_holds_the_target_poles(built, built_folder, built_description, cell):
     devices, record = built[cell]
-    section = yaml.safe_load((ROOT / "designs" / "dqdc.yaml").read_text())[cell]
+    section = built_description[cell]
     text = (built_folder / "spice" / f"{cell}.spice").read_text()
     widths = {float(width) for width in re.findall(r" rppd .*?\bw=(\d+(?:\.\d+)?)u", text)}
     assert len(widths) == 1, widths
     assert record["arm_trim"] == pytest.approx(section.get("arm_trim", [1.0] * section["stages"]))
     compare_poles(whole_unit_poles(devices, widths.pop(), section), record["target_poles_mhz"])
     # the drawn poles carry the trims, so a record that gives them as targets is caught
-    with pytest.raises(AssertionError):
-        compare_poles(record["realized_poles_mhz"], record["target_poles_mhz"])
+    if any(trim != 1 for trim in record["arm_trim"]):
+        with pytest.raises(AssertionError):
+            compare_poles(record["realized_poles_mhz"], record["target_poles_mhz"])
 
 
 @pytest.mark.parametrize("load", [0.0, LOAD_F])

@@ -1,3 +1,4 @@
+import gc
 import pathlib
 import subprocess
 import sys
@@ -683,3 +684,14 @@ def test_edit_helpers_on_nested_array(tmp_path, kind, edit):
     findings, _ = check(kit.write(layout, top, tmp_path / "edited.gds"))
 
     assert sites(findings) == [exposed if edit == "delete" else (unit.row, unit.column)]
+
+
+@pytest.mark.parametrize("cell", ["qgen", "irpf"])
+def test_survey_keeps_no_net_of_its_extractor(built, cell):
+    # A net belongs to the extractor that survey drops, and printing one afterwards crashed pytest.
+    arrays, _ = survey(built[cell], top=cell)
+    pieces = [net for array in arrays for unit in array.units.values() for terminal in unit.terminals
+              for net in terminal.nets]
+    assert pieces and all(net is None or type(net) is int for net in pieces)
+    gc.collect()
+    assert "Terminal(" in repr(arrays)

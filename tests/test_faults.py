@@ -85,3 +85,17 @@ def test_a_patch_that_no_longer_applies_is_seen(tmp_path):
         "realized_poles(cell_circuit)],", "realized_poles(circuit)],", 1))
     run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(broken)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
+
+
+# A FAILING CHECK IS REPORTED, NOT CRASHED
+def test_failing_edge_dummy_tests_are_reported_rather_than_crash_pytest(tmp_path):
+    # With every via array a column short, pytest once died of SIGSEGV while it printed an
+    # argument that held a net of a freed extractor.
+    for folder in ("sonnet_quad", "tests", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / "via_column_cut.patch")], cwd=tmp_path, check=True)
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_edge_dummies.py"],
+                         cwd=tmp_path, capture_output=True, text=True, timeout=900)
+    assert run.returncode == 1, f"pytest exited {run.returncode}:\n{run.stdout[-3000:]}{run.stderr[-3000:]}"
+    assert "FAILED tests/test_edge_dummies.py::test_block_cell_passes[qgen]" in run.stdout

@@ -96,7 +96,8 @@ def test_signoff_and_make_list_the_registered_cells():
     drawn = {cell["name"]: cell["ports"] for cell in config["cell"] if "ports" in cell}
     assert drawn == {name: " ".join(kind.circuit(getattr(SHIPPED, name)).ports) for kind, name in CELLS}
     extract = next(line for line in (ROOT / "Makefile").read_text().splitlines() if "signoff extract" in line)
-    assert sorted(extract.split()[3:]) == sorted(name for _, name in CELLS)
+    names = [word for word in extract.split()[3:] if not word.startswith("-D") and "=" not in word]
+    assert sorted(names) == sorted(name for _, name in CELLS)
 
 
 # ONE MODULE AND ONE LINE

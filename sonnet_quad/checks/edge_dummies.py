@@ -49,7 +49,7 @@ class Finding:
 @dataclass
 class Terminal:
     name: str
-    nets: list = field(default_factory=list)  # net or None per piece
+    nets: list = field(default_factory=list)  # cluster id or None per piece
     floating: bool = False
 
 
@@ -157,6 +157,7 @@ class Nets:
         self.extractor = db.LayoutToNetlist(top.name, layout.dbu)
         self.layers = {}
         self.reached = {}
+        self.found = {}             # cluster id to its net
 
         # Poly under PolyRes is a live body and is left out, so that it does not join its two heads.
         gatpoly = _region(layout, top, GATPOLY) - _region(layout, top, POLYRES)
@@ -184,7 +185,15 @@ class Nets:
         self.extractor.connect(region)
 
     def probe(self, layer, point):
-        return self.extractor.probe_net(self.layers[layer], point)
+        """The cluster id of the net under the point, or None.
+
+        Only ids leave this object. A net belongs to the extractor, and a net kept past the
+        extractor's life crashes the interpreter when anything prints it."""
+        net = self.extractor.probe_net(self.layers[layer], point)
+        if net is None:
+            return None
+        self.found[net.cluster_id] = net
+        return net.cluster_id
 
     def probe_label(self, layer, point):
         # probe_net also answers for a point one dbu off the shape, so a label must
@@ -192,14 +201,14 @@ class Nets:
         net = self.probe(layer, point)
         if net is None:
             return None
-        near = self.extractor.shapes_of_net(net, self.layers[layer]).interacting(
+        near = self.extractor.shapes_of_net(self.found[net], self.layers[layer]).interacting(
             db.Region(db.Box(point, point).enlarged(1, 1)))
         return net if any(polygon.inside(point) for polygon in near.each()) else None
 
     def reaches(self, net, layer):
-        key = (net.cluster_id, layer)
+        key = (net, layer)
         if key not in self.reached:
-            self.reached[key] = not self.extractor.shapes_of_net(net, self.layers[layer]).is_empty()
+            self.reached[key] = not self.extractor.shapes_of_net(self.found[net], self.layers[layer]).is_empty()
         return self.reached[key]
 
 
@@ -220,7 +229,7 @@ def _labels(layout, top, nets):
                     if text.string.lower() == SUPPLY:
                         stray.append((metal, point))
                     continue
-                names.setdefault(net.cluster_id, set()).add(text.string)
+                names.setdefault(net, set()).add(text.string)
     return names, stray
 
 
@@ -486,7 +495,7 @@ def _capacitor_terminals(layout, cell, unit, nets, trans):
 def _net_name(net, names):
     if net is None:
         return "no net"
-    labels = names.get(net.cluster_id)
+    labels = names.get(net)
     return "net " + "/".join(sorted(labels)) if labels else "an unlabelled net"
 
 
@@ -519,7 +528,7 @@ def _check_unit(array, unit, supply, names, findings):
         if not terminal.nets:
             off.append(f"{terminal.name} missing")
         for net in terminal.nets:
-            if net is None or net.cluster_id not in supply:
+            if net is None or net not in supply:
                 off.append(f"{terminal.name} on {_net_name(net, names)}")
                 break
     unit.dummy = len(unit.terminals) == expected and not off

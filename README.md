@@ -15,11 +15,15 @@ The first block is `dqdc`, a double-quadrature down-converter for IHP SG13G2 aft
 On a fresh machine with the tools below, two commands are needed:
 
 ```
-make          # every netlist and layout from designs/dqdc.yaml, into build/
+make          # the Python environment where it is missing, then every netlist and layout from designs/dqdc.yaml, into build/
 make test     # the tests
 ```
 
-`make` also writes the hand-analysis note into `build/doc/budget.rst` and the block floorplan into `build/doc/floorplan.rst`, and `make note` copies both to `doc/`, where signoff holds them equal to the built ones. `make test` first runs `signoff extract` on the polyphase cells, because the phase-symmetry check and the ac bench read the extracted netlists. `make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `make check-cells` runs the tests that hold each built cell's record and sense against its own netlist, which the planted faults `record_asked_poles` and `sense_swapped` must break. `.ci/run` does all of this with its own Python environment and prints `signoff/pending`.
+`make` makes the project's Python environment in `build/venv` where it is missing, with the packages that `pyproject.toml` names (klayout, numpy, PyYAML, psutil for the kit's PCell library, and pytest), and runs everything in it. A command line that gives `PYTHON=...` uses that interpreter instead and makes no environment. After a change of the packages in `pyproject.toml`, remove `build/venv`.
+
+`make` also writes the hand-analysis note into `build/doc/budget.rst` and the block floorplan into `build/doc/floorplan.rst`, and `make note` copies both to `doc/`, where signoff holds them equal to the built ones. `make test` first runs `signoff extract` on the polyphase cells, because the phase-symmetry check and the ac bench read the extracted netlists. `make signoff` then runs `signoff run signoff/dqdc.toml` on what `make` has built. `make check-cells` runs the tests that hold each built cell's record, target poles and sense against its own netlist, and `make check-dummies` runs the edge-dummy check on every built cell; the planted faults in `tests/faults/` must break them. `.ci/run` installs the system packages it needs, runs the same two commands and prints `signoff/pending`.
+
+Another description is compiled with `make DESIGN=path/to/design.yaml`, and `BUILD=folder` puts it in a folder of its own. The build records the path and the content of the description it was made from (`BUILD/description.id`), and a change of either rebuilds the cells and the notes, so `build/` never holds one description while the next command judges another. `make check-cells` and `make check-dummies` judge the cells of `BUILD`. A description that loads but whose strip cannot hold its resistor band, lanes or routes is refused before anything is written, in one line naming the file and the key that would make room (see Description).
 
 Tests that fail today stay in the suite and are listed with their reasons in `tests/misses.txt`. pytest reports them at the end of its run, and they do not fail CI.
 
@@ -27,7 +31,7 @@ Tests that fail today stay in the suite and are listed with their reasons in `te
 
 | tool | use |
 |---|---|
-| Python 3.11 with klayout, numpy, PyYAML and pytest | compiler, layout, tests (`pip install -e ".[test]"`) |
+| Python 3.11 with its venv module | compiler, layout, tests, in the environment that `make` makes |
 | IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | PCells, models and rule decks |
 | ngspice | the unit value test and the benches |
 | `signoff` | the project's sign-off |
