@@ -16,6 +16,7 @@ This table lists every finding on the down-converter plan with its severity, its
 - B1 to B7 by the compact redraw of the polyphase strips, its extractions, nodal solves with the extracted capacitance tables and the description variants.
 - W1 to W6 by a separate review of the compact redraw, which read the change against the plan, built and extracted it and its parent, ran the sweep, the nodal solver and the transient timing, and put 18 of 30 probe descriptions through signoff's DRC and LVS. It did not run DRC or LVS on the parent's builds, nor a trim or corner run of its W1 fix.
 - T1 to T6 by a separate review of the arm trims, which built, extracted and swept the shipped cells and three wrong trims, swept the extractions at the kit's wcs and bcs passive corners with a copy of the sweep deck, rendered the hand-analysis note with and without the trims, ran signoff's faults at three commits and tried 13 bad trim inputs on the loader.
+- N1 to N5 by following the README as a new user would on a clean clone, and a probe of 16 single-line changes (seed 731221) that left one mutant crashing pytest. The crash was found again by cutting every ``range`` of the drawing code and the edge-dummy check by one, which reproduced it on one of 52 changes in one of three runs.
 - V1 to V6 by a separate review of the level change, which read it against the plan and worked its cases with the project's own modules, nodal solves and two ngspice runs. The rhigh drawing, the loader cases, the replica loop's stability and the simulation cost of the new irpf were not part of that review.
 
 .. list-table::
@@ -573,6 +574,36 @@ This table lists every finding on the down-converter plan with its severity, its
      - minor
      - The README names the whole-unit poles (``target_poles_mhz``) as those the loader judges.
      - Read.
+     - Fixed.
+   * - N1
+     - On a fresh machine ``make test`` failed, because the machine's Python had no pytest and the README gave no install step.
+     - major
+     - ``make`` makes the project's environment in ``build/venv`` where it is missing, with the packages of ``pyproject.toml``, and ``.ci/run`` runs the README's two commands after its system packages.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+     - Fixed.
+   * - N2
+     - Every build printed a warning that psutil was missing, from the kit's PCell library.
+     - minor
+     - ``pyproject.toml`` names psutil, and the environment installs it.
+     - The build's output.
+     - Fixed.
+   * - N3
+     - After ``make DESIGN=other.yaml`` a plain ``make`` did nothing, and ``build/`` went on holding the other design for ``make test`` and ``make signoff``.
+     - major
+     - The build records the description's path and content in ``BUILD/description.id`` and rebuilds the cells and the notes when either changes.
+     - ``tests/test_make.py`` (two descriptions into one folder in turn, a description changed in place with an old time stamp, an unchanged one builds nothing).
+     - Fixed.
+   * - N4
+     - ``make check-cells`` rebuilt ``designs/dqdc.yaml`` into a temporary folder, so on a variant it judged the shipped design.
+     - medium
+     - It judges the cells of ``BUILD`` and the description recorded with them, and fails where there are none. ``make check-dummies`` runs the edge-dummy check on the same cells.
+     - ``tests/test_make.py``, and the planted faults ``record_asked_poles``, ``record_drawn_targets``, ``sense_swapped`` and ``via_column_cut`` in signoff's faults check.
+     - Fixed.
+   * - N5
+     - With every via array a column short, a failing edge-dummy test killed pytest with SIGSEGV while it printed the arguments of a traceback. The check's terminals held nets of a ``LayoutToNetlist`` that ``survey`` drops on return, and printing a freed net crashes the interpreter. It happened in one run of three.
+     - major
+     - The check hands out cluster ids and keeps the nets inside its own extractor.
+     - ``tests/test_edge_dummies.py`` (the survey keeps no net), ``tests/test_faults.py`` (the same change as a patch to a copy, pytest exits 1 with the failures reported).
      - Fixed.
    * - V1
      - The routes between cells are not in the gain figure. The floorplan's qgen-to-rfbuf routes load the buffer bases behind the 4 kΩ arms. In the review's nodal solve, at about 0.20 fF/µm of shielded Metal3, they take the gain at slow_hot from −6.21 dB to −7.40 dB at the budget's lengths and to −8.02 dB at the lengths around today's cells, and the qgen-to-rfbuf routes alone cost 1.06 dB. The qgen outputs, like the irpf inputs, sit on four sides of a rotated cell.
