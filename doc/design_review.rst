@@ -16,7 +16,7 @@ This table lists every finding on the down-converter plan with its severity, its
 - B1 to B7 by the compact redraw of the polyphase strips, its extractions, nodal solves with the extracted capacitance tables and the description variants.
 - W1 to W6 by a separate review of the compact redraw, which read the change against the plan, built and extracted it and its parent, ran the sweep, the nodal solver and the transient timing, and put 18 of 30 probe descriptions through signoff's DRC and LVS. It did not run DRC or LVS on the parent's builds, nor a trim or corner run of its W1 fix.
 - T1 to T6 by a separate review of the arm trims, which built, extracted and swept the shipped cells and three wrong trims, swept the extractions at the kit's wcs and bcs passive corners with a copy of the sweep deck, rendered the hand-analysis note with and without the trims, ran signoff's faults at three commits and tried 13 bad trim inputs on the loader.
-- N1 to N5 by following the README as a new user would on a clean clone, and a probe of 16 single-line changes (seed 731221) that left one mutant crashing pytest. The crash was found again by cutting every ``range`` of the drawing code and the edge-dummy check by one, which reproduced it on one of 52 changes in one of three runs.
+- N1 to N5 by following the README as a new user would on a clean clone, and a probe of 16 single-line changes (seed 731221) that left one mutant crashing pytest. The crash was found again by cutting every ``range`` of the drawing code and the edge-dummy check by one: one of the 52 changes (the rows of a via array) crashed, and the same cut of the columns crashed in one run of three.
 - V1 to V6 by a separate review of the level change, which read it against the plan and worked its cases with the project's own modules, nodal solves and two ngspice runs. The rhigh drawing, the loader cases, the replica loop's stability and the simulation cost of the new irpf were not part of that review.
 
 .. list-table::
