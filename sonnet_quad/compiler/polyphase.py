@@ -518,13 +518,18 @@ def _check_phases(cell_circuit, c_units):
 # LAYOUT
 def array_extent_nm(section):
     """Width of the capacitor array alone, which the strip cannot change."""
-    plan = floorplan(section.c_units)
+    groups = _array_groups(floorplan(section.c_units))
+    layout = lay.new_layout()
+    return capacitor_array.draw(layout, f"{capacitor_array.PREFIX}{section.name}", units(section).cap_side, groups).extent
+
+
+def _array_groups(plan):
+    """Every site of the capacitor array, keyed by its quadrant and stage or as a dummy."""
     groups = {(i, j): capacitor_array.DUMMY for i in range(plan.size) for j in range(plan.size)}
     for quadrant in range(PHASES):
         for site, stage in plan.assignment.items():
             groups[rotate(site, plan.size, quadrant)] = (quadrant, stage)
-    layout = lay.new_layout()
-    return capacitor_array.draw(layout, f"{capacitor_array.PREFIX}{section.name}", units(section).cap_side, groups).extent
+    return groups
 
 
 def draw(cell_circuit, layout=None):
@@ -550,11 +555,7 @@ def draw(cell_circuit, layout=None):
     ports = []
 
     # arrays, in the lead frame
-    groups = {(i, j): capacitor_array.DUMMY for i in range(size) for j in range(size)}
-    for quadrant in range(PHASES):
-        for site, stage in assignment.items():
-            groups[rotate(site, size, quadrant)] = (quadrant, stage)
-    caps = capacitor_array.draw(layout, f"{capacitor_array.PREFIX}{name}", cap["w"], groups)
+    caps = capacitor_array.draw(layout, f"{capacitor_array.PREFIX}{name}", cap["w"], _array_groups(plan))
     array_a = resistor_array.draw(layout, f"{resistor_array.PREFIX}{name}_a", width, lengths, dummy_l)
     array_b = resistor_array.draw(layout, f"{resistor_array.PREFIX}{name}_b", width, lengths, dummy_l)
 
@@ -654,7 +655,7 @@ def draw(cell_circuit, layout=None):
             ports.append(canvas.pin("Metal3", pin, box, width=TRACK_WIDTH))
 
         # resistor band
-        _draw_band(canvas, band, array_a, array_b, stages, track_y)
+        _draw_band(canvas, band, array_a, array_b, track_y)
 
         # vss from ring to frames
         ring_y = caps.centre(1, 0)[1]
@@ -748,13 +749,13 @@ def _band(array_a, array_b, stages, edge, corridor, ring_unit, track_y, cage_end
                 track_end, lowest, vss_y, tie)
 
 
-def _draw_band(canvas, band, array_a, array_b, stages, track_y):
+def _draw_band(canvas, band, array_a, array_b, track_y):
     """Both arrays, their links, the jogs from the tracks and the corridor routes to array a."""
     canvas.place(array_b.cell, *band.b_at, rotation=180)
     canvas.place(array_a.cell, *band.a_at, rotation=270, mirror=True)
     lane = resistor_array.LANE
-    b_left, b_bottom, b_right, b_top = band.b_box
-    a_left, a_bottom, a_right, a_top = band.a_box
+    b_left, _, b_right, b_top = band.b_box
+    a_left, a_bottom, _, a_top = band.a_box
 
     # frames joined over the links' gap
     bar = resistor_array.FRAME
